@@ -1,0 +1,20 @@
+.subckt weyreg_div TOP FB VSS
+
+* upper half, 300 kOhm in five 60 kOhm segments of 0.69 um res_high_po
+xr_up1 TOP up1 VSS sky130_fd_pr__res_high_po w=0.69 l=125
+xr_up2 up1 up2 VSS sky130_fd_pr__res_high_po w=0.69 l=125
+xr_up3 up2 up3 VSS sky130_fd_pr__res_high_po w=0.69 l=125
+xr_up4 up3 up4 VSS sky130_fd_pr__res_high_po w=0.69 l=125
+xr_up5 up4 FB VSS sky130_fd_pr__res_high_po w=0.69 l=125
+
+* lower half, the same segments
+xr_dn1 FB dn1 VSS sky130_fd_pr__res_high_po w=0.69 l=125
+xr_dn2 dn1 dn2 VSS sky130_fd_pr__res_high_po w=0.69 l=125
+xr_dn3 dn2 dn3 VSS sky130_fd_pr__res_high_po w=0.69 l=125
+xr_dn4 dn3 dn4 VSS sky130_fd_pr__res_high_po w=0.69 l=125
+xr_dn5 dn4 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=125
+
+* feed-forward capacitor across the upper half, near the FB node's own capacitance
+xc_ff TOP FB sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+.ends

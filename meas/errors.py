@@ -1,0 +1,2 @@
+class MeasError(Exception):
+    pass

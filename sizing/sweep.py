@@ -1,0 +1,315 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "sizing"
+
+DEVICES = {
+    "nfet_01v8": "n",
+    "nfet_01v8_lvt": "n",
+    "pfet_01v8": "p",
+    "pfet_01v8_lvt": "p",
+}
+LENGTHS = (0.15, 0.35, 0.5, 0.7, 1.0, 2.0, 4.0)
+CORNERS = {
+    "tt": ("tt", 27),
+    "ss_cold": ("ss", -40),
+    "ss_hot": ("ss", 125),
+    "ff_hot": ("ff", 125),
+    "ff_cold": ("ff", -40),
+}
+WIDTH = 5.0
+VGS_STEP = 0.01
+VGS_MAX = 1.8
+VDS_STEP = 0.05
+VDS_MAX = 1.8
+QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgso", "cgdo", "vth", "vdsat")
+PER_WIDTH = ("id", "gm", "gds", "gmbs", "cgg", "cgso", "cgdo")
+
+RESISTOR_SECTIONS = {"nom": "tt", "high": "hh", "low": "ll"}
+RESISTOR_TEMPS = (-40, 27, 125)
+RESISTOR_WIDTH = 0.69
+RESISTOR_LENGTHS = (5.0, 10.0, 20.0, 50.0, 100.0)
+
+MISSING_MODEL = "could not find a valid modelname"
+RUN_TIMEOUT = 900
+
+DECK = Template("""\
+* gm/id sweep of $device, $process
+.lib $library $process
+vg g 0 0
+vd d 0 0
+$instances
+.control
+set num_threads=1
+set filetype=binary
+save v(g) v(d) $saves
+$runs
+.endc
+.end
+""")
+
+PROBE = Template("""\
+* model probe
+.lib $library tt
+vgn gn 0 0.9
+vdn dn 0 0.9
+vgp gp 0 -0.9
+vdp dp 0 -0.9
+$instances
+.control
+set num_threads=1
+op
+.endc
+.end
+""")
+
+RESISTOR_DECK = Template("""\
+* res_high_po at $section
+.lib $library $section
+$instances
+.control
+set num_threads=1
+set filetype=binary
+$runs
+.endc
+.end
+""")
+
+
+def kit_library(kit="sky130A"):
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        raise FileNotFoundError(f"no model library for kit {kit!r} at {library}")
+    return library
+
+
+def mos_instance(name, device, drain, gate, l):
+    area = WIDTH * 0.29
+    perimeter = 2 * (WIDTH + 0.29)
+    return (f"{name} {drain} {gate} 0 0 sky130_fd_pr__{device} w={WIDTH:g} l={l:g} nf=1 "
+            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
+
+
+def op_path(instance, device, quantity):
+    return f"@m.{instance}.msky130_fd_pr__{device}[{quantity}]"
+
+
+def grid(step, stop, start=0.0):
+    count = int(round((stop - start) / step)) + 1
+    return np.round(start + step * np.arange(count), 6)
+
+
+def run_ngspice(deck, folder, name):
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                            timeout=RUN_TIMEOUT)
+    return result.returncode, result.stdout + result.stderr
+
+
+def read_raw(path):
+    blob = Path(path).read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path}: not a binary raw file")
+    header = blob[:marker].decode("ascii", "replace").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) < 3 or not parts[0].isdigit():
+                raise ValueError(f"{path}: unparsed variable line {line!r}")
+            names.append(re.sub(r"^[vi]\((@.*)\)$", r"\1", parts[1].lower()))
+            continue
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            in_variables = True
+            continue
+        if not value:
+            raise ValueError(f"{path}: unparsed header line {line!r}")
+        fields[key.strip()] = value.strip()
+
+    if "complex" in fields.get("Flags", ""):
+        raise ValueError(f"{path}: complex raw files are not read here")
+    count = int(fields["No. Variables"])
+    points = int(fields["No. Points"])
+    if len(names) != count:
+        raise ValueError(f"{path}: {len(names)} variables listed, header says {count}")
+    data = np.frombuffer(blob[marker + len(b"Binary:\n"):], dtype="<f8")
+    if data.size != count * points:
+        raise ValueError(f"{path}: {data.size} values, expected {count * points}")
+    data = data.reshape(points, count)
+    return {name: data[:, i].copy() for i, name in enumerate(names)}
+
+
+def probe_lengths(library, folder, lengths=LENGTHS):
+    candidates = {}
+    lines = []
+    for device, kind in DEVICES.items():
+        for l in lengths:
+            name = f"xm{len(candidates)}"
+            candidates[name] = (device, l)
+            lines.append(mos_instance(name, device, f"d{kind}", f"g{kind}", l))
+
+    missing = []
+    for _ in range(len(candidates) + 1):
+        kept = [line for line in lines if line.split()[0] not in missing]
+        code, log = run_ngspice(PROBE.substitute(library=library, instances="\n".join(kept)), folder, "probe")
+        found = re.search(r"m\.(xm\d+)\.\S+.*\n" + MISSING_MODEL, log)
+        if found:
+            missing.append(found.group(1))
+            continue
+        if code != 0 or re.search(r"^error", log, re.IGNORECASE | re.MULTILINE):
+            raise RuntimeError(f"model probe failed:\n{log[-2000:]}")
+        break
+    else:
+        raise RuntimeError("model probe did not settle")
+
+    valid = {device: [] for device in DEVICES}
+    for name, (device, l) in candidates.items():
+        if name not in missing:
+            valid[device].append(l)
+    return valid
+
+
+def sweep_device(library, folder, device, process, corners, lengths):
+    kind = DEVICES[device]
+    sign = 1 if kind == "n" else -1
+    vgs = grid(VGS_STEP, VGS_MAX)
+    vds = grid(VDS_STEP, VDS_MAX, VDS_STEP)
+
+    names = [f"xm{i}" for i in range(len(lengths))]
+    instances = "\n".join(mos_instance(name, device, "d", "g", l) for name, l in zip(names, lengths))
+    saves = " ".join(op_path(name, device, q) for name in names for q in QUANTITIES)
+    runs = []
+    for corner in corners:
+        runs.append(f"option temp={CORNERS[corner][1]}")
+        runs.append(f"dc vg 0 {sign * VGS_MAX:g} {sign * VGS_STEP:g} "
+                    f"vd {sign * VDS_STEP:g} {sign * VDS_MAX:g} {sign * VDS_STEP:g}")
+        runs.append(f"write {device}_{corner}.raw")
+    deck = DECK.substitute(device=device, process=process, library=library, instances=instances,
+                           saves=saves, runs="\n".join(runs))
+
+    start = time.monotonic()
+    code, log = run_ngspice(deck, folder, f"{device}_{process}")
+    seconds = time.monotonic() - start
+    if code != 0 or re.search(r"^error", log, re.IGNORECASE | re.MULTILINE):
+        raise RuntimeError(f"{device} at {process} failed:\n{log[-2000:]}")
+
+    written = []
+    for corner in corners:
+        raw = read_raw(Path(folder) / f"{device}_{corner}.raw")
+        shape = (len(vds), len(vgs))
+        gate = sign * raw["v(g)"].reshape(shape)
+        drain = sign * raw["v(d)"].reshape(shape)
+        if not (np.allclose(gate, vgs[None, :], atol=1e-6) and np.allclose(drain, vds[:, None], atol=1e-6)):
+            raise ValueError(f"{device} {corner}: sweep points do not match the grid")
+
+        table = {}
+        for q in QUANTITIES:
+            values = np.stack([raw[op_path(name, device, q)].reshape(shape) for name in names])
+            if q in ("id", "vth", "vdsat"):
+                values = np.abs(values)
+            if q in PER_WIDTH:
+                values = values / WIDTH
+            table[q] = values
+
+        path = BUILD / f"{device}_{corner}.npz"
+        np.savez_compressed(path, device=device, corner=corner, process=process, temp=CORNERS[corner][1],
+                            width=WIDTH, nf=1, l=np.array(lengths), vgs=vgs, vds=vds, **table)
+        written.append(path)
+    return device, process, seconds, written
+
+
+def sweep_resistor(library, folder, section):
+    lines = []
+    for i, l in enumerate(RESISTOR_LENGTHS):
+        lines.append(f"v{i} r{i} 0 1")
+        lines.append(f"xr{i} r{i} 0 0 sky130_fd_pr__res_high_po w={RESISTOR_WIDTH:g} l={l:g}")
+    runs = []
+    for temp in RESISTOR_TEMPS:
+        runs += [f"option temp={temp}", "op", f"write res_{section}_{temp}.raw"]
+    deck = RESISTOR_DECK.substitute(section=RESISTOR_SECTIONS[section], library=library,
+                                    instances="\n".join(lines), runs="\n".join(runs))
+
+    start = time.monotonic()
+    code, log = run_ngspice(deck, folder, f"res_{section}")
+    seconds = time.monotonic() - start
+    if code != 0 or re.search(r"^error", log, re.IGNORECASE | re.MULTILINE):
+        raise RuntimeError(f"res_high_po at {section} failed:\n{log[-2000:]}")
+
+    resistance = []
+    for temp in RESISTOR_TEMPS:
+        raw = read_raw(Path(folder) / f"res_{section}_{temp}.raw")
+        resistance.append([-1.0 / raw[f"i(v{i})"][0] for i in range(len(RESISTOR_LENGTHS))])
+    return section, seconds, np.array(resistance)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="gm/ID tables of the kit's 1.8 V devices")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
+    parser.add_argument("--devices", nargs="+", default=list(DEVICES), choices=list(DEVICES))
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    parser.add_argument("--kit", default="sky130A")
+    parser.add_argument("--keep", help="keep decks and raw files in this folder")
+    args = parser.parse_args(argv)
+
+    library = kit_library(args.kit)
+    BUILD.mkdir(parents=True, exist_ok=True)
+    begin = time.monotonic()
+
+    with tempfile.TemporaryDirectory(prefix="weyreg-sweep-") as scratch:
+        folder = Path(args.keep or scratch)
+        folder.mkdir(parents=True, exist_ok=True)
+
+        start = time.monotonic()
+        valid = probe_lengths(library, folder)
+        print(f"model probe: {time.monotonic() - start:.1f} s")
+        for device in args.devices:
+            dropped = [l for l in LENGTHS if l not in valid[device]]
+            note = f" (no model at L = {', '.join(f'{l:g}' for l in dropped)} um)" if dropped else ""
+            print(f"  {device:15s} L = {', '.join(f'{l:g}' for l in valid[device])} um{note}")
+
+        by_process = {}
+        for corner in args.corners:
+            by_process.setdefault(CORNERS[corner][0], []).append(corner)
+
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            jobs = [pool.submit(sweep_device, library, folder, device, process, corners, valid[device])
+                    for device in args.devices for process, corners in by_process.items()]
+            jobs += [pool.submit(sweep_resistor, library, folder, section) for section in RESISTOR_SECTIONS]
+            results = [job.result() for job in jobs]
+
+    resistors = {}
+    for result in results:
+        if len(result) == 4:
+            device, process, seconds, written = result
+            print(f"{device:15s} {process}: {seconds:5.1f} s -> {', '.join(p.name for p in written)}")
+        else:
+            section, seconds, resistance = result
+            resistors[section] = resistance
+            print(f"res_high_po     {section}: {seconds:5.1f} s")
+
+    sections = list(RESISTOR_SECTIONS)
+    np.savez(BUILD / "res_high_po.npz", sections=np.array(sections), libraries=np.array(
+        [RESISTOR_SECTIONS[s] for s in sections]), temps=np.array(RESISTOR_TEMPS, dtype=float),
+        width=RESISTOR_WIDTH, lengths=np.array(RESISTOR_LENGTHS),
+        resistance=np.stack([resistors[s] for s in sections]))
+    print(f"total {time.monotonic() - begin:.1f} s, tables in {BUILD}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

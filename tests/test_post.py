@@ -1,0 +1,247 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas import raw
+from meas.errors import MeasError
+from meas.post import condition
+from meas.units import spice_value
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+LINE = re.compile(r"([a-z0-9_]+) = (\S+)")
+
+
+def run_deck(name, folder):
+    shutil.copy(CASES / name, folder / name)
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def post(arguments, folder, **conditions):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["SIGNOFF_DIR"] = str(folder)
+    environment.update({f"SIGNOFF_{key.upper()}": value for key, value in conditions.items()})
+    if isinstance(arguments, str):
+        arguments = [arguments]
+    result = subprocess.run(
+        [sys.executable, "-m", "meas.post", *arguments],
+        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60,
+    )
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = LINE.fullmatch(line)
+        assert match, f"unparsed line {line!r}"
+        figures[match.group(1)] = float(match.group(2))
+    return result.returncode, figures, result.stderr
+
+
+def expect_failure(arguments, folder, **conditions):
+    code, figures, error = post(arguments, folder, **conditions)
+    assert code != 0
+    assert figures == {}
+    assert error.strip()
+    return error
+
+
+@pytest.mark.parametrize(
+    "text, value",
+    [("10u", 10e-6), ("5m", 5e-3), ("1meg", 1e6), ("2.5", 2.5), ("1MEG", 1e6), ("3n", 3e-9),
+     ("1k", 1e3), ("-2.5m", -2.5e-3), ("1e-3", 1e-3), (".5u", 0.5e-6), ("2mil", 50.8e-6), (" 7 ", 7.0)],
+)
+def test_spice_values(text, value):
+    assert spice_value(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["5mA", "1F1", "abc", "", "1e", "u5", "1..2"])
+def test_spice_values_refused(text):
+    with pytest.raises(MeasError):
+        spice_value(text)
+
+
+def test_conditions_come_from_the_environment(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TRAMP", "1m")
+    monkeypatch.delenv("SIGNOFF_TSTART", raising=False)
+    monkeypatch.delenv("SIGNOFF_IMIN", raising=False)
+    assert condition("tramp") == pytest.approx(1e-3)
+    assert condition("tstart", 0.0) == 0.0
+    with pytest.raises(MeasError, match="SIGNOFF_IMIN"):
+        condition("imin")
+    monkeypatch.setenv("SIGNOFF_IMIN", "10 uA")
+    with pytest.raises(MeasError):
+        condition("imin")
+
+
+def test_psrr(tmp_path):
+    run_deck("meas_psrr_rc.cir", tmp_path)
+    code, figures, error = post("psrr", tmp_path)
+    assert code == 0, error
+
+    # worst plot has the 3k lower resistor: 12.04 dB at dc and a 70.7 kHz pole
+    assert figures["psrr_dc_db"] == pytest.approx(20 * math.log10(4), abs=1e-3)
+    assert figures["psrr_100k_db"] == pytest.approx(16.81, abs=0.01)
+    assert figures["psrr_1m_db"] == pytest.approx(35.07, abs=0.01)
+    assert figures["psrr_100k_db_best"] == pytest.approx(21.205, abs=0.01)
+    assert figures["psrr_loads"] == 2
+
+
+def test_loop(tmp_path):
+    run_deck("meas_loop_rc.cir", tmp_path)
+    code, figures, error = post("loop", tmp_path)
+    assert code == 0, error
+    assert figures["pm_deg"] == pytest.approx(26.85, abs=0.05)
+    assert figures["gm_db"] == pytest.approx(9.52, abs=0.01)
+    assert figures["ugf_hz"] == pytest.approx(1.0576e6, rel=1e-3)
+    assert figures["ugf_max_hz"] == pytest.approx(1.2540e6, rel=1e-3)
+    assert figures["dc_gain_db"] == pytest.approx(60.0, abs=1e-3)
+    assert "plot 1 has no -180 deg crossing" in error
+
+
+def startup_plot(settle_end, floor=0.0):
+    time = np.array([0, 4.9, 5.1, 6, settle_end - 10, settle_end, 100]) * 1e-6
+    enable = np.array([0, 0, 1.8, 1.8, 1.8, 1.8, 1.8])
+    vout = np.array([0, 0, 0, floor, 1.236, 1.2, 1.2])
+    return raw.new_plot("Transient Analysis", {"time": time, "v(en)": enable, "v(vout)": vout})
+
+
+def test_startup(tmp_path):
+    raw.write(tmp_path / "startup.raw", [startup_plot(35), startup_plot(55)])
+    code, figures, error = post("startup", tmp_path)
+    assert code == 0, error
+    assert figures["t_settle_us"] == pytest.approx(45 + 10 * 6 / 36 - 5, rel=1e-9)
+    assert figures["t_slew_us"] == pytest.approx(6 + 39 * 1.17 / 1.236 - 5, rel=1e-9)
+    assert figures["overshoot_mv"] == pytest.approx(36.0, rel=1e-9)
+    assert figures["vout_min_v"] == 0.0
+
+
+def test_startup_below_ground_fails(tmp_path):
+    raw.write(tmp_path / "startup.raw", [startup_plot(35), startup_plot(35, floor=-0.31)])
+    assert "below" in expect_failure("startup", tmp_path)
+
+
+def test_startup_needs_transient_plots(tmp_path):
+    plot = raw.new_plot("AC Analysis", {"frequency": [1.0, 2.0], "v(en)": [1j, 1j], "v(vout)": [1j, 1j]})
+    raw.write(tmp_path / "startup.raw", [plot])
+    expect_failure("startup", tmp_path)
+
+
+def powerup_plot(start):
+    time = np.array([0, 0.333, 0.8, 1.0, 1.01, 1.03, 2.0]) * 1e-3 + start
+    vin = np.clip((time - start) / 1e-3, 0, 1) * 1.8
+    vout = np.array([0, 0, 1.2, 1.2, 1.25, 1.2, 1.2])
+    return raw.new_plot("Transient Analysis", {"time": np.concatenate(([0], time)), "v(vin)": np.concatenate(([0], vin)), "v(vout)": np.concatenate(([0], vout))})
+
+
+@pytest.mark.parametrize("start", [None, "0.1m"])
+def test_powerup(tmp_path, start):
+    conditions = {"tramp": "1m"} if start is None else {"tramp": "1m", "tstart": start}
+    raw.write(tmp_path / "powerup.raw", [powerup_plot(0.0 if start is None else 1e-4)])
+    code, figures, error = post("powerup", tmp_path, **conditions)
+    assert code == 0, error
+    assert figures == pytest.approx({"t_settle_us": 18.0, "vout_min_v": 0.0, "overshoot_mv": 50.0}, rel=1e-9)
+
+
+def test_powerup_conditions_must_match(tmp_path):
+    raw.write(tmp_path / "powerup.raw", [powerup_plot(0.0)])
+    assert "SIGNOFF_TRAMP" in expect_failure("powerup", tmp_path)
+    assert "ramp" in expect_failure("powerup", tmp_path, tramp="0.5m")
+
+
+def test_step(tmp_path):
+    time = np.linspace(0, 60e-6, 6001)
+    current = -np.interp(time, [0, 10e-6, 11e-6, 30e-6, 31e-6, 60e-6], [0.5e-3, 0.5e-3, 5e-3, 5e-3, 0.5e-3, 0.5e-3])
+    corners = np.array([0, 10.5, 11.5, 14.5, 30.5, 31.5, 34.5, 60]) * 1e-6
+    vout = np.interp(time, corners, [1.2, 1.2, 1.15, 1.19, 1.19, 1.23, 1.2, 1.2])
+    raw.write(tmp_path / "step.raw", [raw.new_plot("Transient Analysis", {"time": time, "v(vout)": vout, "i(vload)": current})])
+    code, figures, error = post("step", tmp_path)
+    assert code == 0, error
+
+    # the rise starts at 10.01 us, where the load leaves its level by 1 % of the step
+    assert figures["undershoot_mv"] == pytest.approx(50.0, rel=1e-9)
+    assert figures["overshoot_mv"] == pytest.approx(40.0, rel=1e-9)
+    assert figures["settle_rise_us"] == pytest.approx(11.5 + 3 * (1.19 * 0.99 - 1.15) / 0.04 - 10.01, rel=1e-6)
+
+
+def test_step_needs_a_step(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    flat = raw.new_plot("Transient Analysis", {"time": time, "v(vout)": np.full(11, 1.2), "i(vload)": np.full(11, 1e-3)})
+    raw.write(tmp_path / "step.raw", [flat])
+    expect_failure("step", tmp_path)
+
+
+def test_iq(tmp_path):
+    # dense samples early in the last fifth, so a plain mean of the samples would be wrong
+    tail = 80e-6 + 20e-6 * np.linspace(0, 1, 401) ** 2
+    time = np.concatenate(([0, 10e-6, 10.5e-6, 11e-6], np.linspace(12e-6, 79e-6, 68), tail))
+    supply = np.where(time < 80e-6, 1e-3, 65e-6 + 10e-6 * (time - 80e-6) / 20e-6)
+    supply[1:3] = 5e-3
+    load = np.full(time.shape, 10e-6)
+    plot = raw.new_plot("Transient Analysis", {"time": time, "i(vsupply)": -supply, "i(vload)": load})
+    raw.write(tmp_path / "iq.raw", [plot])
+    code, figures, error = post("iq", tmp_path)
+    assert code == 0, error
+    assert figures["iq_ua"] == pytest.approx(60.0, rel=1e-6)
+    assert figures["iin_ua"] == pytest.approx(70.0, rel=1e-6)
+
+
+def test_accuracy(tmp_path):
+    sweep = np.linspace(1.62, 1.98, 7)
+    plots = [
+        raw.new_plot("DC transfer characteristic", {"v(v-sweep)": sweep, "v(vout)": 1.2 + 0.01 * (sweep - 1.8)}),
+        raw.new_plot("DC transfer characteristic", {"v(v-sweep)": sweep, "v(vout)": 1.19 + 0.01 * (sweep - 1.8)}),
+    ]
+    raw.write(tmp_path / "accuracy.raw", plots, binary=False)
+    code, figures, error = post("accuracy", tmp_path)
+    assert code == 0, error
+    assert figures["vout_dev_pct"] == pytest.approx((1 - 1.1882 / 1.2) * 100, rel=1e-9)
+    assert figures["vout_min_v"] == pytest.approx(1.1882, rel=1e-12)
+    assert figures["vout_max_v"] == pytest.approx(1.2018, rel=1e-12)
+
+
+def dropout_plot(drops=True):
+    sweep = np.linspace(2.0, 1.0, 101)
+    vin = sweep - 0.01
+    vout = np.where(vin >= 1.35, 1.2, 1.5 * vin - 0.825) if drops else np.full(vin.shape, 1.2)
+    return raw.new_plot("DC transfer characteristic", {"v(v-sweep)": sweep, "v(vin)": vin, "v(vout)": vout})
+
+
+def test_dropout(tmp_path):
+    raw.write(tmp_path / "dropout.raw", [dropout_plot()])
+    code, figures, error = post("dropout", tmp_path)
+    assert code == 0, error
+
+    # vout = 1.5 vin - 0.825 reaches 1.188 V at vin = 1.342 V
+    assert figures["dropout_mv"] == pytest.approx(154.0, abs=1e-6)
+
+
+def test_dropout_that_never_drops_fails(tmp_path):
+    raw.write(tmp_path / "dropout.raw", [dropout_plot(drops=False)])
+    assert "never falls" in expect_failure("dropout", tmp_path)
+
+
+def test_usage_and_missing_files_fail(tmp_path):
+    expect_failure("psrr", tmp_path)
+    expect_failure("nobench", tmp_path)
+    expect_failure([], tmp_path)
+    raw.write(tmp_path / "dropout.raw", [dropout_plot()])
+    expect_failure(["dropout", "extra"], tmp_path)
+
+
+def test_truncated_raw_fails(tmp_path):
+    run_deck("meas_psrr_rc.cir", tmp_path)
+    path = tmp_path / "psrr.raw"
+    path.write_bytes(path.read_bytes()[:-40])
+    assert "truncated" in expect_failure("psrr", tmp_path)
+
+
+def test_missing_vector_fails(tmp_path):
+    run_deck("meas_psrr_rc.cir", tmp_path)
+    shutil.copy(tmp_path / "psrr.raw", tmp_path / "loop.raw")
+    assert "v(top)" in expect_failure("loop", tmp_path)
