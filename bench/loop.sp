@@ -31,8 +31,8 @@ foreach step 0 1 2 3 4 5 6
   let current = op1.loads[$step]
   alter iload dc = $&current
   op
-  let rz_vgs = v(xcore.xcomp.rz_gate) - v(vg)
-  echo rz_vgs_$step = $&rz_vgs
+  let rz_vsg = v(vout) - v(xcore.xcomp.rz_gate)
+  echo rz_vsg_$step = $&rz_vsg
   ac dec 20 1 100meg
   write loop.raw v(top) v(vout)
 end

@@ -7,19 +7,22 @@ xinv_mi_p modei modeb VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 xinv_mi_n modei modeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * nulling resistor, triode lvt pmos from VOUT to x in its own n-well with body at VOUT
-xp_rz x rz_gate VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 ad=26.1 as=26.1 pd=180.58 ps=180.58
+* 45 times the tracking diode's width puts Rz gm near 1 + Cout/Cc of full mode at tt
+xp_rz x rz_gate VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=45 l=0.35 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
 * miller capacitor, always in circuit
 xc_fixed VG x sky130_fd_pr__cap_mim_m3_1 w=77 l=77
 
 * miller capacitor added in eco mode
-xc_switched parked x sky130_fd_pr__cap_mim_m3_1 w=77 l=77
+* its own Rz of the same size keeps Rz Cc equal in both branches, so eco sees half the resistance
+xp_rz_switched x_switched rz_gate VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=45 l=0.35 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xc_switched parked x_switched sky130_fd_pr__cap_mim_m3_1 w=77 l=77
 xn_cc_switch VG modeb parked VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_cc_switch VG modei parked VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * hold the parked plate at VG in full mode so that reconnecting it shares no charge
 xp_park parked modeb VG VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* replica of the pass device at 1/1000 of its width
+* replica of the pass device at 1/1000 of its width and the same length
 xp_replica rep_drain VG VIN VIN sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 ad=0.23 as=0.23 pd=2.18 ps=2.18
 * cascode gate at VREF puts the replica drain near VOUT
 xp_rep_cascode rep_fold VREF rep_drain VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

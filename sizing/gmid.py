@@ -73,8 +73,10 @@ class Table:
             return np.transpose(np.asarray(data[name], dtype=float), (0, 2, 1))[..., None]
 
         names = {"ID": "id", "GM": "gm", "GDS": "gds", "GMB": "gmbs", "VT": "vth", "VDSAT": "vdsat"}
-        tables = {key: grid(name) for key, name in names.items() if name in data}
-        tables["CGG"] = grid("cgg") + sum(grid(name) for name in ("cgso", "cgdo") if name in data)
+        tables = {key: grid(name) for key, name in names.items()}
+
+        # BSIM4's cgg leaves out the overlap capacitances
+        tables["CGG"] = grid("cgg") + grid("cgso") + grid("cgdo")
         tables.update(L=self.l, VGS=self.vgs_grid, VDS=self.vds_grid, VSB=np.array([0.0]), W=1.0,
                       TEMP=self.temp + 273.15)
 
@@ -147,16 +149,13 @@ class Table:
         density = np.asarray(self.lookup.look_up("ID_W", VGS=self.vgs_grid, L=l, VDS=vds), dtype=float)
 
         # leakage can make ID/W fall with VGS near 0 V, so use the rising branch only
-        falls = np.flatnonzero(np.diff(density) <= 0)
+        falls = np.flatnonzero((np.diff(density) <= 0) | (density[:-1] <= 0))
         start = falls[-1] + 1 if falls.size else 0
         density, vgs = density[start:], self.vgs_grid[start:]
         if not density[0] <= id_w <= density[-1]:
             raise ValueError(f"{self}: ID/W {id_w:.3g} A/um outside {density[0]:.3g} to {density[-1]:.3g} "
                              f"at L {l} um, VDS {vds} V")
         return float(np.interp(math.log(id_w), np.log(density), vgs))
-
-    def sized(self, current, gmid, l, vds):
-        return current / self.id_w(gmid, l, vds)
 
 
 def load(device, corner, folder=BUILD):

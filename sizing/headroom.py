@@ -32,7 +32,7 @@ def parse_listing(text):
 
 
 def headroom(branches, voltages, vdsat):
-    voltages = {str(k).lower(): v for k, v in voltages.items()}
+    voltages = {"0": 0.0, **{str(k).lower(): v for k, v in voltages.items()}}
     vdsat = {str(k).lower(): v for k, v in vdsat.items()}
     rows = []
     for branch, stack in branches.items():
@@ -61,17 +61,20 @@ def worst(rows):
 
 
 def report(rows, need=NEED, title="headroom"):
+    branch = max([22] + [len(row["branch"]) for row in rows])
+    device = max([14] + [len(row["device"]) for row in rows])
+    node = max([8] + [len(row[key]) for row in rows for key in ("top", "bottom")])
     lines = [title,
-             f"{'branch':22s} {'device':14s} {'top':>8s} {'bottom':>8s} {'drop V':>7s} {'vdsat V':>7s} "
-             f"{'margin V':>8s}"]
+             f"{'branch':{branch}s} {'device':{device}s} {'top':>{node}s} {'bottom':>{node}s} {'drop V':>7s} "
+             f"{'vdsat V':>7s} {'margin V':>8s}"]
     for row in rows:
         flag = "  below" if row["margin"] < need else ""
-        lines.append(f"{row['branch']:22s} {row['device']:14s} {row['top']:>8s} {row['bottom']:>8s} "
-                     f"{row['drop']:7.3f} {row['vdsat']:7.3f} {row['margin']:8.3f}{flag}")
+        lines.append(f"{row['branch']:{branch}s} {row['device']:{device}s} {row['top']:>{node}s} "
+                     f"{row['bottom']:>{node}s} {row['drop']:7.3f} {row['vdsat']:7.3f} {row['margin']:8.3f}{flag}")
     lines.append(f"least margin per branch (need {need * 1e3:.0f} mV):")
-    for branch, row in worst(rows).items():
+    for name, row in worst(rows).items():
         verdict = "ok" if row["margin"] >= need else "BELOW"
-        lines.append(f"  {branch:22s} {row['margin'] * 1e3:6.0f} mV at {row['device']:14s} {verdict}")
+        lines.append(f"  {name:{branch}s} {row['margin'] * 1e3:6.0f} mV at {row['device']:{device}s} {verdict}")
     return "\n".join(lines)
 
 

@@ -2,33 +2,34 @@ import argparse
 import functools
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
 import gmid
 import headroom
+import op
 from gmid import engineering, thermal_voltage
 
+# plan targets
 VIN = {"tt": 1.80, "ss_cold": 1.62, "ff_hot": 1.98}
 RESISTOR_CORNER = {"tt": ("nom", 27.0), "ss_cold": ("high", -40.0), "ff_hot": ("low", 125.0)}
 VIN_MIN = 1.62
 VIN_MAX = 1.98
 VOUT = 1.2
 VCM = 0.6
-VG_FLOOR = 0.25
 DROPOUT = 0.2
 LOAD_MAX = 5e-3
 LEAST_LOAD = 10e-6
 LEAKAGE_SHARE = 0.1
-LOADS = {"eco": (10e-6, 0.5e-3), "full": (50e-6, 5e-3)}
 PASS_LOADS = (10e-6, 50e-6, 0.5e-3, 5e-3)
 PAIR_CURRENT = {"eco": 1e-6, "full": 20e-6}
 TAIL_CURRENT = {"eco": 2e-6, "full": 40e-6}
 TAIL_HEADROOM = 0.1
 HEADROOM = 0.1
 AMPLIFIER_GAIN = 46.0
-FB_LOAD = 1e-12
+LOOP_GAIN = 60.0
 BIAS_CURRENT = 0.5e-6
 BIAS_RATIO = 4
 UGF = {"eco": 150e3, "full": 2e6}
@@ -37,22 +38,20 @@ FEEDBACK = 0.5
 SLEW_SWING = 2.2
 DIVIDER_RESISTANCE = 600e3
 DIVIDER_CURRENT = VOUT / DIVIDER_RESISTANCE
-DIVIDER_SEGMENTS = 24
 RESISTOR_WIDTH = 0.69
-SEGMENT_LIMIT = 50.0
+
+# rules behind the drawn sizes
 FINGER = 5.0
 GRID = 0.01
-CC_STEP = 0.5e-12
-
-PASS_DEVICE = "pfet_01v8_lvt"
-PASS_LENGTH = 0.35
+CC_STEP = 0.1e-12
+PASS_VG = 0.36
+PASS_SHORTEST = 0.25
+REPLICA_RATIO = 1000
 PAIR_VDS = 0.3
 PAIR_VG = 1.0
-MIRROR_LENGTH = 2.0
 MIRROR_GMIDS = np.arange(6.0, 20.5, 0.5)
-UNIT_LENGTH = 2.0
-UNIT_GMID = 20.0
-BIAS_P_GMID = 12.0
+BIAS_PMOS_GMID = 12.0
+TOLERANCE = 0.005
 
 
 @functools.lru_cache(maxsize=None)
@@ -109,244 +108,456 @@ def beta_multiplier_resistance(slope, celsius, ratio, current):
     return slope * thermal_voltage(celsius) * math.log(ratio) / current
 
 
-def eta(tb, vgs, l, vds):
-    return tb.at("gmbs", vgs, l, vds) / tb.at("gm", vgs, l, vds)
+def eta(curves, vgs, l, vds):
+    return curves.at("gmbs", vgs, l, vds) / curves.at("gm", vgs, l, vds)
 
 
-def diode_vgs(tb, current, width, l):
+def diode_vgs(curves, current, width, l):
     vgs = 0.6
     for _ in range(20):
-        vgs = tb.vgs_at_density(current / width, l, min(max(vgs, tb.vds_grid[0]), tb.vds_grid[-1]))
+        vgs = curves.vgs_at_density(current / width, l, min(max(vgs, curves.vds_grid[0]), curves.vds_grid[-1]))
     return vgs
 
 
-def pair_vgs(tb, current, width, l, vds):
+def pair_vgs(curves, current, width, l, vds):
     # the pair's body is VSS, so VGS grows by gmbs/gm times the source's rise of VCM - VGS
-    vgs0 = tb.vgs_at_density(current / width, l, vds)
-    factor = eta(tb, vgs0, l, vds)
-    return (vgs0 + factor * VCM) / (1 + factor)
+    vgs0 = curves.vgs_at_density(current / width, l, vds)
+    factor = eta(curves, vgs0, l, vds)
+    return (vgs0 + factor * VCM) / (1 + factor), vgs0
+
+
+def agreement(drawn, rule):
+    return "agrees" if abs(drawn - rule) <= TOLERANCE * abs(rule) else "differs"
+
+
+# drawn devices
+
+GROUPS = {
+    "pass": ("xpass.xp_pass",),
+    "pair_fb": ("xcore.xea.xn_in1a", "xcore.xea.xn_in1b"),
+    "pair_ref": ("xcore.xea.xn_in2a", "xcore.xea.xn_in2b"),
+    "mirror": ("xcore.xea.xp_diode", "xcore.xea.xp_out"),
+    "tail": ("xcore.xea.xn_tail",),
+    "leg": ("xcore.xea.xn_leg",),
+    "leg_switch": ("xcore.xea.xn_leg_switch",),
+    "vg_off": ("xcore.xea.xp_vg_off",),
+    "boost_sense": ("xcore.xea.xp_sense",),
+    "boost_sink": ("xcore.xea.xn_sense_sink",),
+    "boost_inverter": ("xcore.xea.xp_boost_inv", "xcore.xea.xn_boost_inv"),
+    "boost": ("xcore.xea.xn_boost",),
+    "boost_enable": ("xcore.xea.xn_boost_en",),
+    "bias_unit": ("xcore.xbias.xn_ref",),
+    "bias_k": ("xcore.xbias.xn_k1", "xcore.xbias.xn_k2", "xcore.xbias.xn_k3", "xcore.xbias.xn_k4"),
+    "bias_r": ("xcore.xbias.xr_bias",),
+    "bias_pmos": ("xcore.xbias.xp_ref", "xcore.xbias.xp_out"),
+    "weak": ("xcore.xbias.xp_weak1", "xcore.xbias.xp_weak2", "xcore.xbias.xp_weak3"),
+    "copy": ("xcore.xbias.xn_copy",),
+    "kick": ("xcore.xbias.xn_kick",),
+    "bias_off": ("xcore.xbias.xn_sense_off", "xcore.xbias.xn_off", "xcore.xbias.xp_off"),
+    "inverters": tuple(f"xcore.{block}.xinv_{name}_{kind}" for block, names in
+                       (("xbias", ("en", "eni")), ("xea", ("en", "eni", "mb", "mi")), ("xcomp", ("mb", "mi")))
+                       for name in names for kind in ("p", "n")),
+    "rz": ("xcore.xcomp.xp_rz",),
+    "track": ("xcore.xcomp.xp_track",),
+    "replica": ("xcore.xcomp.xp_replica",),
+    "cascode": ("xcore.xcomp.xp_rep_cascode",),
+    "fold": ("xcore.xcomp.xn_fold", "xcore.xcomp.xn_sink"),
+    "cc_fixed": ("xcore.xcomp.xc_fixed",),
+    "cc_switched": ("xcore.xcomp.xc_switched",),
+    "cc_switch": ("xcore.xcomp.xn_cc_switch", "xcore.xcomp.xp_cc_switch"),
+    "park": ("xcore.xcomp.xp_park",),
+    "divider": tuple(f"xdiv.xr_{half}{index}" for half in ("up", "dn") for index in range(1, 6)),
+    "cff": ("xdiv.xc_ff",),
+}
+OPTIONAL_GROUPS = {"rz_switched": (op.RZ_SWITCHED,)}
+
+
+def drawn(devices):
+    groups = {name: [op.device(devices, short) for short in members] for name, members in GROUPS.items()}
+    for name, members in OPTIONAL_GROUPS.items():
+        if all(op.optional(devices, short) for short in members):
+            groups[name] = [op.device(devices, short) for short in members]
+    groups["cout"] = op.capacitors(devices, op.COUT)
+    listed = {item.path for members in groups.values() for item in members}
+    missing = sorted(set(devices) - listed)
+    if missing:
+        raise ValueError(f"devices with no sizing row: {', '.join(missing)}")
+    return groups
+
+
+def total_width(members):
+    return sum(item.width * item.multiplier for item in members)
+
+
+def shape(members):
+    counts = {}
+    for item in members:
+        key = (item.model, item.width, item.length, item.fingers)
+        counts[key] = counts.get(key, 0) + item.multiplier
+    parts = []
+    for (model, width, length, fingers), count in counts.items():
+        text = f"{width:g} x {length:g}" if model.startswith(("res", "cap")) else f"{width:g}/{length:g}"
+        if count > 1:
+            text = f"{count} x {text}"
+        if fingers > 1:
+            text += f", nf {fingers}"
+        parts.append(text)
+    return "; ".join(parts)
+
+
+def models(members):
+    return ", ".join(dict.fromkeys(item.model for item in members))
 
 
 # pass device
 
-def size_pass(l=PASS_LENGTH, device=PASS_DEVICE, vsg=VIN_MIN - VG_FLOOR):
-    need = {c: LOAD_MAX / table(device, c).at("id", vsg, l, DROPOUT) for c in ("ss_cold", "ss_hot")}
+def size_pass(l, device, vsg=VIN_MIN - PASS_VG):
+    need = {corner: LOAD_MAX / table(device, corner).at("id", vsg, l, DROPOUT)
+            for corner in ("ss_cold", "ss_hot")}
     fingers, finger = round_fingers(max(need.values()))
     width = fingers * finger
-    leakage = table(device, "ff_hot").at("id", 0.0, l, VIN_MAX - VOUT) * width
-    gate = table(device, "tt").at("cgg", 1.0, l, VIN["tt"] - VOUT) * width
     return {"device": device, "l": l, "vsg": vsg, "need": need, "fingers": fingers, "finger": finger,
-            "width": width, "leakage": leakage, "gate": gate}
+            "width": width, "leakage": pass_leakage(device, width, l), "gate": pass_gate(device, width, l)}
+
+
+def pass_leakage(device, width, l):
+    return table(device, "ff_hot").at("id", 0.0, l, VIN_MAX - VOUT) * width
+
+
+def pass_gate(device, width, l):
+    return table(device, "tt").at("cgg", 1.0, l, VIN["tt"] - VOUT) * width
+
+
+def pass_gate_voltage(device, width, l, vin):
+    return min(vin - table(device, corner).vgs_at_density(LOAD_MAX / width, l, DROPOUT)
+               for corner in ("ss_cold", "ss_hot"))
 
 
 def pass_point(device, corner, load, width, l):
-    tb = table(device, corner)
+    curves = table(device, corner)
     vin = VIN[corner]
     current = load + DIVIDER_CURRENT
     vsd = vin - VOUT
-    off = tb.at("id", 0.0, l, vsd) * width
-    if current <= off:
-        return {"current": current, "leakage": off, "vg": None}
-    vsg = tb.vgs_at_density(current / width, l, vsd)
-    return {"current": current, "leakage": off, "vsg": vsg, "vg": vin - vsg, "vsd": vsd,
-            "gm": tb.at("gm", vsg, l, vsd) * width, "gds": tb.at("gds", vsg, l, vsd) * width,
-            "cgg": tb.at("cgg", vsg, l, vsd) * width, "vdsat": tb.at("vdsat", vsg, l, vsd)}
+    vsg = curves.vgs_at_density(current / width, l, vsd)
+    return {"current": current, "vsg": vsg, "vg": vin - vsg, "vsd": vsd,
+            "gm": curves.at("gm", vsg, l, vsd) * width, "gds": curves.at("gds", vsg, l, vsd) * width,
+            "cgg": curves.at("cgg", vsg, l, vsd) * width}
 
 
 # error amplifier
 
-def size_pair(l, corner="ss_cold", vds=PAIR_VDS):
-    tb = table("nfet_01v8_lvt", corner)
+def size_pair(l, corner="ss_cold"):
+    # the mirror is sized to leave the pair its vdsat and the headroom, so size the pair at that VDS
+    curves = table("nfet_01v8_lvt", corner)
     vgs = VCM - TAIL_HEADROOM
     vgs0 = vgs
+    vds = HEADROOM
     for _ in range(20):
-        vgs0 = vgs - eta(tb, vgs0, l, vds) * (VCM - vgs)
-    need = PAIR_CURRENT["full"] / tb.at("id", vgs0, l, vds)
-    fingers, finger = round_fingers(need, FINGER, 4)
-    width = fingers * finger
+        vgs0 = vgs - eta(curves, vgs0, l, vds) * (VCM - vgs)
+        vds = HEADROOM + curves.at("vdsat", vgs0, l, vds)
+    need = PAIR_CURRENT["full"] / curves.at("id", vgs0, l, vds)
+    return {"l": l, "need": need, "width": need, "gate": pair_gate(need, l)}
+
+
+def pair_gate(width, l, current=PAIR_CURRENT["full"]):
     tt = table("nfet_01v8_lvt", "tt")
-    vgs_tt = tt.vgs_at_density(PAIR_CURRENT["full"] / width, l, 0.4)
-    return {"l": l, "need": need, "fingers": fingers, "finger": finger, "width": width,
-            "gate": tt.at("cgg", vgs_tt, l, 0.4) * width}
+    vgs = tt.vgs_at_density(current / width, l, 0.4)
+    return tt.at("cgg", vgs, l, 0.4) * width
 
 
-def size_mirror(pair, l=MIRROR_LENGTH, corner="ss_cold"):
-    tb = table("pfet_01v8", corner)
-    pair_table = table("nfet_01v8_lvt", corner)
-    vgs = pair_vgs(pair_table, PAIR_CURRENT["full"], pair["width"], pair["l"], PAIR_VDS)
+def size_mirror(pair, l, corner="ss_cold"):
+    curves = table("pfet_01v8", corner)
+    pair_curves = table("nfet_01v8_lvt", corner)
+    vgs, vgs0 = pair_vgs(pair_curves, PAIR_CURRENT["full"], pair["width"], pair["l"], PAIR_VDS)
     tail = VCM - vgs
-    vdsat = pair_table.at("vdsat", vgs, pair["l"], PAIR_VDS)
+    vdsat = pair_curves.at("vdsat", vgs0, pair["l"], PAIR_VDS)
     limit = VIN_MIN - tail - vdsat - HEADROOM
     for target in MIRROR_GMIDS:
         need = PAIR_CURRENT["full"] / table("pfet_01v8", "tt").id_w(target, l, 1.0)
         fingers, finger = round_fingers(need)
         width = fingers * finger
-        vsg = diode_vgs(tb, PAIR_CURRENT["full"], width, l)
+        vsg = diode_vgs(curves, PAIR_CURRENT["full"], width, l)
         if vsg <= limit:
-            return {"l": l, "gmid": target, "need": need, "fingers": fingers, "finger": finger,
-                    "width": width, "vsg": vsg, "limit": limit}
+            return {"l": l, "gmid": target, "need": need, "width": width, "vsg": vsg, "limit": limit}
     raise ValueError(f"no mirror gm/ID up to {MIRROR_GMIDS[-1]} keeps VSG under {limit:.3f} V at L {l} um")
 
 
 def amplifier(pair, mirror, corner, mode, vg):
     vin = VIN[corner]
     current = PAIR_CURRENT[mode]
-    n = table("nfet_01v8_lvt", corner)
-    p = table("pfet_01v8", corner)
-    vsg = diode_vgs(p, current, mirror["width"], mirror["l"])
+    lvt = table("nfet_01v8_lvt", corner)
+    pmos = table("pfet_01v8", corner)
+    vsg = diode_vgs(pmos, current, mirror["width"], mirror["l"])
     node = vin - vsg
-    vgs = pair_vgs(n, current, pair["width"], pair["l"], PAIR_VDS)
+    vgs, _ = pair_vgs(lvt, current, pair["width"], pair["l"], PAIR_VDS)
     for _ in range(5):
-        vgs = pair_vgs(n, current, pair["width"], pair["l"], max(node - (VCM - vgs), n.vds_grid[0]))
+        vgs, _ = pair_vgs(lvt, current, pair["width"], pair["l"], max(node - (VCM - vgs), lvt.vds_grid[0]))
     tail = VCM - vgs
     vds = vg - tail
     vsd = vin - vg
-    if vds < n.vds_grid[0] or vsd < p.vds_grid[0]:
+    if vds < lvt.vds_grid[0] or vsd < pmos.vds_grid[0]:
         raise ValueError(f"{corner} {mode}: VG {vg:.3f} V puts the amplifier outside the tables")
-    vgs_out = n.vgs_at_density(current / pair["width"], pair["l"], vds)
-    gm = n.at("gm", vgs_out, pair["l"], vds) * pair["width"]
-    gds_pair = n.at("gds", vgs_out, pair["l"], vds) * pair["width"]
-    gds_mirror = p.at("gds", vsg, mirror["l"], vsd) * mirror["width"]
+    vgs_out = lvt.vgs_at_density(current / pair["width"], pair["l"], vds)
+    gm = lvt.at("gm", vgs_out, pair["l"], vds) * pair["width"]
+    gds_pair = lvt.at("gds", vgs_out, pair["l"], vds) * pair["width"]
+    gds_mirror = pmos.at("gds", vsg, mirror["l"], vsd) * mirror["width"]
     return {"gm": gm, "gain": gm / (gds_pair + gds_mirror), "tail": tail, "vgs": vgs, "vds": vds,
-            "node": node, "vsg": vsg, "vgs_out": vgs_out, "share": gds_mirror / (gds_pair + gds_mirror)}
+            "node": node, "vsg": vsg, "vgs_out": vgs_out}
 
 
-def choose_pair():
-    candidates = []
+def pair_options(mirror_length):
+    options = []
     for l in table("nfet_01v8_lvt", "tt").l:
-        if l < PASS_LENGTH:
+        if l < 0.35:
             continue
         pair = size_pair(l)
-        mirror = size_mirror(pair)
+        mirror = size_mirror(pair, mirror_length)
         gain = amplifier(pair, mirror, "tt", "full", VIN["tt"] - PAIR_VG)["gain"]
-        candidates.append({"pair": pair, "mirror": mirror, "gain": gain})
-
-    # the FB node sees about half the pair's gate capacitance while the pair is balanced
-    light = [c for c in candidates if c["pair"]["gate"] / 2 <= FB_LOAD] or candidates
-    meeting = [c for c in light if decibels(c["gain"]) >= AMPLIFIER_GAIN]
-    chosen = meeting[0] if meeting else max(light, key=lambda c: c["gain"])
-    return chosen, candidates
+        options.append({"pair": pair, "mirror": mirror, "gain": gain})
+    return options
 
 
-# bias, tail and divider
+# bias and divider
 
-def size_unit():
-    need = BIAS_CURRENT / table("nfet_01v8", "tt").id_w(UNIT_GMID, UNIT_LENGTH, 0.2)
-    return {"l": UNIT_LENGTH, "width": round_up(need, GRID), "gmid": UNIT_GMID}
-
-
-def bias_difference(tb, unit, current):
-    vgs1 = diode_vgs(tb, current, unit["width"], unit["l"])
-    vgs2 = tb.vgs_at_density(current / (BIAS_RATIO * unit["width"]), unit["l"], 0.4)
-    return (vgs1 - vgs2) / (1 + eta(tb, vgs2, unit["l"], 0.4)), vgs1, vgs2
+def bias_difference(curves, unit, current):
+    vgs1 = diode_vgs(curves, current, unit["width"], unit["l"])
+    vgs2 = curves.vgs_at_density(current / (BIAS_RATIO * unit["width"]), unit["l"], 0.4)
+    return (vgs1 - vgs2) / (1 + eta(curves, vgs2, unit["l"], 0.4)), vgs1, vgs2
 
 
-def size_bias(unit):
+def size_bias(unit, length, pmos):
     tt = table("nfet_01v8", "tt")
     difference, vgs1, vgs2 = bias_difference(tt, unit, BIAS_CURRENT)
     ohms = difference / BIAS_CURRENT
     slope = tt.slope_factor(unit["l"], 0.4)
-    length = resistor_length(ohms)
-    segments = math.ceil(length / SEGMENT_LIMIT)
-    segment = round_up(resistor_length(ohms / segments), GRID)
 
     currents = {}
     for corner, (section, temp) in RESISTOR_CORNER.items():
-        drawn = resistance(segment, section, temp) * segments
-        tb = table("nfet_01v8", corner)
-        currents[corner] = (drawn, brentq(lambda i: bias_difference(tb, unit, i)[0] - i * drawn,
-                                          0.02e-6, 20e-6, xtol=1e-12))
+        drawn_ohms = resistance(length, section, temp)
+        curves = table("nfet_01v8", corner)
+        currents[corner] = (drawn_ohms, brentq(lambda i: bias_difference(curves, unit, i)[0] - i * drawn_ohms,
+                                               0.02e-6, 20e-6, xtol=1e-12))
 
-    p_need = BIAS_CURRENT / table("pfet_01v8", "tt").id_w(BIAS_P_GMID, unit["l"], 0.6)
+    gmid_width = round_up(BIAS_CURRENT / table("pfet_01v8", "tt").id_w(BIAS_PMOS_GMID, pmos["l"], 0.6), GRID)
+    cold = table("pfet_01v8", "ss_cold")
+    cold_current = currents["ss_cold"][1]
     return {"vgs1": vgs1, "vgs2": vgs2, "ohms": ohms, "slope": slope,
             "formula": beta_multiplier_resistance(slope, 27.0, BIAS_RATIO, BIAS_CURRENT),
-            "length": length, "segments": segments, "segment": segment, "currents": currents,
-            "p_width": round_up(p_need, GRID)}
+            "length": round_up(resistor_length(ohms), GRID), "currents": currents,
+            "pmos_gmid_width": gmid_width,
+            "pmos_vsg": diode_vgs(cold, cold_current, pmos["width"], pmos["l"]),
+            "pmos_vsg_gmid": diode_vgs(cold, cold_current, gmid_width, pmos["l"]),
+            "unit_gmid": tt.at("gm_id", vgs1, unit["l"], vgs1),
+            "unit_gmid_top": tt.gmid_max(unit["l"], 0.6)}
 
 
-def size_divider():
-    unit = DIVIDER_RESISTANCE / DIVIDER_SEGMENTS
-    length = round_up(resistor_length(unit), GRID)
-    currents = {corner: VOUT / (resistance(length, *RESISTOR_CORNER[corner]) * DIVIDER_SEGMENTS)
+def size_divider(segments, length):
+    unit = DIVIDER_RESISTANCE / segments
+    currents = {corner: VOUT / (resistance(length, *RESISTOR_CORNER[corner]) * segments)
                 for corner in RESISTOR_CORNER}
-    return {"unit": unit, "length": length, "currents": currents}
+    return {"unit": unit, "length": round_up(resistor_length(unit), GRID), "drawn": resistance(length),
+            "currents": currents}
 
 
 # compensation
 
-def size_compensation(design):
-    slope = table(PASS_DEVICE, "tt").slope_factor(design["pass"]["l"], VIN["tt"] - VOUT)
+def size_compensation(design, capacitance):
+    pass_device = design["pass"]
+    slope = table(pass_device["device"], "tt").slope_factor(pass_device["l"], VIN["tt"] - VOUT)
+    track, rz = design["track"], design["rz"]
+    ratio = pass_device["width"] / design["replica"]["width"]
+
+    # weak inversion: gds of Rz at VDS 0 is its W/L over the diode's times the diode current over UT
+    scale = ratio * track["width"] / track["l"] * rz["l"] / slope
     modes = {}
     for mode in ("eco", "full"):
         gm = amplifier(design["pair"], design["mirror"], "tt", mode, VIN["tt"] - PAIR_VG)["gm"]
         exact = FEEDBACK * gm / (2 * math.pi * UGF[mode])
-        cc = round_up(exact, CC_STEP)
-        modes[mode] = {"gm": gm, "exact": exact, "cc": cc, "ratio": slope * (1 + COUT / cc),
+        cc = capacitance["cc"][mode]
+        product = 1 + capacitance["cout"] / cc
+        modes[mode] = {"gm": gm, "exact": exact, "rule": round_up(exact, CC_STEP), "cc": cc, "product": product,
+                       "width": scale / product, "estimate": scale / design["rz_width"][mode],
                        "slew": cc * SLEW_SWING / TAIL_CURRENT[mode]}
-    return {"slope": slope, "modes": modes}
+    return {"slope": slope, "ratio": ratio, "modes": modes}
 
 
-def output_pole(point, cc):
-    c1 = point["cgg"]
-    return point["gm"] * cc / (2 * math.pi * (c1 * COUT + cc * (c1 + COUT)))
+# sizes of the drawn design
+
+def mos(item):
+    return {"width": item.width * item.multiplier, "l": item.length, "device": item.model}
 
 
-# operating points
-
-BRANCHES = {
-    "amplifier, FB side": [("mirror_diode", "vin", "nd"), ("pair_fb", "nd", "tail"), ("tail", "tail", "vss")],
-    "amplifier, VG side": [("mirror_out", "vin", "vg"), ("pair_ref", "vg", "tail"), ("tail", "tail", "vss")],
-    "pass device": [("pass", "vin", "vout")],
-    "bias, diode side": [("bias_p1", "vin", "bias1"), ("bias_n1", "bias1", "vss")],
-    "bias, resistor side": [("bias_p2", "vin", "bias2"), ("bias_n2", "bias2", "rbias")],
-}
-
-
-def operating_point(design, corner, mode, load):
-    vin = VIN[corner]
-    pass_device, pair, mirror, unit, bias = (design[k] for k in ("pass", "pair", "mirror", "unit", "bias"))
-    point = pass_point(PASS_DEVICE, corner, load, pass_device["width"], pass_device["l"])
-    if point["vg"] is None:
-        return {"pass": point, "regulated": False}
-
-    amp = amplifier(pair, mirror, corner, mode, point["vg"])
-    n = table("nfet_01v8_lvt", corner)
-    p = table("pfet_01v8", corner)
-    u = table("nfet_01v8", corner)
-    floor = n.vds_grid[0]
-    unit_vgs = diode_vgs(u, BIAS_CURRENT, unit["width"], unit["l"])
-    bias_vsg = diode_vgs(p, BIAS_CURRENT, bias["p_width"], unit["l"])
-    rbias = BIAS_CURRENT * bias["ohms"]
-    pair_vgs_fb = n.vgs_at_density(PAIR_CURRENT[mode] / pair["width"], pair["l"], max(amp["node"] - amp["tail"], floor))
-
-    voltages = {"vin": vin, "vss": 0.0, "vout": VOUT, "vg": point["vg"], "nd": amp["node"], "tail": amp["tail"],
-                "bias1": unit_vgs, "bias2": vin - bias_vsg, "rbias": rbias}
-    vdsat = {
-        "pass": point["vdsat"],
-        "mirror_diode": p.at("vdsat", amp["vsg"], mirror["l"], amp["vsg"]),
-        "mirror_out": p.at("vdsat", amp["vsg"], mirror["l"], max(vin - point["vg"], floor)),
-        "pair_fb": n.at("vdsat", pair_vgs_fb, pair["l"], max(amp["node"] - amp["tail"], floor)),
-        "pair_ref": n.at("vdsat", amp["vgs_out"], pair["l"], amp["vds"]),
-        "tail": u.at("vdsat", unit_vgs, unit["l"], max(amp["tail"], floor)),
-        "bias_p1": p.at("vdsat", bias_vsg, unit["l"], max(vin - unit_vgs, floor)),
-        "bias_p2": p.at("vdsat", bias_vsg, unit["l"], bias_vsg),
-        "bias_n1": u.at("vdsat", unit_vgs, unit["l"], unit_vgs),
-        "bias_n2": u.at("vdsat", unit_vgs, unit["l"], max(vin - bias_vsg - rbias, floor)),
-    }
-    pass_gain = point["gm"] / (point["gds"] + 1 / DIVIDER_RESISTANCE)
-    return {"regulated": True, "voltages": voltages, "vdsat": vdsat, "pass": point, "amplifier": amp,
-            "pass_gain": pass_gain, "loop": FEEDBACK * amp["gain"] * pass_gain}
+def collect(groups, points):
+    per_side = {"width": total_width(groups["pair_fb"]), "l": groups["pair_fb"][0].length}
+    design = {"pass": mos(groups["pass"][0]), "pair": per_side, "mirror": mos(groups["mirror"][0]),
+              "unit": mos(groups["bias_unit"][0]), "track": mos(groups["track"][0]), "rz": mos(groups["rz"][0]),
+              "replica": mos(groups["replica"][0]), "bias_pmos": mos(groups["bias_pmos"][0])}
+    switched = total_width(groups.get("rz_switched", []))
+    design["rz_width"] = {"full": design["rz"]["width"], "eco": design["rz"]["width"] + switched}
+    tt = points["tt"][("full", LOAD_MAX)]
+    capacitance = {name: sum(tt[op.capacitance(item)] for item in groups[name])
+                   for name in ("cc_fixed", "cc_switched", "cff", "cout")}
+    capacitance["cc"] = {"full": capacitance["cc_fixed"],
+                         "eco": capacitance["cc_fixed"] + capacitance["cc_switched"]}
+    design["capacitance"] = capacitance
+    design["bias_r_length"] = groups["bias_r"][0].length
+    design["bias"] = size_bias(design["unit"], design["bias_r_length"], design["bias_pmos"])
+    design["segments"] = len(groups["divider"])
+    design["segment"] = groups["divider"][0].length
+    design["divider"] = size_divider(design["segments"], design["segment"])
+    design["compensation"] = size_compensation(design, capacitance)
+    return design
 
 
-def design():
-    result = {"pass": size_pass(), "dropout": size_pass(vsg=VOUT + DROPOUT - VG_FLOOR)}
-    chosen, candidates = choose_pair()
-    result.update(pair=chosen["pair"], mirror=chosen["mirror"], candidates=candidates)
-    result["unit"] = size_unit()
-    result["bias"] = size_bias(result["unit"])
-    result["divider"] = size_divider()
-    result["compensation"] = size_compensation(result)
-    return result
+def block_rows(devices, groups, design, points):
+    pass_device, pair, mirror, unit = design["pass"], design["pair"], design["mirror"], design["unit"]
+    bias, divider, compensation = design["bias"], design["divider"], design["compensation"]
+    capacitance, modes = design["capacitance"], design["compensation"]["modes"]
+    every = [(mode, values) for corner in points.values() for (mode, _), values in corner.items()]
+    rows = []
+
+    def add(block, name, value, rule, verdict, reason):
+        members = groups[name]
+        rows.append((block, name, models(members), shape(members), value, rule, verdict, reason))
+
+    def add_mos(block, name, rule, reason, total=""):
+        members = groups[name]
+        width = total_width(members) if total else members[0].width * members[0].multiplier
+        rule = None if rule is None else round_up(rule, GRID)
+        add(block, name, f"{width:g} {total}".rstrip(), "" if rule is None else f"{rule:.3g}",
+            "" if rule is None else agreement(width, rule), reason)
+
+    def add_resistor(block, name, rule, reason):
+        length = groups[name][0].length
+        add(block, name, f"{length:g} ({engineering(resistance(length), 'Ohm')})",
+            f"{rule:.1f} ({engineering(resistance(rule), 'Ohm')})", agreement(length, rule), reason)
+
+    # pass device
+    chosen = size_pass(pass_device["l"], pass_device["device"])
+    lvt = size_pass(0.35, "pfet_01v8_lvt")
+    vg_cold = pass_gate_voltage(pass_device["device"], pass_device["width"], pass_device["l"], VIN_MIN)
+    vg_dropout = pass_gate_voltage(pass_device["device"], pass_device["width"], pass_device["l"], VOUT + DROPOUT)
+    leakage = pass_leakage(pass_device["device"], pass_device["width"], pass_device["l"])
+    add_mos("pass", "pass", chosen["width"],
+            f"{pass_device['device']} at {pass_device['l']:g} um: 5 mA at ss, VSD {DROPOUT:g} V, VIN {VIN_MIN:g} V "
+            f"with VG {vg_cold:.3f} V at the drawn width ({chosen['width']:g} um for VG {PASS_VG:g} V), and VG "
+            f"{vg_dropout:.3f} V at VIN = VOUT + {DROPOUT:g} V; leaks {engineering(leakage, 'A')} at ff_hot, where "
+            f"pfet_01v8_lvt of the same strength ({lvt['width']:g} x 0.35) leaks {engineering(lvt['leakage'], 'A')}")
+
+    # error amplifier
+    cold = table("nfet_01v8_lvt", "ss_cold")
+    vgs, _ = pair_vgs(cold, PAIR_CURRENT["full"], pair["width"], pair["l"], PAIR_VDS)
+    rule = size_pair(pair["l"])
+    tt = table("nfet_01v8_lvt", "tt")
+    gmids = {mode: tt.at("gm_id", tt.vgs_at_density(PAIR_CURRENT[mode] / pair["width"], pair["l"], 0.4),
+                         pair["l"], 0.4) for mode in ("eco", "full")}
+    for name in ("pair_fb", "pair_ref"):
+        add_mos("amplifier", name, rule["width"],
+                f"two halves a side for the common-centroid quad; lvt and wide: VGS {vgs:.3f} V at 20 uA, ss_cold, "
+                f"with body effect, leaves a {(VCM - vgs) * 1e3:.0f} mV tail at 0.6 V common mode "
+                f"({rule['width']:.0f} um a side for {TAIL_HEADROOM * 1e3:.0f} mV); gm/ID {gmids['eco']:.1f} eco, "
+                f"{gmids['full']:.1f} full at tt", total="a side")
+    mirror_rule = size_mirror(pair, mirror["l"])
+    mirror_vsg = diode_vgs(table("pfet_01v8", "ss_cold"), PAIR_CURRENT["full"], mirror["width"], mirror["l"])
+    add_mos("amplifier", "mirror", mirror_rule["width"],
+            f"mirror load on VIN, so VG follows input ripple; VSG {mirror_vsg:.3f} V at ss_cold, 20 uA, under the "
+            f"{mirror_rule['limit']:.3f} V limit (the lowest gm/ID from {MIRROR_GMIDS[0]:g} that fits gives "
+            f"{mirror_rule['width']:g} um)")
+    eco_units = round(TAIL_CURRENT["eco"] / BIAS_CURRENT)
+    mode_units = round(TAIL_CURRENT["full"] / BIAS_CURRENT) - eco_units
+    add_mos("amplifier", "tail", eco_units * unit["width"], f"{eco_units} units of the bias give 2 uA")
+    add_mos("amplifier", "leg", mode_units * unit["width"], f"MODE leg, {mode_units} units more for 40 uA in full")
+    add_mos("amplifier", "leg_switch", None, "connects the MODE leg in full")
+    add_mos("amplifier", "vg_off", None, "EN low pulls VG to VIN")
+
+    # slew boost
+    sense_rule = mirror["width"] / 8 * groups["boost_sense"][0].length / mirror["l"]
+    add_mos("slew boost", "boost_sense", sense_rule, "copies 1/8 of the mirror diode's current")
+    sink_rule = unit["width"] / 16 * groups["boost_sink"][0].length / unit["l"]
+    add_mos("slew boost", "boost_sink", sink_rule,
+            "1/16 unit sink, so the pull-down turns on once the diode side carries under a quarter of its share")
+    add_mos("slew boost", "boost_inverter", None, "long, keeps the crossing current small while the sense node "
+                                                  "moves slowly")
+    add_mos("slew boost", "boost", None, "pull-down on VG")
+    add_mos("slew boost", "boost_enable", None, "EN switch of the pull-down")
+
+    # bias and start-up
+    bias_id = op.device(devices, op.BIAS_DIODE).op("id")
+    add_mos("bias", "bias_unit", None,
+            f"near weak inversion at 0.5 uA, so its VGS tracks the tails: gm/ID {bias['unit_gmid']:.1f} at tt "
+            f"(weak-inversion top {bias['unit_gmid_top']:.1f})")
+    add_mos("bias", "bias_k", BIAS_RATIO * unit["width"], f"beta multiplier, K = {BIAS_RATIO}", total="in all")
+    length = groups["bias_r"][0].length
+    current_tt = abs(points["tt"][("eco", LEAST_LOAD)][bias_id])
+    add_resistor("bias", "bias_r", bias["length"],
+                 f"n UT ln {BIAS_RATIO} / 0.5 uA is {engineering(bias['formula'], 'Ohm')} (n {bias['slope']:.2f}); "
+                 f"dVGS/(1 + gmbs/gm) from the table gives {engineering(bias['ohms'], 'Ohm')}; trimmed in simulation, "
+                 f"the drawn length gives {engineering(current_tt, 'A')} at tt")
+    add_mos("bias", "bias_pmos", None,
+            f"wide pmos mirror keeps VSG low at 1.62 V and -40 C: {bias['pmos_vsg']:.3f} V at ss_cold, against "
+            f"{bias['pmos_vsg_gmid']:.3f} V at the {bias['pmos_gmid_width']:g} um of gm/ID {BIAS_PMOS_GMID:g}")
+    weak_id = op.device(devices, op.PULL_UP).op("id")
+    outweigh = min(2 * abs(values[bias_id]) / abs(values[weak_id]) for _, values in every)
+    add_mos("start-up", "weak", None,
+            "long pmos pulls the sense node up while the core is off; three 8 um in series, as one 24 um device "
+            "falls in a bin whose ss model card is invalid")
+    add_mos("start-up", "copy", 2 * unit["width"],
+            f"two units, so the copy outweighs the pull-up threefold at every corner: twice the bias current is "
+            f"{outweigh:.2f} times the pull-up's at the worst operating point")
+    add_mos("start-up", "kick", None, "pulls pbias down while the sense node is high")
+    add_mos("start-up", "bias_off", None, "disable")
+    add_mos("logic", "inverters", None, "enable and mode inverters")
+
+    # compensation
+    rz, track = groups["rz"][0], groups["track"][0]
+    products = [op.compensation(devices, values, mode)["product"] for mode, values in every]
+    add_mos("compensation", "rz", None,
+            f"nulling resistor, triode lvt pmos from VOUT to x in its own n-well with body at VOUT; Rz gm "
+            f"{min(products):.1f} to {max(products):.1f} over the operating points, {modes['eco']['estimate']:.1f} "
+            f"eco and {modes['full']['estimate']:.1f} full by the weak-inversion estimate, where the zero on the "
+            f"output pole needs {modes['eco']['product']:.1f} eco ({modes['eco']['width']:.0f} um in all by that "
+            f"estimate) and {modes['full']['product']:.1f} full ({modes['full']['width']:.0f} um)")
+    if "rz_switched" in groups:
+        add_mos("compensation", "rz_switched", rz.width * capacitance["cc_switched"] / capacitance["cc_fixed"],
+                "nulling resistor of the eco capacitor, on Rz's gate; W in the ratio of the capacitors keeps the "
+                "two time constants equal")
+    matched = track.model == rz.model and track.length == rz.length
+    add("compensation", "track", f"{track.width:g}", "Rz's device and L", "agrees" if matched else "differs",
+        "tracking diode, matched to the nulling resistor and fed from VOUT")
+    add_mos("compensation", "replica", pass_device["width"] / REPLICA_RATIO,
+            f"replica of the pass device at 1/{REPLICA_RATIO} of its width, gate VG, source VIN")
+    replica_vsd = [op.compensation(devices, values, mode)["replica_vsd"] for mode, values in every]
+    add_mos("compensation", "cascode", None,
+            f"gate at VREF puts the replica drain near VOUT: {min(replica_vsd) * 1e3:+.0f} to "
+            f"{max(replica_vsd) * 1e3:+.0f} mV from VOUT over the operating points")
+    add_mos("compensation", "fold", groups["fold"][1].width * groups["fold"][1].multiplier,
+            "fold the replica current into a sink under the tracking diode, 1:1")
+    add("compensation", "cc_fixed", engineering(capacitance["cc_fixed"], "F"),
+        engineering(modes["full"]["rule"], "F"), agreement(capacitance["cc_fixed"], modes["full"]["rule"]),
+        f"miller capacitor, always in circuit, the Cc of full; rule {FEEDBACK:g} gm1 / (2 pi "
+        f"{engineering(UGF['full'], 'Hz')}) at tt")
+    add("compensation", "cc_switched", f"eco {engineering(modes['eco']['cc'], 'F')}",
+        f"eco {engineering(modes['eco']['rule'], 'F')}", agreement(modes["eco"]["cc"], modes["eco"]["rule"]),
+        f"miller capacitor added in eco; rule {FEEDBACK:g} gm1 / (2 pi {engineering(UGF['eco'], 'Hz')}) at tt "
+        f"for the sum")
+    add_mos("compensation", "cc_switch", None, "connect the eco capacitor")
+    add_mos("compensation", "park", None, "holds the parked plate at VG in full, so reconnecting it shares no charge")
+
+    # divider and output
+    segments = len(groups["divider"])
+    add_resistor("divider", "divider", divider["length"],
+                 f"{segments // 2} segments of {engineering(divider['unit'], 'Ohm')} a half for "
+                 f"{engineering(DIVIDER_RESISTANCE, 'Ohm')}; {engineering(divider['drawn'] * segments, 'Ohm')} "
+                 f"as drawn")
+    fb_load = pair_gate(pair["width"], pair["l"]) / 2
+    add("divider", "cff", engineering(capacitance["cff"], "F"), engineering(fb_load, "F"),
+        agreement(capacitance["cff"], fb_load),
+        "feed-forward capacitor across the upper half, near the FB node's own capacitance (rule: half the FB side's "
+        "gate capacitance at tt, full; the divider's own poly capacitance is left out)")
+    units = math.ceil(COUT / (capacitance["cout"] / len(groups["cout"])) - 1e-9)
+    add("output", "cout", engineering(capacitance["cout"], "F"), f"{units} units",
+        agreement(len(groups["cout"]), units), f"{engineering(COUT, 'F')} of mim units, bottom plate on VSS")
+    return rows
 
 
 # printing
@@ -359,135 +570,85 @@ def print_table(title, header, rows):
     print()
 
 
-def size_text(value):
-    return f"{value:.3g}" if value < 100 else f"{value:.0f}"
+def print_blocks(rows, source):
+    print_table(f"block sizes as drawn in {source} (W/L in um, resistors and capacitors W x L; value is the W of one "
+                f"device, or of a whole side or set where marked, the length of a resistor segment, or C at tt; rule "
+                f"is the figure that the reason gives)",
+                ("block", "device", "type", "drawn", "value", "rule", "", "reason"), rows)
 
 
-def fingers_text(device):
-    return f"{device['fingers']} x {device['finger']:g}"
-
-
-def print_blocks(d):
-    pass_device, pair, mirror, unit, bias, divider = (d[k] for k in ("pass", "pair", "mirror", "unit", "bias", "divider"))
-    modes = d["compensation"]["modes"]
-    cold = amplifier(pair, mirror, "ss_cold", "full", VIN_MIN - PAIR_VG)
-    n = table("nfet_01v8_lvt", "tt")
-    gmids = {mode: n.at("gm_id", n.vgs_at_density(PAIR_CURRENT[mode] / pair["width"], pair["l"], 0.4), pair["l"], 0.4)
-             for mode in ("eco", "full")}
-    u = table("nfet_01v8", "ss_cold")
-    tail_vdsat = u.at("vdsat", diode_vgs(u, BIAS_CURRENT, unit["width"], unit["l"]), unit["l"], TAIL_HEADROOM)
-    eco_units = round(TAIL_CURRENT["eco"] / BIAS_CURRENT)
-    mode_units = round(TAIL_CURRENT["full"] / BIAS_CURRENT) - eco_units
-    limit = LEAKAGE_SHARE * LEAST_LOAD
-    verdict = "ok" if pass_device["leakage"] <= limit else "FAILS"
-    small, large = sorted(modes, key=lambda m: modes[m]["cc"])
-
-    rows = [
-        ("pass", PASS_DEVICE, fingers_text(pass_device), size_text(pass_device["width"]), f"{pass_device['l']:g}",
-         f"5 mA at VSD {DROPOUT:g} V, |VGS| {pass_device['vsg']:.2f} V: {pass_device['need']['ss_cold']:.0f} um at "
-         f"ss_cold, {pass_device['need']['ss_hot']:.0f} um at ss_hot; leakage at ff_hot "
-         f"{engineering(pass_device['leakage'], 'A')} {verdict} (limit {engineering(limit, 'A')})"),
-        ("pair_fb, pair_ref", "nfet_01v8_lvt", fingers_text(pair), size_text(pair["width"]), f"{pair['l']:g}",
-         f"tail {cold['tail'] * 1e3:.0f} mV at ss_cold, 20 uA (pair VGS {cold['vgs']:.3f} V with body effect); "
-         f"gm/ID {gmids['eco']:.1f} eco, {gmids['full']:.1f} full at tt; L of most gain with FB load "
-         f"under {engineering(FB_LOAD, 'F')}"),
-        ("mirror_diode, mirror_out", "pfet_01v8", fingers_text(mirror), size_text(mirror["width"]),
-         f"{mirror['l']:g}",
-         f"gm/ID {mirror['gmid']:g} at tt, 20 uA: VSG {mirror['vsg']:.3f} V at ss_cold, limit {mirror['limit']:.3f} V "
-         f"(1.62 V less tail, pair vdsat, {HEADROOM * 1e3:.0f} mV); long for matching"),
-        ("tail_eco", "nfet_01v8", f"{eco_units} units", size_text(eco_units * unit["width"]), f"{unit['l']:g}",
-         f"2 uA from the 0.5 uA unit; vdsat {tail_vdsat * 1e3:.0f} mV at ss_cold under the "
-         f"{TAIL_HEADROOM * 1e3:.0f} mV tail"),
-        ("tail_mode", "nfet_01v8", f"{mode_units} units", size_text(mode_units * unit["width"]), f"{unit['l']:g}",
-         "MODE leg, 38 uA more for 40 uA in full"),
-        ("bias_n1", "nfet_01v8", "1 unit", size_text(unit["width"]), f"{unit['l']:g}",
-         f"0.5 uA at gm/ID {unit['gmid']:g} at tt (weak inversion); the tail's unit"),
-        ("bias_n2", "nfet_01v8", f"{BIAS_RATIO} units", size_text(BIAS_RATIO * unit["width"]), f"{unit['l']:g}",
-         f"K = {BIAS_RATIO}"),
-        ("bias_p1, bias_p2", "pfet_01v8", "1", size_text(bias["p_width"]), f"{unit['l']:g}",
-         f"0.5 uA at gm/ID {BIAS_P_GMID:g} at tt"),
-        ("bias_r", "res_high_po", f"{bias['segments']} x {bias['segment']:g}", f"{RESISTOR_WIDTH:g}",
-         f"{bias['segments'] * bias['segment']:.1f}",
-         f"{engineering(bias['ohms'], 'Ohm')} for 0.5 uA, one piece {bias['length']:.1f} um long; dVGS/(1 + gmbs/gm) "
-         f"from the table (n UT ln K / I gives {engineering(bias['formula'], 'Ohm')}, n {bias['slope']:.2f})"),
-        ("divider", "res_high_po", f"{DIVIDER_SEGMENTS} x {divider['length']:g}", f"{RESISTOR_WIDTH:g}",
-         f"{divider['length'] * DIVIDER_SEGMENTS:.0f}",
-         f"{engineering(DIVIDER_RESISTANCE, 'Ohm')} for {engineering(DIVIDER_CURRENT, 'A')} at 1.2 V, "
-         f"{DIVIDER_SEGMENTS // 2} segments of {engineering(divider['unit'], 'Ohm')} a half"),
-        ("cc_fixed", "cap_mim_m3_1", "", engineering(modes[small]["cc"], "F"), "",
-         f"Cc of {small}, always in circuit"),
-        ("cc_switched", "cap_mim_m3_1", "", engineering(modes[large]["cc"] - modes[small]["cc"], "F"), "",
-         f"added in {large} for Cc {engineering(modes[large]['cc'], 'F')}"),
-    ]
-    print_table("block sizes (W and L in um; resistors W x L; capacitors in the W column)",
-                ("device", "type", "fingers", "W", "L", "reason"), rows)
-
-
-def print_pass(d):
+def print_pass(design):
+    pass_device = design["pass"]
     rows = []
     for device in ("pfet_01v8_lvt", "pfet_01v8"):
         for l in table(device, "tt").l:
-            if l < PASS_LENGTH:
+            if l < PASS_SHORTEST:
                 continue
-            briefed = size_pass(l, device)
-            at_dropout = size_pass(l, device, VOUT + DROPOUT - VG_FLOOR)
-            rows.append((device, f"{l:g}", f"{briefed['width']:.0f}", engineering(briefed["leakage"], "A"),
-                         f"{at_dropout['width']:.0f}", engineering(at_dropout["leakage"], "A"),
-                         engineering(briefed["gate"], "F")))
-    print_table(f"pass device options: W for 5 mA at VSD {DROPOUT:g} V at ss_cold and ss_hot with |VGS| "
-                f"{VIN_MIN - VG_FLOOR:.2f} V (VIN 1.62 V) and {VOUT + DROPOUT - VG_FLOOR:.2f} V (VIN = VOUT + "
-                f"dropout); leakage at ff_hot, VGS 0, VDS {VIN_MAX - VOUT:.2f} V; Cgg at tt, |VGS| 1 V",
-                ("device", "L", "W 1.37 V", "leakage", "W 1.15 V", "leakage", "Cgg"), rows)
+            option = size_pass(l, device)
+            mark = "drawn L" if device == pass_device["device"] and l == pass_device["l"] else ""
+            rows.append((device, f"{l:g}", f"{option['need']['ss_cold']:.0f}", f"{option['need']['ss_hot']:.0f}",
+                         f"{option['width']:.0f}", engineering(option["leakage"], "A"),
+                         engineering(option["gate"], "F"), mark))
+    print_table(f"pass device options: W for 5 mA at VSD {DROPOUT:g} V with VG {PASS_VG:g} V at VIN {VIN_MIN:g} V, "
+                f"in pairs of {FINGER:g} um fingers; leakage at ff_hot, VGS 0, VDS {VIN_MAX - VOUT:.2f} V; Cgg at tt, "
+                f"|VGS| 1 V",
+                ("device", "L", "W ss_cold", "W ss_hot", "W", "leakage", "Cgg", ""), rows)
 
     rows = []
-    modes = d["compensation"]["modes"]
+    capacitance = design["capacitance"]
     for load in PASS_LOADS:
-        point = pass_point(PASS_DEVICE, "tt", load, d["pass"]["width"], d["pass"]["l"])
+        point = pass_point(pass_device["device"], "tt", load, pass_device["width"], pass_device["l"])
         cells = [engineering(load, "A"), f"{point['vsg']:.3f}", f"{point['gm'] / point['current']:.1f}",
                  engineering(point["gm"], "S"), engineering(point["gds"], "S"),
                  f"{decibels(point['gm'] / point['gds']):.1f}", engineering(point["cgg"], "F")]
         for mode in ("eco", "full"):
-            cc = modes[mode]["cc"]
-            cells.append(f"{engineering(output_pole(point, cc), 'Hz')}, {engineering((1 + COUT / cc) / point['gm'], 'Ohm')}")
+            cells.append(engineering((1 + capacitance["cout"] / capacitance["cc"][mode]) / point["gm"], "Ohm"))
         rows.append(cells)
-    print_table(f"pass device at tt, VIN 1.8 V, VSD {VIN['tt'] - VOUT:.1f} V ({d['pass']['width']:.0f} x "
-                f"{d['pass']['l']:g} um, current = load + {engineering(DIVIDER_CURRENT, 'A')} divider); output pole "
-                f"after pole splitting and the Rz that puts the zero on it",
-                ("load", "VSG V", "gm/ID", "gm", "gds", "gm/gds dB", "Cgg", "eco pole, Rz", "full pole, Rz"), rows)
+    print_table(f"pass device at tt, VIN 1.8 V, VSD {VIN['tt'] - VOUT:.1f} V ({pass_device['width']:g} x "
+                f"{pass_device['l']:g} um, current = load + {engineering(DIVIDER_CURRENT, 'A')} divider); the Rz "
+                f"that puts the zero on the output pole, (1 + Cout/Cc)/gm",
+                ("load", "VSG V", "gm/ID", "gm", "gds", "gm/gds dB", "Cgg", "Rz eco", "Rz full"), rows)
 
 
-def print_amplifier(d):
+def print_amplifier(design):
     rows = []
-    for c in d["candidates"]:
-        mark = "chosen" if c["pair"]["l"] == d["pair"]["l"] else ""
-        rows.append((f"{c['pair']['l']:g}", f"{c['pair']['width']:.0f}", engineering(c["pair"]["gate"], "F"),
-                     f"{c['mirror']['width']:.3g}", f"{decibels(c['gain']):.1f}", mark))
-    print_table(f"input pair options: W for a {TAIL_HEADROOM * 1e3:.0f} mV tail at ss_cold, 20 uA; mirror L "
-                f"{MIRROR_LENGTH:g} um; gain at tt, full, VG = VIN - {PAIR_VG:g} V; target {AMPLIFIER_GAIN:g} dB",
+    for option in pair_options(design["mirror"]["l"]):
+        mark = "drawn L" if option["pair"]["l"] == design["pair"]["l"] else ""
+        rows.append((f"{option['pair']['l']:g}", f"{option['pair']['width']:.0f}",
+                     engineering(option["pair"]["gate"], "F"), f"{option['mirror']['width']:.3g}",
+                     f"{decibels(option['gain']):.1f}", mark))
+    print_table(f"input pair options: W a side for a {TAIL_HEADROOM * 1e3:.0f} mV tail at ss_cold, 20 uA; mirror L "
+                f"{design['mirror']['l']:g} um; gain at tt, full, VG = VIN - {PAIR_VG:g} V; target "
+                f"{AMPLIFIER_GAIN:g} dB",
                 ("pair L", "pair W", "pair Cgg", "mirror W", "gain dB", ""), rows)
 
     rows = []
     for corner in ("tt", "ss_cold", "ff_hot"):
         for mode in ("eco", "full"):
-            f = amplifier(d["pair"], d["mirror"], corner, mode, VIN[corner] - PAIR_VG)
-            rows.append((corner, mode, engineering(PAIR_CURRENT[mode], "A"), f"{f['vgs']:.3f}",
-                         f"{f['tail'] * 1e3:.0f}", f"{f['vsg']:.3f}", engineering(f["gm"], "S"),
-                         f"{decibels(f['gain']):.1f}"))
-    print_table(f"error amplifier at VG = VIN - {PAIR_VG:g} V (pair VGS with body effect)",
+            stage = amplifier(design["pair"], design["mirror"], corner, mode, VIN[corner] - PAIR_VG)
+            rows.append((corner, mode, engineering(PAIR_CURRENT[mode], "A"), f"{stage['vgs']:.3f}",
+                         f"{stage['tail'] * 1e3:.0f}", f"{stage['vsg']:.3f}", engineering(stage["gm"], "S"),
+                         f"{decibels(stage['gain']):.1f}"))
+    print_table(f"error amplifier as drawn ({design['pair']['width']:g}/{design['pair']['l']:g} a side, mirror "
+                f"{design['mirror']['width']:g}/{design['mirror']['l']:g}) from the tables at VG = VIN - "
+                f"{PAIR_VG:g} V, plan currents (pair VGS with body effect)",
                 ("corner", "mode", "per side", "pair VGS V", "tail mV", "mirror VSG V", "gm", "gain dB"), rows)
 
 
-def print_bias(d):
-    bias, divider = d["bias"], d["divider"]
+def print_bias(design, devices, points):
+    bias, divider = design["bias"], design["divider"]
+    bias_id = op.device(devices, op.BIAS_DIODE).op("id")
     rows = []
     for corner, (ohms, current) in bias["currents"].items():
         section, temp = RESISTOR_CORNER[corner]
+        simulated = abs(points[corner][("eco", LEAST_LOAD)][bias_id])
         rows.append((corner, section, f"{temp:g}", engineering(ohms, "Ohm"), engineering(current, "A"),
-                     engineering(current * TAIL_CURRENT["eco"] / BIAS_CURRENT, "A"),
+                     engineering(simulated, "A"), engineering(simulated * TAIL_CURRENT["eco"] / BIAS_CURRENT, "A"),
                      engineering(divider["currents"][corner], "A")))
-    print_table(f"bias and divider over corners (bias R {bias['segments']} x {bias['segment']:g} um; dVGS "
-                f"{(bias['vgs1'] - bias['vgs2']) * 1e3:.1f} mV at tt)",
-                ("corner", "res", "temp C", "bias R", "bias current", "eco tail", "divider current"), rows)
+    print_table(f"bias and divider over corners (bias R {design['bias_r_length']:g} um; dVGS "
+                f"{(bias['vgs1'] - bias['vgs2']) * 1e3:.1f} mV at tt; op is the operating point of the netlist)",
+                ("corner", "res", "temp C", "bias R", "bias current", "op", "eco tail from op", "divider current"),
+                rows)
 
     offset, slope = resistor_fit()
     print(f"res_high_po, w {RESISTOR_WIDTH:g} um, tt, 27 C: {slope:.1f} Ohm per um of length "
@@ -495,65 +656,120 @@ def print_bias(d):
     print()
 
 
-def print_compensation(d):
-    comp = d["compensation"]
-    rows = [(mode, engineering(UGF[mode], "Hz"), engineering(m["gm"], "S"), engineering(m["exact"], "F"),
-             engineering(m["cc"], "F"), f"{m['ratio']:.1f}", f"{m['slew'] * 1e6:.1f} us")
-            for mode, m in comp["modes"].items()]
-    print_table(f"compensation: Cc = {FEEDBACK:g} gm1 / (2 pi fu) with the divider in the loop; Rz width ratio "
-                f"n (1 + Cout/Cc), n {comp['slope']:.2f} of the pass device at tt; slew of {SLEW_SWING:g} V on Cc "
-                f"from the tail",
-                ("mode", "fu", "gm1", "Cc exact", "Cc", "Rz ratio", "slew"), rows)
+def print_compensation(design):
+    compensation = design["compensation"]
+    rows = [(mode, engineering(UGF[mode], "Hz"), engineering(row["gm"], "S"), engineering(row["exact"], "F"),
+             engineering(row["cc"], "F"), engineering(FEEDBACK * row["gm"] / (2 * math.pi * row["cc"]), "Hz"),
+             f"{row['product']:.1f}", f"{row['width']:.0f}", f"{row['slew'] * 1e6:.1f} us")
+            for mode, row in compensation["modes"].items()]
+    print_table(f"compensation: Cc = {FEEDBACK:g} gm1 / (2 pi fu) with the divider in the loop; the zero on the "
+                f"output pole needs Rz gm = 1 + Cout/Cc, which weak inversion gives at Rz W = "
+                f"{compensation['ratio']:.0f} (W/L)diode L / (n (1 + Cout/Cc)), n {compensation['slope']:.2f} of the "
+                f"pass device at tt; slew of {SLEW_SWING:g} V on Cc from the tail",
+                ("mode", "fu", "gm1", "Cc rule", "Cc drawn", "fu drawn", "1 + Cout/Cc", "Rz W", "slew"), rows)
 
 
-def print_points(d):
+def print_zero(devices, points, source):
     rows = []
-    for corner in VIN:
-        for mode, loads in LOADS.items():
-            for load in loads:
-                op = operating_point(d, corner, mode, load)
-                if not op["regulated"]:
-                    rows.append((corner, mode, engineering(load, "A"), "VIN", "", "", "", "",
-                                 f"pass leaks {engineering(op['pass']['leakage'], 'A')} at VGS 0, over the load"))
-                    continue
-                rows.append((corner, mode, engineering(load, "A"), f"{op['voltages']['vg']:.3f}",
-                             f"{op['amplifier']['vds']:.3f}", f"{decibels(op['amplifier']['gain']):.1f}",
-                             f"{decibels(op['pass_gain']):.1f}", f"{decibels(op['loop']):.1f}", ""))
-    print_table("DC loop gain estimate (divider x amplifier x pass device, load a current sink)",
-                ("corner", "mode", "load", "VG V", "pair VDS", "amp dB", "pass dB", "loop dB", "note"), rows)
+    for corner, values_by_point in points.items():
+        for (mode, load), values in values_by_point.items():
+            result = op.compensation(devices, values, mode)
+            side = "" if result["zero"] > 0 else "right half-plane"
+            if abs(result["spread"]) > 0.02:
+                side = f"eco time constants differ {result['spread']:+.0%} {side}".rstrip()
+            rows.append((corner, mode, engineering(load, "A"), engineering(result["gm"], "S"),
+                         engineering(result["rz"], "Ohm"), f"{result['vsg']:.3f}", f"{result['product']:.2f}",
+                         engineering(result["cc"], "F"), engineering(result["cout"], "F"),
+                         engineering(result["zero"], "Hz"), engineering(result["pole"], "Hz"),
+                         f"{result['ratio']:.2f}", f"{1 / result['tracking']:.2f}",
+                         f"{result['replica_vsd'] * 1e3:+.0f}", side))
+    print_table(f"Rz and the zero from the operating points of {source} (gm of the pass device, Rz = 1/gds of the "
+                f"triode lvt pmos at VDS 0, Cc and Cout from the kit at the corner); z = 1/(2 pi Cc (Rz - 1/gm)), "
+                f"p2 = gm/(2 pi Cout); share is the diode current over its 1/N of the pass current; replica drain "
+                f"from VOUT",
+                ("corner", "mode", "load", "gm", "Rz", "Rz VSG V", "Rz gm", "Cc", "Cout", "z", "p2", "z/p2",
+                 "share", "drain mV", ""), rows)
 
-    below = False
+
+def loop_gain(devices, design, values, corner):
+    pair = [op.device(devices, short) for short in op.PAIR_VG_SIDE]
+    gm1 = sum(values[item.op("gm")] for item in pair)
+    gds1 = sum(values[item.op("gds")] for item in pair) + values[op.device(devices, op.MIRROR_OUT).op("gds")]
+    pass_device = op.device(devices, op.PASS)
+    divider = resistance(design["segment"], *RESISTOR_CORNER[corner]) * design["segments"]
+    gm2 = values[pass_device.op("gm")]
+    gds2 = values[pass_device.op("gds")] + 1 / divider
+    feedback = values["v(xdut.fb)"] / values["v(vout)"]
+    return {"first": gm1 / gds1, "second": gm2 / gds2, "feedback": feedback,
+            "loop": feedback * gm1 / gds1 * gm2 / gds2, "vg": values["v(xdut.vg)"]}
+
+
+def print_loop(devices, design, points):
+    rows = []
+    lowest = math.inf
+    for corner, values_by_point in points.items():
+        for (mode, load), values in values_by_point.items():
+            gain = loop_gain(devices, design, values, corner)
+            lowest = min(lowest, decibels(gain["loop"]))
+            rows.append((corner, mode, engineering(load, "A"), f"{gain['vg']:.3f}", f"{gain['feedback']:.3f}",
+                         f"{decibels(gain['first']):.1f}", f"{decibels(gain['second']):.1f}",
+                         f"{decibels(gain['loop']):.1f}"))
+    print_table("DC loop gain from the operating points: feedback x gm/(gds + gds mirror) of the pair x gm/(gds + "
+                "1/Rdiv) of the pass device, load a current sink; the loop bench gives the measured figure",
+                ("corner", "mode", "load", "VG V", "feedback", "amp dB", "pass dB", "loop dB"), rows)
+    return lowest
+
+
+def print_headroom(devices, points, source):
+    below = []
     for mode, load in (("eco", LEAST_LOAD), ("full", LOAD_MAX)):
-        op = operating_point(d, "ss_cold", mode, load)
-        rows = headroom.headroom(BRANCHES, op["voltages"], op["vdsat"])
-        below |= any(row["margin"] < HEADROOM for row in rows)
-        print(headroom.report(rows, HEADROOM, f"headroom at ss_cold, VIN 1.62 V, {mode}, "
-                                              f"{engineering(load, 'A')} (nodes estimated from the tables)"))
+        rows = op.margins(devices, points["ss_cold"][(mode, load)], mode)
+        below += [f"{row['device']} {row['margin'] * 1e3:.0f} mV ({mode}, {engineering(load, 'A')})"
+                  for row in headroom.worst(rows).values() if row["margin"] < HEADROOM]
+        print(headroom.report(rows, HEADROOM, f"headroom at ss_cold, VIN 1.62 V, {mode}, {engineering(load, 'A')}, "
+                                              f"from the operating point of {source}"))
         print()
     return below
 
 
 def main(argv=None):
-    argparse.ArgumentParser(description="block sizes of weyreg from the gm/ID tables").parse_args(argv)
-    d = design()
-    print_blocks(d)
-    print_pass(d)
-    print_amplifier(d)
-    print_bias(d)
-    print_compensation(d)
-    below = print_points(d)
+    parser = argparse.ArgumentParser(description="block sizes of weyreg from the gm/ID tables and the netlist's "
+                                                 "operating points")
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    parser.add_argument("--keep", help="keep the operating point decks and raw files in this folder")
+    parser.add_argument("--netlist", default=str(op.NETLIST), help="top netlist (default ip/weyreg.spice)")
+    args = parser.parse_args(argv)
 
-    problems = []
-    if d["pass"]["leakage"] > LEAKAGE_SHARE * LEAST_LOAD:
-        problems.append(f"pass leakage at ff_hot {engineering(d['pass']['leakage'], 'A')}")
-    if d["dropout"]["width"] > d["pass"]["width"]:
-        problems.append(f"at VIN = VOUT + {DROPOUT:g} V the pass device needs {d['dropout']['width']:.0f} um")
-    gains = [amplifier(d["pair"], d["mirror"], c, m, VIN[c] - PAIR_VG)["gain"] for c in VIN for m in PAIR_CURRENT]
-    if decibels(min(gains)) < AMPLIFIER_GAIN:
-        problems.append(f"amplifier gain {decibels(min(gains)):.1f} dB, under {AMPLIFIER_GAIN:g} dB")
+    devices, points = op.run(jobs=args.jobs, keep=args.keep, path=args.netlist)
+    groups = drawn(devices)
+    design = collect(groups, points)
+
+    source = Path(args.netlist).resolve()
+    if source.is_relative_to(op.ROOT):
+        source = source.relative_to(op.ROOT)
+    rows = block_rows(devices, groups, design, points)
+    print_blocks(rows, source)
+    print_pass(design)
+    print_amplifier(design)
+    print_bias(design, devices, points)
+    print_compensation(design)
+    print_zero(devices, points, source)
+    lowest = print_loop(devices, design, points)
+    below = print_headroom(devices, points, source)
+
+    problems = [f"{row[1]} drawn {row[4]}, rule {row[5]}" for row in rows if row[6] == "differs"]
+    leakage = pass_leakage(design["pass"]["device"], design["pass"]["width"], design["pass"]["l"])
+    if leakage > LEAKAGE_SHARE * LEAST_LOAD:
+        problems.append(f"pass leakage at ff_hot {engineering(leakage, 'A')}")
+    for corner, values_by_point in points.items():
+        for (mode, load), values in values_by_point.items():
+            if op.compensation(devices, values, mode)["zero"] <= 0:
+                problems.append(f"zero in the right half-plane at {corner}, {mode}, {engineering(load, 'A')}")
+    if lowest < LOOP_GAIN:
+        problems.append(f"DC loop gain {lowest:.1f} dB, under {LOOP_GAIN:g} dB")
     if below:
-        problems.append(f"a branch under {HEADROOM * 1e3:.0f} mV of headroom at ss_cold")
-    print("open points: " + ("; ".join(problems) if problems else "none"))
+        problems.append(f"under {HEADROOM * 1e3:.0f} mV of headroom at ss_cold: {', '.join(dict.fromkeys(below))}")
+    print("open points:" + ("".join(f"\n  {problem}" for problem in problems) if problems else " none"))
     return 0
 
 

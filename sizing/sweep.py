@@ -21,6 +21,7 @@ DEVICES = {
     "pfet_01v8_lvt": "p",
 }
 LENGTHS = (0.15, 0.35, 0.5, 0.7, 1.0, 2.0, 4.0)
+EXTRA_LENGTHS = {"pfet_01v8": (0.25,)}
 CORNERS = {
     "tt": ("tt", 27),
     "ss_cold": ("ss", -40),
@@ -101,6 +102,10 @@ def mos_instance(name, device, drain, gate, l):
             f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
 
 
+def device_lengths(device):
+    return tuple(sorted({*LENGTHS, *EXTRA_LENGTHS.get(device, ())}))
+
+
 def op_path(instance, device, quantity):
     return f"@m.{instance}.msky130_fd_pr__{device}[{quantity}]"
 
@@ -142,7 +147,10 @@ def read_raw(path):
             raise ValueError(f"{path}: unparsed header line {line!r}")
         fields[key.strip()] = value.strip()
 
-    if "complex" in fields.get("Flags", ""):
+    for key in ("Flags", "No. Variables", "No. Points"):
+        if key not in fields:
+            raise ValueError(f"{path}: no {key!r} in the header")
+    if "complex" in fields["Flags"]:
         raise ValueError(f"{path}: complex raw files are not read here")
     count = int(fields["No. Variables"])
     points = int(fields["No. Points"])
@@ -155,15 +163,16 @@ def read_raw(path):
     return {name: data[:, i].copy() for i, name in enumerate(names)}
 
 
-def probe_lengths(library, folder, lengths=LENGTHS):
+def probe_lengths(library, folder):
     candidates = {}
     lines = []
     for device, kind in DEVICES.items():
-        for l in lengths:
+        for l in device_lengths(device):
             name = f"xm{len(candidates)}"
             candidates[name] = (device, l)
             lines.append(mos_instance(name, device, f"d{kind}", f"g{kind}", l))
 
+    # ngspice names only the first instance that has no model, so drop it and run again
     missing = []
     for _ in range(len(candidates) + 1):
         kept = [line for line in lines if line.split()[0] not in missing]
@@ -186,6 +195,7 @@ def probe_lengths(library, folder, lengths=LENGTHS):
 
 
 def sweep_device(library, folder, device, process, corners, lengths):
+    # pfets keep source and body at 0 V and are swept to negative gate and drain voltages, stored as magnitudes
     kind = DEVICES[device]
     sign = 1 if kind == "n" else -1
     vgs = grid(VGS_STEP, VGS_MAX)
@@ -194,6 +204,7 @@ def sweep_device(library, folder, device, process, corners, lengths):
     names = [f"xm{i}" for i in range(len(lengths))]
     instances = "\n".join(mos_instance(name, device, "d", "g", l) for name, l in zip(names, lengths))
     saves = " ".join(op_path(name, device, q) for name in names for q in QUANTITIES)
+    # one run a process corner, so the kit loads once and option temp steps through the temperatures
     runs = []
     for corner in corners:
         runs.append(f"option temp={CORNERS[corner][1]}")
@@ -279,7 +290,7 @@ def main(argv=None):
         valid = probe_lengths(library, folder)
         print(f"model probe: {time.monotonic() - start:.1f} s")
         for device in args.devices:
-            dropped = [l for l in LENGTHS if l not in valid[device]]
+            dropped = [l for l in device_lengths(device) if l not in valid[device]]
             note = f" (no model at L = {', '.join(f'{l:g}' for l in dropped)} um)" if dropped else ""
             print(f"  {device:15s} L = {', '.join(f'{l:g}' for l in valid[device])} um{note}")
 

@@ -20,9 +20,13 @@ xlogic vpwr 0 clk reset_b out0 out1 out2 out3 out4 out5 out6 out7 logic_load
 
 .control
 set num_threads=1
-tran 50p 3.1u
+option klu
+* gear, not trap: the kit's cell netlists give their internal nodes almost no
+* capacitance, trap rings on them, and a flop then took a D that changed 2 ns late
+option method=gear
+tran 1n 3.1u
 write logic_alone.raw v(clk) v(reset_b) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) i(vsense)
-rusage totiter traniter tranpoints trancuriters time
+rusage totiter traniter tranpoints time
 quit
 .endc
 

@@ -6,7 +6,8 @@ set ::env(TMPDIR) /tmp
 set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set liberty $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set here [file dirname [file normalize [info script]]]
-set build [file normalize $here/../../build/logic]
+set build [expr {[info exists ::env(LOGIC_BUILD)] ? $::env(LOGIC_BUILD) : "$here/../../build/logic"}]
+set build [file normalize $build]
 file mkdir $build
 
 # cells kept out of mapping

@@ -281,6 +281,10 @@ def sanitize(text):
 
 
 def convert(module, subcircuit_pins, liberty_pins, clock):
+    for instance in module.instances:
+        if instance.cell not in subcircuit_pins or instance.cell not in liberty_pins:
+            raise NetlistError(f"cell {instance.cell} is not in the kit's cell netlists and Liberty file")
+
     nets = Nets()
     for target, source in module.aliases:
         nets.join(target, source)
@@ -359,8 +363,6 @@ def convert(module, subcircuit_pins, liberty_pins, clock):
     drivers = {node(bit): 0 for bit in port_bits if module.directions[bit[0]] == "output"}
     drivers.update({node(bit): 1 for bit in port_bits if module.directions[bit[0]] != "output"})
     for instance in module.instances:
-        if instance.cell not in subcircuit_pins:
-            raise NetlistError(f"cell {instance.cell} is not in the kit's cell netlists")
         connections = {}
         for pin in subcircuit_pins[instance.cell]:
             if pin in POWER_PINS:

@@ -1,0 +1,311 @@
+import math
+import struct
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "sizing"))
+
+import gmid
+import headroom
+import netlist
+import op
+import size
+import sweep
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+VT = 0.4
+GAIN_FACTOR = 100e-6
+LAMBDA = 0.1
+SLOPE = 1.4
+LENGTHS = np.array([0.5, 1.0, 2.0])
+VGS = np.round(np.arange(0.0, 1.8001, 0.01), 6)
+VDS = np.round(np.arange(0.1, 1.8001, 0.1), 6)
+
+
+def synthetic(law, temp=27.0):
+    l = LENGTHS[:, None, None]
+    vds = VDS[None, :, None]
+    vgs = VGS[None, None, :]
+    if law == "square":
+        overdrive = np.maximum(vgs - VT, 0.0)
+        current = GAIN_FACTOR / l * overdrive ** 2 * (1 + LAMBDA * vds)
+        gm = 2 * GAIN_FACTOR / l * overdrive * (1 + LAMBDA * vds)
+        gds = GAIN_FACTOR / l * overdrive ** 2 * LAMBDA
+    else:
+        ut = gmid.thermal_voltage(temp)
+        current = 1e-7 / l * np.exp((vgs - VT) / (SLOPE * ut)) * (1 + LAMBDA * vds)
+        gm = current / (SLOPE * ut)
+        gds = current * LAMBDA / (1 + LAMBDA * vds)
+    ones = np.ones_like(current)
+    return gmid.Table({"device": law, "corner": "synthetic", "temp": temp, "l": LENGTHS, "vgs": VGS, "vds": VDS,
+                       "id": current, "gm": gm, "gds": gds, "gmbs": 0.3 * gm, "cgg": 2e-15 * ones,
+                       "cgso": 0.5e-15 * ones, "cgdo": 0.5e-15 * ones, "vth": VT * ones, "vdsat": 0.1 * ones})
+
+
+@pytest.fixture(scope="module")
+def square():
+    return synthetic("square")
+
+
+@pytest.fixture(scope="module")
+def exponential():
+    return synthetic("exponential")
+
+
+def test_square_law_gmid_is_two_over_overdrive(square):
+    for overdrive in (0.1, 0.2, 0.3, 0.5):
+        assert square.at("gm_id", VT + overdrive, 1.0, 0.4) == pytest.approx(2 / overdrive, rel=0.01)
+
+
+def test_square_law_inverse_lookups(square):
+    overdrive = 0.25
+    target = 2 / overdrive
+    assert square.vgs(target, 1.0, 0.4) == pytest.approx(VT + overdrive, abs=0.005)
+    assert square.id_w(target, 1.0, 0.4) == pytest.approx(GAIN_FACTOR * overdrive ** 2 * 1.04, rel=0.02)
+    assert square.gm_gds(target, 1.0, 0.4) == pytest.approx(20 * 1.04 / overdrive, rel=0.02)
+    assert square.ft(target, 1.0, 0.4) == pytest.approx(
+        2 * GAIN_FACTOR * overdrive * 1.04 / (2 * math.pi * 3e-15), rel=0.02)
+
+
+def test_square_law_interpolates_between_lengths(square):
+    assert square.id_w(2 / 0.25, 1.5, 0.4) == pytest.approx(
+        0.5 * GAIN_FACTOR * 0.0625 * 1.04 * (1 / 1.0 + 1 / 2.0), rel=0.02)
+
+
+def test_exponential_gmid_and_slope_factor(exponential):
+    ut = gmid.thermal_voltage(27.0)
+    for vgs in (0.1, 0.3, 0.5):
+        assert exponential.at("gm_id", vgs, 1.0, 0.4) == pytest.approx(1 / (SLOPE * ut), rel=0.01)
+    assert exponential.slope_factor(1.0, 0.4) == pytest.approx(SLOPE, rel=0.01)
+
+
+def test_density_gives_back_vgs(exponential, square):
+    current = exponential.at("id", 0.37, 2.0, 0.9)
+    assert exponential.vgs_at_density(current, 2.0, 0.9) == pytest.approx(0.37, abs=0.001)
+    current = square.at("id", 0.85, 0.5, 0.3)
+    assert square.vgs_at_density(current, 0.5, 0.3) == pytest.approx(0.85, abs=0.002)
+
+
+def test_lookup_refuses_points_off_the_table(square):
+    with pytest.raises(ValueError):
+        square.vgs(500.0, 1.0, 0.4)
+    with pytest.raises(ValueError):
+        square.id_w(10.0, 8.0, 0.4)
+    with pytest.raises(ValueError):
+        square.id_w(10.0, 1.0, 2.5)
+    with pytest.raises(ValueError):
+        square.vgs_at_density(1.0, 1.0, 0.4)
+
+
+def test_missing_table_is_an_error(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        gmid.load("nfet_01v8", "tt", tmp_path)
+
+
+@pytest.mark.parametrize("text, value", [
+    ("10u", 10e-6), ("10uA", 10e-6), ("0.35um", 0.35e-6), ("2meg", 2e6), ("2MEG", 2e6), ("1M", 1e-3),
+    ("1mA", 1e-3), ("1mil", 25.4e-6), ("1.5k", 1500.0), ("3f", 3e-15), ("3F", 3e-15), ("200p", 200e-12),
+    ("1e-3", 1e-3), ("-2.5e2", -250.0), (".5", 0.5), ("0.35", 0.35), (" 5 ", 5.0), ("1.2V", 1.2), (7, 7.0)])
+def test_spice_numbers(text, value):
+    assert gmid.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "abc", "1..2", "u5", "1 u"])
+def test_spice_number_refuses_junk(text):
+    with pytest.raises(ValueError):
+        gmid.spice_number(text)
+
+
+@pytest.mark.parametrize("value, unit, text", [
+    (2e-6, "A", "2 uA"), (600e3, "Ohm", "600 kOhm"), (20.5e-12, "F", "20.5 pF"), (2e6, "Hz", "2 MHz"),
+    (0.001, "A", "1 mA"), (999.9e-9, "A", "1 uA"), (0, "V", "0 V")])
+def test_engineering_format(value, unit, text):
+    assert gmid.engineering(value, unit) == text
+
+
+def test_engineering_reads_back_below_mega():
+    for value in (3.3e-15, 4.7e-9, 12e-6, 0.25, 1.8, 47e3):
+        assert gmid.spice_number(gmid.engineering(value).replace(" ", "")) == pytest.approx(value, rel=1e-3)
+
+
+def test_unknown_kit_is_refused():
+    with pytest.raises(FileNotFoundError):
+        sweep.kit_library("nokit")
+
+
+def test_sweep_grid_counts():
+    assert len(sweep.grid(sweep.VGS_STEP, sweep.VGS_MAX)) == 181
+    vds = sweep.grid(sweep.VDS_STEP, sweep.VDS_MAX, sweep.VDS_STEP)
+    assert vds[0] == pytest.approx(0.05) and vds[-1] == pytest.approx(1.8) and len(vds) == 36
+
+
+def write_raw(path, names, rows, points=None):
+    header = ["Title: test", "Date: today", "Plotname: DC transfer characteristic", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}",
+              "Variables:"]
+    header += [f"\t{i}\t{name}\tvoltage" for i, name in enumerate(names)]
+    data = b"".join(struct.pack(f"<{len(row)}d", *row) for row in rows)
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data)
+
+
+def test_raw_reader(tmp_path):
+    path = tmp_path / "sweep.raw"
+    names = ["v(v-sweep)", "v(d)", "i(@m.xm0.msky130_fd_pr__nfet_01v8[id])", "@m.xm0.msky130_fd_pr__nfet_01v8[gm]"]
+    rows = [(0.0, 0.1, 1e-9, 2e-8), (0.01, 0.1, 2e-9, 4e-8), (0.02, 0.1, 4e-9, 8e-8)]
+    write_raw(path, names, rows)
+    raw = sweep.read_raw(path)
+    assert list(raw) == ["v(v-sweep)", "v(d)", "@m.xm0.msky130_fd_pr__nfet_01v8[id]",
+                         "@m.xm0.msky130_fd_pr__nfet_01v8[gm]"]
+    assert raw["@m.xm0.msky130_fd_pr__nfet_01v8[id]"][2] == pytest.approx(4e-9)
+
+
+def test_raw_reader_refuses_short_data(tmp_path):
+    path = tmp_path / "short.raw"
+    write_raw(path, ["v(a)", "v(b)"], [(1.0, 2.0)], points=2)
+    with pytest.raises(ValueError):
+        sweep.read_raw(path)
+    path.write_text("Title: test\nNo. Variables: 1\n")
+    with pytest.raises(ValueError):
+        sweep.read_raw(path)
+
+
+BRANCHES = {"stack": [("mp1", "vin", "a"), ("mn1", "a", "tail"), ("mn2", "tail", "vss")],
+            "single": [("mp2", "vin", "out")]}
+VOLTAGES = {"vin": 1.62, "a": 0.42, "tail": 0.12, "vss": 0.0, "out": 1.2}
+VDSAT = {"mp1": -0.15, "mn1": 0.08, "mn2": 0.06, "mp2": -0.3}
+
+
+def test_headroom_margins():
+    rows = headroom.headroom(BRANCHES, VOLTAGES, VDSAT)
+    margins = {row["device"]: row["margin"] for row in rows}
+    assert margins == pytest.approx({"mp1": 1.05, "mn1": 0.22, "mn2": 0.06, "mp2": 0.12})
+    worst = headroom.worst(rows)
+    assert worst["stack"]["device"] == "mn2"
+    text = headroom.report(rows, 0.1)
+    assert "stack" in text and "BELOW" in text
+    assert text.count("BELOW") == 1
+
+
+def test_headroom_refuses_missing_figures():
+    with pytest.raises(ValueError):
+        headroom.headroom(BRANCHES, {k: v for k, v in VOLTAGES.items() if k != "tail"}, VDSAT)
+    with pytest.raises(ValueError):
+        headroom.headroom(BRANCHES, VOLTAGES, {k: v for k, v in VDSAT.items() if k != "mp2"})
+    with pytest.raises(ValueError):
+        headroom.headroom({"empty": []}, VOLTAGES, VDSAT)
+
+
+def test_headroom_listing():
+    text = """
+v(vin) = 1.620000e+00
+v(x1.tail) = 120m
+@m.x1.xm3.msky130_fd_pr__nfet_01v8[vdsat] = 6.0e-02
+"""
+    voltages, vdsat = headroom.parse_listing(text)
+    assert voltages == {"vin": 1.62, "x1.tail": pytest.approx(0.12)}
+    assert vdsat == {"x1.xm3": 0.06}
+    with pytest.raises(ValueError):
+        headroom.parse_listing("i(vdd) = 1e-3")
+    with pytest.raises(ValueError):
+        headroom.parse_listing("v(vin) 1.62")
+
+
+def test_fingers_round_up():
+    assert size.round_fingers(199.3) == (40, 5.0)
+    assert size.round_fingers(201.0) == (42, 5.0)
+    assert size.round_fingers(776.0, 5.0, 4) == (156, 5.0)
+    count, finger = size.round_fingers(2.871)
+    assert count == 2 and finger == pytest.approx(1.44)
+
+
+def test_beta_multiplier_resistance():
+    ut = gmid.thermal_voltage(27.0)
+    assert ut == pytest.approx(0.025865, rel=1e-4)
+    assert size.beta_multiplier_resistance(1.3, 27.0, 4, 0.5e-6) == pytest.approx(1.3 * ut * math.log(4) / 0.5e-6)
+
+
+def test_pass_length_is_swept_for_pfet_only():
+    assert 0.25 in sweep.device_lengths("pfet_01v8")
+    assert 0.25 not in sweep.device_lengths("nfet_01v8")
+    assert list(sweep.device_lengths("pfet_01v8")) == sorted(sweep.device_lengths("pfet_01v8"))
+
+
+@pytest.fixture(scope="module")
+def devices():
+    subcircuits = netlist.read(CASES / "sizing_top.spice")
+    return netlist.flatten(subcircuits, "top", "xdut", ["vin", "0", "vout"])
+
+
+def test_netlist_flattens_with_ngspice_names(devices):
+    assert sorted(devices) == ["xdut.xc_load", "xdut.xcore.xn_tail", "xdut.xcore.xp_load", "xdut.xpass.xp_pass"]
+    tail = devices["xdut.xcore.xn_tail"]
+    assert tail.nets == ["xdut.xcore.tail", "xdut.xcore.bias", "0", "0"]
+    assert tail.params["ps"] == "32.58"
+    assert op.ends(tail) == ("xdut.xcore.tail", "0")
+    load = devices["xdut.xcore.xp_load"]
+    assert op.ends(load) == ("vin", "xdut.vg")
+    assert load.fingers == 16 and load.width == 304
+    device = devices["xdut.xpass.xp_pass"]
+    assert device.pmos and device.multiplier == 160 and device.length == 0.25
+    assert device.nets[:2] == ["xdut.xpass.drain", "xdut.xpass.gate"]
+    assert device.op("gm") == "@m.xdut.xpass.xp_pass.msky130_fd_pr__pfet_01v8[gm]"
+    assert op.capacitance(devices["xdut.xc_load"]) == "@c.xdut.xc_load.c1[capacitance]"
+
+
+def test_netlist_refuses_unparsed_lines(tmp_path):
+    path = tmp_path / "bad.spice"
+    path.write_text(".subckt bad a b\nm1 a b a a nmos\n.ends\n")
+    with pytest.raises(ValueError):
+        netlist.read(path)
+    path.write_text(".subckt open a b\nxr a b sky130_fd_pr__res_high_po w=0.69 l=10\n")
+    with pytest.raises(ValueError):
+        netlist.read(path)
+    with pytest.raises(KeyError):
+        netlist.flatten(netlist.read(CASES / "sizing_top.spice"), "nocell", "x1", [])
+
+
+def test_drawn_shapes(devices):
+    assert size.shape([devices["xdut.xpass.xp_pass"]]) == "160 x 5/0.25"
+    assert size.shape([devices["xdut.xcore.xp_load"]]) == "304/1, nf 16"
+    assert size.shape([devices["xdut.xc_load"]]) == "30 x 30"
+    assert size.agreement(800, 830) == "differs"
+    assert size.agreement(16, 16.0) == "agrees"
+
+
+def test_operating_point_checks(devices):
+    values = {"v(vout)": 1.2, devices["xdut.xpass.xp_pass"].op("id"): -5.05e-3}
+    op.check("tt", ("full", 5e-3), values, devices)
+    with pytest.raises(RuntimeError):
+        op.check("tt", ("full", 5e-3), {**values, devices["xdut.xpass.xp_pass"].op("id"): -5e-3 / 160}, devices)
+    with pytest.raises(RuntimeError):
+        op.check("tt", ("full", 5e-3), {**values, "v(vout)": 0.3}, devices)
+    with pytest.raises(RuntimeError):
+        op.check("tt", ("full", 5e-3), {**values, "v(xdut.vg)": math.nan}, devices)
+
+
+def test_zero_and_output_pole():
+    cc, cout = 10e-12, 200e-12
+    zero, pole = op.zero_and_pole(1e-3, 21e3, cc, cout)
+    assert zero == pytest.approx(1 / (2 * math.pi * cc * 20e3))
+    assert pole == pytest.approx(1e-3 / (2 * math.pi * cout))
+    assert zero / pole == pytest.approx(1.0)
+    assert op.zero_and_pole(1e-3, 500.0, cc, cout)[0] < 0
+
+
+def test_kit_section_picks_res_and_cap():
+    library = sweep.kit_library()
+    typical = op.kit_section(library, "tt", "nom", "nom")
+    assert "parameters_fet_tt.spice" in typical and "res_typical__cap_typical.spice" in typical
+    slow = op.kit_section(library, "ss", "high", "high")
+    assert "parameters_fet_ss.spice" in slow and "parameters_res_high.spice" in slow
+    assert "parameters_cap_high.spice" in slow and "rescap/res_high__cap_high__lin.spice" in slow
+    assert "_nom" not in slow and "typical" not in slow
+    fast = op.kit_section(library, "ff", "low", "low")
+    assert "parameters_fet_ff.spice" in fast and "res_low__cap_low.spice" in fast
+    assert all(Path(line.split()[1]).is_absolute() for line in fast.splitlines() if line.startswith(".include"))
+    with pytest.raises(ValueError):
+        op.kit_section(library, "xx", "nom", "nom")
