@@ -1,24 +1,36 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/logic_load.spice
 
-.PHONY: all logic sizing test pytest signoff clean
+.PHONY: all logic logic-test sizing test pytest signoff clean
 
 all: logic
 	signoff sim signoff/weyreg.toml job --corner tt
 
 logic: $(LOGIC)
 
-$(LOGIC): bench/logic/logic_load.sv bench/logic/synth.tcl bench/logic/to_spice.py
+build/logic/logic_load.v: bench/logic/logic_load.sv bench/logic/synth.tcl
 	mkdir -p build/logic
-	TMPDIR=/tmp yosys -q -c bench/logic/synth.tcl
-	$(PYTHON) bench/logic/to_spice.py build/logic/logic_load.v $@
+	yosys -q -c bench/logic/synth.tcl
+
+$(LOGIC): build/logic/logic_load.v bench/logic/to_spice.py
+	$(PYTHON) bench/logic/to_spice.py $< $@
+
+logic-test: build/logic/logic_load.v
+	$(PYTHON) bench/logic/model.py 256 build/logic/logic_expected.hex
+	iverilog -g2012 -o build/logic/reset_rtl.vvp bench/logic/reset_test.sv bench/logic/logic_load.sv
+	vvp -n build/logic/reset_rtl.vvp +expected=build/logic/logic_expected.hex
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/logic/reset_gate.vvp bench/logic/reset_test.sv \
+		build/logic/logic_load.v $(CELLS)/primitives.v $(CELLS)/sky130_fd_sc_hd.v
+	vvp -n build/logic/reset_gate.vvp +expected=build/logic/logic_expected.hex
 
 sizing:
 	$(PYTHON) sizing/sweep.py
 	$(PYTHON) sizing/size.py
 
-test: logic pytest signoff
+test: logic logic-test pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

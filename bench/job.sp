@@ -7,7 +7,7 @@ weyreg job bench
 .param period=20n edge=100p release=95n
 
 * VIN carries the shared digital's ripple: 20 mV at 25 MHz with 1 ns edges on a 30 mV, 100 kHz tone
-vsupply supply 0 {vdd} sin(0 30m 100k)
+vsupply supply 0 dc {vdd} sin({vdd} 30m 100k)
 vripple supply switching pulse(0 20m 0 1n 1n 19n 40n)
 rsupply switching vin 1
 ven en_in 0 {vdd}
@@ -26,7 +26,10 @@ vreset reset_b 0 pwl(0 0 {release} 0 {release+edge} 1.2)
 
 .control
 set num_threads=1
-tran 20p 3.1u
+* gear: with trapezoidal integration the kit cells' nearly bare internal nodes ring and flops take false data
+option method=gear
+option klu
+tran 0.5n 3.1u
 write job.raw v(vout) v(clk) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) i(vlogic)
 .endc
 .end

@@ -6,13 +6,16 @@ from pathlib import Path
 
 import numpy as np
 
+from meas import raw
+from meas.errors import MeasError
+
 MODEL = Path(__file__).resolve().parents[1] / "bench" / "logic" / "model.py"
 OUT_BITS = 8
 SAMPLE_BEFORE = 1e-9
 MARGIN = 0.2
 
 
-class LogicError(Exception):
+class LogicError(MeasError):
     pass
 
 
@@ -63,9 +66,11 @@ def rising_edges(time, clock, threshold):
 
 def check_sequence(time, clock, outputs, reset_release, threshold=None, supply=None,
                    expected=None, sample_before=SAMPLE_BEFORE, margin=MARGIN):
-    time = np.asarray(time, dtype=float) if time is not None else None
-    if time is None or time.ndim != 1 or len(time) < 2:
-        raise LogicError("time vector is missing or too short")
+    if time is None:
+        raise LogicError("time vector is missing")
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2:
+        raise LogicError("time vector is too short")
     if np.any(np.diff(time) < 0):
         raise LogicError("time is not monotonic")
     clock = as_vector("clock", clock, len(time))
@@ -122,54 +127,6 @@ def mean_current(time, current, start, stop):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(window)) / (stop - start))
 
 
-def read_raw(path):
-    """First plot of an ngspice raw file, binary or ascii, real data only."""
-    data = Path(path).read_bytes()
-    header = {}
-    names = []
-    position = 0
-    while True:
-        end = data.find(b"\n", position)
-        if end < 0:
-            raise LogicError(f"{path}: raw header ends early")
-        line = data[position:end].decode("ascii", "replace").rstrip("\r")
-        position = end + 1
-        key, _, value = line.partition(":")
-        key = key.strip().lower()
-        if key == "variables":
-            count = int(header["no. variables"])
-            for _ in range(count):
-                end = data.find(b"\n", position)
-                fields = data[position:end].decode("ascii", "replace").split()
-                position = end + 1
-                names.append(fields[1].lower())
-            continue
-        if key in ("binary", "values"):
-            break
-        header[key] = value.strip()
-
-    if "complex" in header.get("flags", "").lower():
-        raise LogicError(f"{path}: complex data is not a transient record")
-    count = len(names)
-    points = int(header["no. points"])
-    if key == "binary":
-        size = count * points
-        table = np.frombuffer(data, dtype="<f8", count=size, offset=position)
-        if table.size != size:
-            raise LogicError(f"{path}: raw data is short")
-        table = table.reshape(points, count)
-    else:
-        fields = data[position:].decode("ascii").split()
-        table = np.zeros((points, count))
-        cursor = 0
-        for row in range(points):
-            cursor += 1
-            for column in range(count):
-                table[row, column] = float(fields[cursor].split(",")[0])
-                cursor += 1
-    return {name: table[:, i].copy() for i, name in enumerate(names)}
-
-
 def parse_number(text):
     suffixes = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
     text = text.strip().lower()
@@ -178,11 +135,11 @@ def parse_number(text):
     return float(text)
 
 
-def vector(record, name):
-    try:
-        return record[name.lower()]
-    except KeyError:
-        raise LogicError(f"vector {name} is not in the raw file") from None
+def transient(path):
+    plots = raw.read(path)
+    if len(plots) != 1 or plots[0].complex or plots[0].names[0] != "time":
+        raise LogicError(f"{path}: expected one real transient plot")
+    return plots[0]
 
 
 def main(argv=None):
@@ -199,28 +156,29 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        record = read_raw(args.raw)
-        time = vector(record, "time")
+        plot = transient(args.raw)
+        time = plot["time"]
         supply = None
         if args.supply is not None:
             try:
                 supply = parse_number(args.supply)
             except ValueError:
-                supply = vector(record, args.supply)
-        outputs = [vector(record, args.out.format(i)) for i in range(OUT_BITS)]
-        result = check_sequence(time, vector(record, args.clock), outputs, args.reset_release,
+                supply = plot[args.supply]
+        outputs = [plot[args.out.format(i)] for i in range(OUT_BITS)]
+        result = check_sequence(time, plot[args.clock], outputs, args.reset_release,
                                 threshold=args.threshold, supply=supply)
         start, stop = args.window if args.window else (args.reset_release, time[-1])
-        current = args.current_sign * mean_current(time, vector(record, args.current), start, stop)
-    except (LogicError, OSError, ValueError, KeyError) as error:
-        sys.exit(f"logic: {error}")
+        current = args.current_sign * mean_current(time, plot[args.current], start, stop)
+    except MeasError as error:
+        sys.exit(f"meas.logic: {error}")
 
-    print(f"cycles {result.cycles}")
-    print(f"logic_errors {result.errors}")
-    print(f"mean_current_ua {current * 1e6:.3f}")
+    print(f"logic_cycles = {result.cycles}")
+    print(f"logic_errors = {result.errors}")
+    print(f"logic_current_ua = {current * 1e6:.6g}")
     if result.errors:
         first = result.error_cycles[0]
-        print(f"first_error_cycle {first} got {result.words[first]:02x} expected {result.expected[first]:02x}")
+        print(f"first error at cycle {first}: {result.words[first]:02x}, expected {result.expected[first]:02x}",
+              file=sys.stderr)
     return 0
 
 

@@ -1,10 +1,14 @@
 import importlib.util
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from meas import logic as checker
+from meas import raw
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -19,7 +23,6 @@ def load(name, path):
 
 model = load("logic_model", ROOT / "bench" / "logic" / "model.py")
 to_spice = load("logic_to_spice", ROOT / "bench" / "logic" / "to_spice.py")
-checker = load("logic_checker", ROOT / "meas" / "logic.py")
 
 VDD = 1.2
 PERIOD = 20e-9
@@ -153,23 +156,27 @@ def test_mean_current():
         checker.mean_current(time, current, 50e-9, 50e-9)
 
 
-def test_read_raw_from_ngspice(tmp_path):
-    subprocess.run(["ngspice", "-b", str(CASES / "logic_raw.sp")], cwd=tmp_path,
-                   check=True, capture_output=True, timeout=120)
-    for name in ("logic_raw_binary.raw", "logic_raw_ascii.raw"):
-        record = checker.read_raw(tmp_path / name)
-        assert set(record) == {"time", "v(in)", "v(mid)", "i(v1)"}
-        assert record["time"][-1] == pytest.approx(2e-6)
-        assert np.allclose(record["v(mid)"], 0.75 * record["v(in)"], atol=1e-9)
-        assert np.allclose(record["i(v1)"], -record["v(in)"] / 4e3, atol=1e-12)
+def write_record(path, drop=None):
+    time, clock, outputs = synthetic_record(model.sequence(CYCLES + 2))
+    vectors = {"time": time, "v(clk)": clock}
+    vectors.update({f"v(out{bit})": vector for bit, vector in enumerate(outputs)})
+    vectors["i(vsense)"] = np.full_like(time, 20e-6)
+    vectors.pop(drop, None)
+    raw.write(path, [raw.new_plot("Transient Analysis", vectors)])
+
+
+def test_cli_prints_figures(tmp_path, capsys):
+    write_record(tmp_path / "logic.raw")
+    assert checker.main([str(tmp_path / "logic.raw"), "--reset-release", "95n", "--supply", "1.2"]) == 0
+    printed = capsys.readouterr().out.split("\n")
+    assert printed[:3] == ["logic_cycles = 40", "logic_errors = 0", "logic_current_ua = 20"]
 
 
 def test_cli_raises_on_missing_vector(tmp_path):
-    subprocess.run(["ngspice", "-b", str(CASES / "logic_raw.sp")], cwd=tmp_path,
-                   check=True, capture_output=True, timeout=120)
+    write_record(tmp_path / "logic.raw", drop="v(out3)")
     with pytest.raises(SystemExit) as stop:
-        checker.main([str(tmp_path / "logic_raw_binary.raw"), "--reset-release", "0", "--supply", "1.2"])
-    assert "not in the raw file" in str(stop.value.code)
+        checker.main([str(tmp_path / "logic.raw"), "--reset-release", "95n", "--supply", "1.2"])
+    assert "v(out3)" in str(stop.value.code)
 
 
 # netlist to spice
@@ -230,7 +237,7 @@ def test_flow_synthesis_spice_and_reset_test(tmp_path):
     netlist = tmp_path / "logic_load.v"
 
     spice = tmp_path / "logic_load.spice"
-    conversion = run(["python3", str(ROOT / "bench/logic/to_spice.py"), str(netlist), str(spice)], ROOT)
+    conversion = run([sys.executable, str(ROOT / "bench/logic/to_spice.py"), str(netlist), str(spice)], ROOT)
     assert conversion.returncode == 0, conversion.stderr
     flops = int(conversion.stdout.split(" flops")[0].split()[-1])
     assert 24 <= flops <= 32

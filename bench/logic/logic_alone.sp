@@ -25,7 +25,7 @@ option klu
 * capacitance, trap rings on them, and a flop then took a D that changed 2 ns late
 option method=gear
 tran 1n 3.1u
-write logic_alone.raw v(clk) v(reset_b) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) i(vsense)
+write
 rusage totiter traniter tranpoints time
 quit
 .endc

@@ -6,7 +6,6 @@ LFSR_BITS = 16
 LFSR_SEED = 0xACE1
 LFSR_TAPS = (15, 14, 12, 3)
 COUNT_BITS = 12
-OUT_BITS = 8
 
 
 def reset_state():
@@ -56,7 +55,7 @@ def write_hex(path, cycles):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="expected logic_load outputs after reset")
     parser.add_argument("cycles", type=int)
-    parser.add_argument("output", nargs="?", help="hex file for \\$readmemh; stdout if absent")
+    parser.add_argument("output", nargs="?", help="hex file for the reset test; stdout if absent")
     args = parser.parse_args(argv)
     if args.cycles < 1:
         parser.error("cycles must be at least 1")

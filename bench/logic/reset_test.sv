@@ -12,6 +12,7 @@ module reset_test;
   string      expected_file;
   int         passed = 0;
   int         failed = 0;
+  bit         watching = 1'b0;
 
   logic_load dut (
     .clk     (clk),
@@ -20,6 +21,14 @@ module reset_test;
   );
 
   always #(HALF_PERIOD) clk = ~clk;
+
+  // unknown outputs between samples count too
+  always @(out) begin
+    if (watching && $isunknown(out)) begin
+      $display("FAIL at %0t: unknown output %b", $time, out);
+      failed++;
+    end
+  end
 
   task automatic check(input int cycle);
     if ($isunknown(out)) begin
@@ -47,6 +56,7 @@ module reset_test;
     // reset value before any clock edge
     reset_b = 1'b0;
     #(HALF_PERIOD / 2);
+    watching = 1'b1;
     check(0);
     repeat (3) @(posedge clk);
 
@@ -67,7 +77,7 @@ module reset_test;
       $fatal(1);
     end
     $display("PASS");
-    $finish;
+    $finish(0);
   end
 
 endmodule

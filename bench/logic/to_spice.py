@@ -352,9 +352,11 @@ def convert(module, subcircuit_pins, liberty_pins, clock):
         connections.update(POWER_PINS)
         place(name, cell, connections)
 
-    for name in ("clk_root", *(f"clk_leaf{k}" for k in range(leaves))):
+    tree = {"clk_root", *(f"clk_leaf{k}" for k in range(leaves))}
+    for name in tree:
         if name in used:
-            raise NetlistError(f"net {name} already in the netlist")
+            raise NetlistError(f"port {name} takes the name of a clock tree net")
+        used.add(name)
     buffer("clk_root", ROOT_BUFFER, names[clock_root], "clk_root")
     for k in range(leaves):
         buffer(f"clk_leaf{k}", LEAF_BUFFER, "clk_root", f"clk_leaf{k}")
@@ -389,7 +391,7 @@ def convert(module, subcircuit_pins, liberty_pins, clock):
         place(instance.name, instance.cell, connections)
 
     for net, count in drivers.items():
-        if count != 1 and not net.startswith("clk_leaf"):
+        if count != 1 and net not in tree:
             raise NetlistError(f"net {net} has {count} drivers")
 
     ports = ["VPWR", "VGND"] + [port_node(*bit) for bit in port_bits]
