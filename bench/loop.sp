@@ -2,7 +2,7 @@ weyreg loop bench
 .include ../ip/weyreg.spice
 .include fixture.spice
 
-.param vdd=1.8 vref=0.6 mode=1 imin=50u imax=5m
+.param vdd=1.8 vref=0.6 mode=1 imin=50u imax=5m cload=0
 
 vsupply supply 0 {vdd}
 rsupply supply vin 1
@@ -18,6 +18,8 @@ xdiv top fb 0 weyreg_div
 xcout vout 0 weyreg_cout
 vinject top vout dc 0 ac 1
 iload vout 0 {imin}
+* rail capacitance that logic beside the IP brings of its own
+cload vout 0 {cload}
 
 vimin imin_level 0 {imin}
 vimax imax_level 0 {imax}

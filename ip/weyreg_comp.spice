@@ -24,8 +24,8 @@ xp_park parked modeb VG VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 p
 
 * replica of the pass device at 1/1000 of its width and the same length
 xp_replica rep_drain VG VIN VIN sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 ad=0.23 as=0.23 pd=2.18 ps=2.18
-* cascode gate at VREF puts the replica drain near VOUT
-xp_rep_cascode rep_fold VREF rep_drain VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascode gate at VREF puts the replica drain near VOUT; 4 um keeps the replica out of triode at ss, -40 C, 5 mA
+xp_rep_cascode rep_fold VREF rep_drain VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * fold the replica current into a sink under the tracking diode
 xn_fold rep_fold rep_fold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

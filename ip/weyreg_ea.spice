@@ -39,7 +39,8 @@ xn_sense_sink boost_sense NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.1
 * long inverter keeps the crossing current small while boost_sense moves slowly
 xp_boost_inv boost_gate boost_sense VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_boost_inv boost_gate boost_sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn_boost VG boost_gate boost_en VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* weak pull-down: 2/0.5 slammed VG and overshot VOUT to 1.4 V at eco start-up
+xn_boost VG boost_gate boost_en VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_boost_en boost_en eni VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends

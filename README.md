@@ -1,0 +1,71 @@
+# weyreg
+
+weyreg is a capless low-dropout regulator IP for SKY130. It makes a 1.2 V rail for
+on-die logic from a 1.62 to 1.98 V input that is shared with switching digital, and
+it needs no external capacitor. The loop is a Miller-compensated two-stage amplifier
+whose second stage is the PMOS pass device. The nulling resistor in series with the
+Miller capacitor is a triode PMOS whose gate sits one diode drop below VOUT, and that
+diode carries a copy of the pass current taken from a 1/1000 replica of the pass
+device. Rz therefore follows 1/gm of the pass device over the load range, and the
+compensation zero stays in the left half-plane near the output pole. MODE selects eco
+(10 uA to 0.5 mA at about 6 uA of quiescent current) or full (50 uA to 5 mA with a
+2 to 5 MHz loop bandwidth) by switching the amplifier's tail current and the Miller
+capacitor.
+
+```
+ VIN ──────────┬─────────────────┬──────────────────────┬──────────
+               │                 │                      │
+         ┌─────┴─────┐    ┌──────┴───────┐        ┌─────┴──────┐
+ EN ────►│   bias    │───►│ error amp    │── VG ─►│ pass PMOS  │
+ MODE ──►│ beta-mult │    │ nmos pair,   │        └─────┬──────┘
+         └───────────┘    │ pmos mirror  │◄─ Cc ─┐      │ VOUT ──► logic load
+ VREF ───────────────────►│              │       X      │
+                   FB ───►│              │       Rz ────┤   (triode pmos, gate from
+                    ▲     └──────────────┘              │    the replica's diode)
+                    │                              ═════╪═════ Cout 200 pF (MIM)
+                    └──── divider res_high_po 1:1, Cff ◄┘
+```
+
+The core (error amplifier, bias and compensation network) is `weyreg_core`; the pass
+device, the divider and the output capacitor are separate blocks, each one subcircuit
+in `ip/`. The datasheet is `doc/datasheet.md`.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make` | builds the logic load from its SystemVerilog and runs the whole circuit (the job bench) at the typical corner |
+| `make test` | the logic load's reset tests in Icarus, pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make sizing` | gm/ID sweeps of the kit's devices and the sizing tables of every block |
+
+`.ci/run` installs the Python packages and any missing Debian package, then runs
+`make test`.
+
+## Tools
+
+ngspice 45, Yosys, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, Python 3 with
+numpy, scipy, pytest, gdstk, matplotlib and pygmid, and `signoff`, which runs every
+bench at every corner and holds each figure to the specification. Only a run whose
+last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
+is on `signoff/pending`, the list of what is unmet or not built yet.
+
+pygmid serves the gm/ID lookup in `sizing/gmid.py`. It reads only MATLAB files or a
+pickled dictionary with L, VGS, VDS and VSB axes, so the swept tables are turned into
+that dictionary when loaded, and range checks are added because pygmid extrapolates
+with a warning.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| ip/ | one subcircuit a file: weyreg, weyreg_core, weyreg_ea, weyreg_bias, weyreg_comp, weyreg_pass, weyreg_div, weyreg_cout (the last typed out by `ip/make_cout.py`) |
+| sizing/ | ngspice gm/ID sweeps of the kit's devices, the sizing of each block and the operating-point tables |
+| bench/ | one ngspice deck a bench; bench/logic/ holds the logic load |
+| meas/ | measurement scripts that read raw files and print figures |
+| signoff/ | weyreg.limits.toml (locked), weyreg.toml, pending |
+| tests/ | pytest tests; tests/cases/ for inputs written here, tests/faults/ for planted faults |
+| doc/ | datasheet, design review, design notes, plots |
