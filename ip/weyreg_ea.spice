@@ -34,7 +34,7 @@ xp_vg_off VG eni VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * slew boost
 * the sense pmos copies 1/8 of the diode current against a 1/16 unit sink,
 * so the pull-down on VG turns on only once the diode side carries under a quarter of its share
-xp_sense boost_sense mirror VIN VIN sky130_fd_pr__pfet_01v8 w=0.63 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_sense boost_sense mirror VIN VIN sky130_fd_pr__pfet_01v8 w=0.63 l=0.5 ad=0.18 as=0.18 pd=1.84 ps=1.84
 xn_sense_sink boost_sense NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * long inverter keeps the crossing current small while boost_sense moves slowly
 xp_boost_inv boost_gate boost_sense VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
