@@ -70,8 +70,10 @@ schematic at tt, ss_cold and ff_hot; figures are in ``spec/table.md`` of that ru
      - Eco start-up must slew about 2.2 V on Cc from the eco tail.
      - costs margin
      - Slew-boost pull-down on VG that conducts once the mirror's diode side carries
-       under a quarter of its share.
-     - startup bench at both loads and every corner, printing t_slew_us. Covered.
+       under a quarter of its share. A strong pull-down overshot VOUT to 1.4 V, so it
+       is a weak 0.42/1 um device (see the slew-boost note).
+     - startup bench at both loads and every corner, printing t_slew_us. Covered:
+       25 us at ss_cold in the sign-off run.
    * - 8
      - Reconnecting the switched part of Cc with a stale plate voltage kicks VOUT.
      - costs margin
@@ -90,4 +92,5 @@ schematic at tt, ss_cold and ff_hot; figures are in ``spec/table.md`` of that ru
      - Holds: with 3.3 nF beside the rail at tt the margin falls to 33 degrees (eco,
        10 uA) and 35 degrees (full, 150 uA). Not fixed yet. The datasheet limits the
        load to the on-chip 200 pF until Cc and Rz are sized over a stated range.
-     - Listed in signoff/pending as load_capacitance.
+     - loop bench with cload = 3.3n, rows pm_eco_rail_3n3 and pm_full_rail_3n3 of the
+       project's own configuration, listed in signoff/pending.

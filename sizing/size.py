@@ -478,7 +478,7 @@ def block_rows(devices, groups, design, points):
             "1/16 unit sink, so the pull-down turns on once the diode side carries under a quarter of its share")
     add_mos("slew boost", "boost_inverter", None, "long, keeps the crossing current small while the sense node "
                                                   "moves slowly")
-    add_mos("slew boost", "boost", None, "pull-down on VG")
+    add_mos("slew boost", "boost", None, "weak pull-down on VG, so eco start-up does not overshoot")
     add_mos("slew boost", "boost_enable", None, "EN switch of the pull-down")
 
     # bias and start-up
@@ -502,7 +502,7 @@ def block_rows(devices, groups, design, points):
             "long pmos pulls the sense node up while the core is off; three 8 um in series, as one 24 um device "
             "falls in a bin whose ss model card is invalid")
     add_mos("start-up", "copy", 2 * unit["width"],
-            f"two units, so the copy outweighs the pull-up threefold at every corner: twice the bias current is "
+            f"two units, so the copy outweighs the pull-up at least twofold at every corner: twice the bias current is "
             f"{outweigh:.2f} times the pull-up's at the worst operating point")
     add_mos("start-up", "kick", None, "pulls pbias down while the sense node is high")
     add_mos("start-up", "bias_off", None, "disable")

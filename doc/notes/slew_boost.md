@@ -10,6 +10,7 @@ such an excursion would upset logic that wakes with the rail.
 
 ## Fix
 
-The pull-down is 0.42/1 um. Eco start-up now settles in 9 us at tt and 21 us at ss_cold
-with no overshoot, and in 4.3 us at ff_hot with 72 mV of overshoot (startup bench at
-each corner, signoff sim).
+The pull-down is 0.42/1 um. Eco start-up now rises without overshoot at tt and ss_cold.
+At 10 uA the output sags to 1.09 V for a few microseconds while the eco tail brings VG
+back, and it settles within 2.5% in 9 us at tt, 21 us at ss_cold and 4.3 us at ff_hot,
+where it overshoots by 72 mV (startup bench, sign-off run on the schematic).
