@@ -11,6 +11,7 @@ import numpy as np  # noqa: E402
 
 from meas import raw
 from meas.errors import MeasError
+from meas.logic import OUT_BITS, check_sequence, mean_current
 from meas.loop import loop_gain, margins
 from meas.psrr import psrr_at, psrr_dc
 from meas.startup import TARGET, startup
@@ -197,6 +198,30 @@ def post_dropout(plots):
     return {"dropout_mv": float(headroom[index - 1] + fraction * (headroom[index] - headroom[index - 1])) * 1e3}
 
 
+# reset is released at 95 ns in the job deck
+RELEASE = 95e-9
+
+
+def post_job(plots):
+    plot = plots_of(plots, "tran", single=True)[0]
+    time, vout = np.real(plot["time"]), np.real(plot["v(vout)"])
+    active = time >= RELEASE
+    if not active.any():
+        raise MeasError("the record ends before reset is released")
+
+    outputs = [np.real(plot[f"v(out{bit})"]) for bit in range(OUT_BITS)]
+    result = check_sequence(time, np.real(plot["v(clk)"]), outputs, RELEASE, supply=vout)
+    logic_current = abs(mean_current(time, np.real(plot["i(vlogic)"]), RELEASE, time[-1]))
+    return {
+        "vout_dev_pct": float(np.max(np.abs(vout[active] / TARGET - 1)) * 100),
+        "vout_min_v": float(np.min(vout[active])),
+        "logic_errors": result.errors,
+        "logic_cycles": result.cycles,
+        "logic_current_ua": logic_current * 1e6,
+        "load_current_ua": (logic_current + condition("iload")) * 1e6,
+    }
+
+
 BENCHES = {
     "psrr": post_psrr,
     "loop": post_loop,
@@ -206,6 +231,7 @@ BENCHES = {
     "iq": post_iq,
     "accuracy": post_accuracy,
     "dropout": post_dropout,
+    "job": post_job,
 }
 
 

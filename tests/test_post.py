@@ -245,3 +245,40 @@ def test_missing_vector_fails(tmp_path):
     run_deck("meas_psrr_rc.cir", tmp_path)
     shutil.copy(tmp_path / "psrr.raw", tmp_path / "loop.raw")
     assert "v(top)" in expect_failure("loop", tmp_path)
+
+
+def job_plot(corrupt_cycle=None, dip=0.0):
+    from meas.logic import load_model
+
+    period, release, cycles = 20e-9, 95e-9, 40
+    time = np.arange(0, release + cycles * period, 0.5e-9)
+    clock = np.where((time % period) < period / 2, 1.2, 0.0)
+    words = load_model().sequence(cycles)
+    if corrupt_cycle is not None:
+        words[corrupt_cycle] ^= 0x10
+
+    # word k holds from the k-th rising edge after reset release to the next one
+    edges = np.ceil(release / period) * period + np.arange(cycles) * period
+    index = np.clip(np.searchsorted(edges, time, side="right"), 0, cycles - 1)
+    signals = {"time": time, "v(clk)": clock}
+    for bit in range(8):
+        signals[f"v(out{bit})"] = np.where((np.asarray(words)[index] >> bit) & 1, 1.2, 0.0)
+    signals["v(vout)"] = np.full(time.shape, 1.2) - dip * (np.abs(time - 500e-9) < 10e-9)
+    signals["i(vlogic)"] = np.full(time.shape, 20e-6)
+    return raw.new_plot("Transient Analysis", signals)
+
+
+def test_job(tmp_path):
+    raw.write(tmp_path / "job.raw", [job_plot(dip=0.024)])
+    code, figures, error = post("job", tmp_path, iload="4m")
+    assert code == 0, error
+    assert figures["logic_errors"] == 0
+    assert figures["vout_dev_pct"] == pytest.approx(2.0, rel=1e-9)
+    assert figures["load_current_ua"] == pytest.approx(4020.0, rel=1e-9)
+
+
+def test_job_counts_a_wrong_cycle(tmp_path):
+    raw.write(tmp_path / "job.raw", [job_plot(corrupt_cycle=7)])
+    code, figures, error = post("job", tmp_path, iload="4m")
+    assert code == 0, error
+    assert figures["logic_errors"] == 1
