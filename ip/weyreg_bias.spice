@@ -27,6 +27,7 @@ xp_weak2 weak2 enb weak1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 
 xp_weak3 sense enb weak2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * two units, so the copy outweighs the pull-up at least twofold at every corner
 xn_copy sense NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the kick needs only to pull pbias below its running level
 xn_kick pbias sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_sense_off sense enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

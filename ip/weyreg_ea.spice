@@ -25,10 +25,12 @@ xp_out VG mirror VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10
 
 * tail: 4 units of the bias give 2 uA, the mode leg 76 units more
 xn_tail tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* wide switch drops under 5 mV at 38 uA
 xn_leg_switch tail modei leg VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xn_leg leg NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=304 l=1 nf=16 ad=44.08 as=44.08 pd=346.4 ps=346.4
 
 * disable
+* 2 um pulls VG to VIN against the eco tail and the slew boost
 xp_vg_off VG eni VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * slew boost
@@ -41,6 +43,7 @@ xp_boost_inv boost_gate boost_sense VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=2 a
 xn_boost_inv boost_gate boost_sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * weak pull-down: 2/0.5 slammed VG and overshot VOUT to 1.4 V at eco start-up
 xn_boost VG boost_gate boost_en VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the pull-down's enable is wide, so it adds no drop in series
 xn_boost_en boost_en eni VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends
