@@ -30,7 +30,7 @@ xn_leg_switch tail modei leg VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2
 xn_leg leg NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=304 l=1 nf=16 ad=44.08 as=44.08 pd=346.4 ps=346.4
 
 * disable
-* 2 um pulls VG to VIN against the eco tail and the slew boost
+* 2 um charges the pass gate and Cc to VIN well within a microsecond of EN falling
 xp_vg_off VG eni VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * slew boost
