@@ -8,7 +8,7 @@ vsupply supply 0 {vdd}
 rsupply supply vin 1
 * EN and MODE drivers sit on the swept supply
 ven en_in vin 0
-vmode mode_in 0 {mode*vinmin}
+emode mode_in 0 vin 0 {mode}
 xdrive vin 0 en_in mode_in en mode vref weyreg_drive
 xdut vin 0 vout vref en mode weyreg
 iload vout 0 {imin}

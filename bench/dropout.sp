@@ -8,7 +8,8 @@ weyreg dropout bench
 vsupply supply 0 {vdd}
 rsupply supply vin 1
 ven en_in vin 0
-vmode mode_in 0 {mode*1.0}
+* MODE follows the swept input, so its buffer sees a full level at every step
+emode mode_in 0 vin 0 {mode}
 xdrive vin 0 en_in mode_in en mode vref weyreg_drive
 xdut vin 0 vout vref en mode weyreg
 iload vout 0 {iload}

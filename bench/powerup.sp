@@ -7,7 +7,7 @@ weyreg powerup bench
 * VIN ramps from 0 with EN tied to it through the kit buffer
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
 rsupply supply vin 1
-vmode mode_in 0 {mode*vdd}
+emode mode_in 0 vin 0 {mode}
 xdrive vin 0 vin mode_in en mode vref weyreg_drive
 xdut vin 0 vout vref en mode weyreg
 rload vout 0 {1.2/imin}
