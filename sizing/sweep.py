@@ -12,6 +12,10 @@ from string import Template
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from meas import raw  # noqa: E402
+
 BUILD = ROOT / "build" / "sizing"
 
 DEVICES = {
@@ -124,43 +128,13 @@ def run_ngspice(deck, folder, name):
 
 
 def read_raw(path):
-    blob = Path(path).read_bytes()
-    marker = blob.find(b"Binary:\n")
-    if marker < 0:
-        raise ValueError(f"{path}: not a binary raw file")
-    header = blob[:marker].decode("ascii", "replace").splitlines()
-    fields = {}
-    names = []
-    in_variables = False
-    for line in header:
-        if in_variables:
-            parts = line.split()
-            if len(parts) < 3 or not parts[0].isdigit():
-                raise ValueError(f"{path}: unparsed variable line {line!r}")
-            names.append(re.sub(r"^[vi]\((@.*)\)$", r"\1", parts[1].lower()))
-            continue
-        key, _, value = line.partition(":")
-        if key == "Variables":
-            in_variables = True
-            continue
-        if not value:
-            raise ValueError(f"{path}: unparsed header line {line!r}")
-        fields[key.strip()] = value.strip()
+    plots = raw.read(path)
+    if len(plots) != 1:
+        raise ValueError(f"{path}: {len(plots)} plots, expected one")
+    plot = plots[0]
 
-    for key in ("Flags", "No. Variables", "No. Points"):
-        if key not in fields:
-            raise ValueError(f"{path}: no {key!r} in the header")
-    if "complex" in fields["Flags"]:
-        raise ValueError(f"{path}: complex raw files are not read here")
-    count = int(fields["No. Variables"])
-    points = int(fields["No. Points"])
-    if len(names) != count:
-        raise ValueError(f"{path}: {len(names)} variables listed, header says {count}")
-    data = np.frombuffer(blob[marker + len(b"Binary:\n"):], dtype="<f8")
-    if data.size != count * points:
-        raise ValueError(f"{path}: {data.size} values, expected {count * points}")
-    data = data.reshape(points, count)
-    return {name: data[:, i].copy() for i, name in enumerate(names)}
+    # ngspice writes saved device quantities as v(@m...), which the tables name without the v()
+    return {re.sub(r"^[vi]\((@.*)\)$", r"\1", name): np.real(plot[name]) for name in plot.names}
 
 
 def probe_lengths(library, folder):

@@ -8,6 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "sizing"))
 
+from meas.errors import MeasError
+
 import gmid
 import headroom
 import netlist
@@ -166,10 +168,10 @@ def test_raw_reader(tmp_path):
 def test_raw_reader_refuses_short_data(tmp_path):
     path = tmp_path / "short.raw"
     write_raw(path, ["v(a)", "v(b)"], [(1.0, 2.0)], points=2)
-    with pytest.raises(ValueError):
+    with pytest.raises(MeasError):
         sweep.read_raw(path)
     path.write_text("Title: test\nNo. Variables: 1\n")
-    with pytest.raises(ValueError):
+    with pytest.raises(MeasError):
         sweep.read_raw(path)
 
 
