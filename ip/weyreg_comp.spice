@@ -10,7 +10,7 @@ xinv_mi_n modei modeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 * 45 times the tracking diode's width puts Rz gm near 1 + Cout/Cc of full mode at tt
 xp_rz x rz_gate VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=45 l=0.35 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
-* miller capacitor, always in circuit, 11.9 pF for a 2 to 5 MHz crossover in full mode
+* miller capacitor, always in circuit, 11.9 pF for a 1.5 to 3.5 MHz crossover in full mode
 xc_fixed VG x sky130_fd_pr__cap_mim_m3_1 w=77 l=77
 
 * miller capacitor added in eco mode

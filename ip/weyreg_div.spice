@@ -1,6 +1,6 @@
 .subckt weyreg_div TOP FB VSS
 
-* upper half, 300 kOhm in five 60 kOhm segments of 0.69 um res_high_po
+* upper half, about 300 kOhm in five segments of 0.69 um res_high_po, 2 uA at 1.2 V
 xr_up1 TOP up1 VSS sky130_fd_pr__res_high_po w=0.69 l=125
 xr_up2 up1 up2 VSS sky130_fd_pr__res_high_po w=0.69 l=125
 xr_up3 up2 up3 VSS sky130_fd_pr__res_high_po w=0.69 l=125

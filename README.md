@@ -9,7 +9,7 @@ diode carries a copy of the pass current taken from a 1/1000 replica of the pass
 device. Rz therefore follows 1/gm of the pass device over the load range, and the
 compensation zero stays in the left half-plane near the output pole. MODE selects eco
 (10 uA to 0.5 mA at about 6 uA of quiescent current) or full (50 uA to 5 mA with a
-2 to 5 MHz loop bandwidth) by switching the amplifier's tail current and the Miller
+1.5 to 3.5 MHz loop bandwidth) by switching the amplifier's tail current and the Miller
 capacitor.
 
 ```

@@ -71,8 +71,8 @@ Worst figure over tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 
 ## Normal operation
 
 In eco the regulator draws 5.6 uA of quiescent current at the least load, divider
-included, and its loop crosses over near 90 kHz with over 60 degrees of margin. In
-full it draws 41.5 uA and crosses over at 2 to 5 MHz. Start-up from EN takes a
+included, and its loop crosses over at 65 to 110 kHz with at least 64.8 degrees of margin. In
+full it draws 41.5 uA and crosses over at 1.5 to 3.5 MHz with at least 57.3 degrees. Start-up from EN takes a
 few microseconds in full mode. In eco a slew-boost pull-down on VG, which conducts
 only while the mirror's diode side carries under a quarter of its share, moves the
 Miller charge, and the output settles in 9 us at tt and 21 us at ss_cold.

@@ -9,6 +9,9 @@ bandwidth was given away.
 
 ## Fix
 
-11.9 pF is always in circuit and serves full mode; eco switches another 11.9 pF in.
-Full mode now crosses over at 2 to 3.6 MHz with 75 to 109 degrees of margin, and eco at
-about 86 kHz with about 93 degrees. The parked plate is held at VG in full mode.
+11.9 pF is always in circuit and serves full mode; eco switches another 11.9 pF in,
+with its own nulling resistor of the same size, so both branches keep the same Rz Cc.
+In the sign-off run full mode crosses over at 1.5 to 3.5 MHz with at least 57.3 degrees
+of margin, eco at 65 to 110 kHz with at least 64.8 degrees, and PSRR at 100 kHz in full
+mode at 5 mA is at least 25.9 dB (loop and psrr benches, schematic, tt, ss_cold and
+ff_hot). The parked plate is held at VG in full mode.

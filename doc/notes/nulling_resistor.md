@@ -24,7 +24,11 @@ Rz is a pfet_01v8_lvt in triode between VOUT and X, in its own n-well at VOUT, w
 from X to VG. Its gate is one pfet_01v8_lvt diode VSG below VOUT. The diode carries the
 replica current out of VOUT into an NMOS sink, so no bias current enters VG and VOUT,
 a low-impedance node, takes the diode's current as a little more load. The gate stays
-between 0.5 and 1.1 V at every load and corner. Rz times gm of the pass device is set
-by the width ratio of Rz to the diode and the replica ratio, and the phase margin is 72
-to 105 degrees over both modes and all loads at tt, ss_cold and ff_hot (loop gain from
-an ngspice AC run of the blocks at 10 uA to 5 mA).
+between 0.44 and 1.18 V at every load and corner. Rz times gm of the pass device is set
+by the width ratio of Rz to the diode and the replica ratio. In the sign-off run the
+phase margin is at least 64.8 degrees in eco and 57.3 degrees in full over each mode's
+loads at tt, ss_cold and ff_hot (loop bench, schematic).
+
+At ff, 125 C the lvt diode's threshold is so low that at 10 uA its VSG is 17 mV, Rz times
+gm falls to about 1.2 and the zero moves far above the output pole (sizing/size.py).
+The eco margin there is still 64.8 degrees, but the tracking is weakest at that corner.
