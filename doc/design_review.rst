@@ -89,8 +89,9 @@ schematic at tt, ss_cold and ff_hot; figures are in ``spec/table.md`` of that ru
      - With the nanofarads of rail capacitance that the datasheet advises for a large
        logic load, the output pole falls and the margin is about 26 degrees.
      - blocks stability with such a load
-     - Holds: with 3.3 nF beside the rail at tt the margin falls to 33 degrees (eco,
-       10 uA) and 35 degrees (full, 150 uA). Not fixed yet. The datasheet limits the
+     - Holds: with 3.3 nF beside the rail the margin falls to 32.8 degrees (eco) and
+       35.7 degrees (full) at tt, and to 24.0 and 30.5 degrees at ff_hot (sign-off
+       run, schematic). Not fixed yet. The datasheet limits the
        load to the on-chip 200 pF until Cc and Rz are sized over a stated range.
      - loop bench with cload = 3.3n, rows pm_eco_rail_3n3 and pm_full_rail_3n3 of the
        project's own configuration, listed in signoff/pending.

@@ -8,6 +8,7 @@ import numpy as np
 
 from meas import raw
 from meas.errors import MeasError
+from meas.units import spice_value
 
 MODEL = Path(__file__).resolve().parents[1] / "bench" / "logic" / "model.py"
 OUT_BITS = 8
@@ -128,11 +129,11 @@ def mean_current(time, current, start, stop):
 
 
 def parse_number(text):
-    suffixes = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    text = text.strip().lower()
-    if text and text[-1] in suffixes:
-        return float(text[:-1]) * suffixes[text[-1]]
-    return float(text)
+    # argparse and the supply option expect ValueError for text that is not a number
+    try:
+        return spice_value(text)
+    except MeasError as error:
+        raise ValueError(str(error)) from None
 
 
 def transient(path):

@@ -10,7 +10,7 @@ device. Rz therefore follows 1/gm of the pass device over the load range, and th
 compensation zero stays in the left half-plane near the output pole. MODE selects eco
 (10 uA to 0.5 mA at about 6 uA of quiescent current) or full (50 uA to 5 mA with a
 1.5 to 3.5 MHz loop bandwidth) by switching the amplifier's tail current and the Miller
-capacitor.
+capacitor. These figures come from the sign-off run below, on the schematic.
 
 ```
  VIN ──────────┬─────────────────┬──────────────────────┬──────────

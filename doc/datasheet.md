@@ -75,7 +75,8 @@ included, and its loop crosses over at 65 to 110 kHz with at least 64.8 degrees 
 full it draws 41.5 uA and crosses over at 1.5 to 3.5 MHz with at least 57.3 degrees. Start-up from EN takes a
 few microseconds in full mode. In eco a slew-boost pull-down on VG, which conducts
 only while the mirror's diode side carries under a quarter of its share, moves the
-Miller charge, and the output settles in 9 us at tt and 21 us at ss_cold.
+Miller charge, and the output settles in 9 us at tt and 21 us at ss_cold. These figures come from the
+same sign-off run as the table, on the schematic.
 
 ![PSRR](psrr.png)
 

@@ -3,8 +3,8 @@
 ## Failure
 
 With 24 pF always in circuit and 8 pF more switched in for full mode, the loop crossed
-over at 1.25 MHz in full mode at 5 mA and PSRR at 100 kHz was 20.3 dB at tt, at the
-limit with no margin for ss_cold. The phase margin was over 100 degrees there, so the
+over at 1.25 MHz in full mode at 5 mA and PSRR at 100 kHz was 20.3 dB at tt (loop and
+psrr benches at tt, schematic), at the limit with no margin for ss_cold. The phase margin was over 100 degrees there, so the
 bandwidth was given away.
 
 ## Fix

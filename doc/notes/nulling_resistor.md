@@ -7,7 +7,7 @@ VGS above VG, with the diode current returned out of VG by an equal sink. Two fa
 showed at the typical corner.
 
 The pass device sits in weak inversion at light load (VSG of 0.13 V for the lvt device
-and 0.4 to 0.7 V for pfet_01v8 at 10 uA), so VG lies within a diode drop of VIN and the
+and 0.4 to 0.7 V for pfet_01v8 at 10 uA, ngspice sweeps of the pass device alone), so VG lies within a diode drop of VIN and the
 tracking diode's gate must rise above VIN. The feed device went into triode, Rz's gate
 stuck at VIN and the diode's current no longer matched the sink.
 
@@ -16,7 +16,8 @@ each is a copy of the replica current, whose transconductance at 500 uA (eco) is
 14 uS. A few percent of mismatch between the two paths is a conductance at VG larger
 than the amplifier's own output conductance (about 0.05 uS in eco). With the sink the
 stronger, the loop gain changed sign below 10 Hz (phase of -178 degrees at 1 Hz,
-eco, 500 uA).
+eco, 500 uA, loop bench at tt on the schematic). The two conductances are estimates
+from the replica current and the amplifier's bias, not simulated figures.
 
 ## Fix
 

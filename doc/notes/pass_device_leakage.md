@@ -12,6 +12,8 @@ same width, and a 1 um device needs three times the width for dropout.
 ## Fix
 
 The pass device is pfet_01v8 at 0.25 um, 160 fingers of 5 um (800 um). It leaks about
-2 nA at ff, 125 C, and at ss, -40 C, 1.62 V it carries 5 mA at 200 mV across it with
-VG at 0.36 V, above the amplifier's floor. Its gate capacitance is about a quarter of the
-lvt device's. pfet_01v8 at 0.15 um leaks 14 uA and was not used.
+3 nA at ff, 125 C, and at ss, -40 C, 1.62 V it carries 5 mA at 200 mV across it with
+VG at 0.36 V, above the amplifier's floor (pass-device table of sizing/size.py, from the
+ngspice sweeps). pfet_01v8 at 0.15 um leaks 14 uA for the same width (ngspice operating
+point) and was not used. The dropout row is met with 178 mV at ss_cold, -40 C in the
+sign-off run, on the schematic.

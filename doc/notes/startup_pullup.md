@@ -9,5 +9,5 @@ stops with a fatal parameter check, so no bench ran at ss_cold.
 ## Fix
 
 Three 0.42 x 8 um devices in series. The copy of the core current that switches the
-start-up off was doubled to two units, so it outweighs the pull-up about threefold at
-every corner.
+start-up off was doubled to two units, so it outweighs the pull-up at least twofold at
+every corner (2.04 times at the worst operating point, sizing/size.py).
