@@ -14,7 +14,18 @@ xn_k2 pbias NBIAS nsrc VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 xn_k3 pbias NBIAS nsrc VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_k4 pbias NBIAS nsrc VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * n ut ln4 / 0.5 uA, trimmed in simulation for 0.5 uA at tt
-xr_bias nsrc VSS VSS sky130_fd_pr__res_high_po w=0.69 l=210
+* ten segments as drawn side by side, on the 0p69 card that Magic extracts; it runs 5% above
+* the generic card at equal length, hence 19 um, which gives the same current from -40 to 125 C
+xr_bias1 nsrc nres1 VSS sky130_fd_pr__res_high_po_0p69 l=19
+xr_bias2 nres1 nres2 VSS sky130_fd_pr__res_high_po_0p69 l=19
+xr_bias3 nres2 nres3 VSS sky130_fd_pr__res_high_po_0p69 l=19
+xr_bias4 nres3 nres4 VSS sky130_fd_pr__res_high_po_0p69 l=19
+xr_bias5 nres4 nres5 VSS sky130_fd_pr__res_high_po_0p69 l=19
+xr_bias6 nres5 nres6 VSS sky130_fd_pr__res_high_po_0p69 l=19
+xr_bias7 nres6 nres7 VSS sky130_fd_pr__res_high_po_0p69 l=19
+xr_bias8 nres7 nres8 VSS sky130_fd_pr__res_high_po_0p69 l=19
+xr_bias9 nres8 nres9 VSS sky130_fd_pr__res_high_po_0p69 l=19
+xr_bias10 nres9 VSS VSS sky130_fd_pr__res_high_po_0p69 l=19
 * wide pmos mirror keeps vsg low at 1.62 V and -40 C
 xp_ref pbias pbias VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp_out NBIAS pbias VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -17,7 +17,7 @@ from meas.psrr import psrr_at, psrr_dc
 from meas.startup import TARGET, startup
 from meas.step import edge_start, settle_time, step
 from meas.units import spice_value
-from meas.wave import first_crossing, time_mean, value_at
+from meas.wave import first_crossing, time_mean, value_at, window
 from meas.worst import worst
 
 KINDS = {
@@ -99,6 +99,7 @@ def startup_figures(results, slewing=True):
         "t_slew_us": pick([result.slew * 1e6 for result in results], "max"),
         "overshoot_mv": pick([result.overshoot * 1e3 for result in results], "max"),
         "vout_min_v": pick([result.lowest for result in results], "min"),
+        "vout_max_v": pick([result.highest for result in results], "max"),
     }
     if not slewing:
         del figures["t_slew_us"]
@@ -155,6 +156,44 @@ def post_step(plots):
         "overshoot_mv": down.overshoot * 1e3,
         "settle_rise_us": settle * 1e6,
     }
+
+
+def post_toggle(plots):
+    plot = plots_of(plots, "tran", single=True)[0]
+    time, mode, vout, load = plot.scale, plot["v(mode)"], plot["v(vout)"], np.abs(plot["i(vload)"])
+    high = float(mode.max())
+    if not high > 2 * abs(float(mode.min())):
+        raise MeasError(f"v(mode) stays near {high:.3g} V")
+    to_eco = first_crossing(time, mode, high / 2, -1)
+    to_full = first_crossing(time, mode, high / 2, 1, after=to_eco)
+
+    # each toggle is judged until the load next leaves its level, or to the end of the record
+    def excursion(edge, stop):
+        level = value_at(time, load, edge)
+        moved = np.nonzero((time > edge) & (time < stop) & (np.abs(load - level) > 0.01 * level))[0]
+        end = float(time[moved[0]]) if moved.size else stop
+        result = step(time, vout, edge, end)
+        return max(result.undershoot, result.overshoot)
+
+    if not np.any((time > to_eco) & (time < to_full) & (np.abs(load - value_at(time, load, to_eco)) > 0.01 * load.max())):
+        raise MeasError("the load does not change between the toggles")
+    eco = excursion(to_eco, to_full)
+    full = excursion(to_full, float(time[-1]))
+    return {
+        "toggle_eco_mv": eco * 1e3,
+        "toggle_full_mv": full * 1e3,
+        "excursion_mv": max(eco, full) * 1e3,
+    }
+
+
+def post_noref(plots):
+    plot = plots_of(plots, "tran", single=True)[0]
+    time, enable, vout = plot.scale, plot["v(en)"], plot["v(vout)"]
+    if enable[-1] <= 0:
+        raise MeasError(f"v(en) ends at {enable[-1]:.3g} V, so it never enables")
+    rise = first_crossing(time, enable, enable[-1] / 2, 1)
+    _, after = window(time, vout, rise, float(time[-1]))
+    return {"vout_peak_v": float(after.max()), "vout_end_v": float(vout[-1])}
 
 
 def post_iq(plots):
@@ -229,6 +268,8 @@ BENCHES = {
     "powerup": post_powerup,
     "step": post_step,
     "iq": post_iq,
+    "toggle": post_toggle,
+    "noref": post_noref,
     "accuracy": post_accuracy,
     "dropout": post_dropout,
     "job": post_job,

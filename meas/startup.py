@@ -15,6 +15,7 @@ class Startup:
     slew: float
     lowest: float
     overshoot: float
+    highest: float
 
 
 def startup(time, vout, reference, target=TARGET, tolerance=TOLERANCE, floor=FLOOR):
@@ -40,4 +41,4 @@ def startup(time, vout, reference, target=TARGET, tolerance=TOLERANCE, floor=FLO
     # overshoot is taken above the final value, which may sit anywhere in the band
     _, segment = window(time, vout, reference, time[-1])
     overshoot = max(0.0, float(segment.max() - vout[-1]))
-    return Startup(settle, slew, lowest, overshoot)
+    return Startup(settle, slew, lowest, overshoot, float(segment.max()))

@@ -75,8 +75,8 @@ def optional(devices, short):
 
 def capacitors(devices, short):
     prefix = f"{INSTANCE}.{short}"
-    found = [item for path, item in devices.items()
-             if (path == prefix or path.startswith(prefix + ".")) and item.model.startswith("cap_mim")]
+    plate = re.compile(re.escape(prefix) + r"(\d+|\..*)?")
+    found = [item for path, item in devices.items() if plate.fullmatch(path) and item.model.startswith("cap_mim")]
     if not found:
         raise KeyError(f"no mim capacitor at {prefix}")
     return found

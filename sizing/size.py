@@ -140,15 +140,17 @@ GROUPS = {
     "tail": ("xcore.xea.xn_tail",),
     "leg": ("xcore.xea.xn_leg",),
     "leg_switch": ("xcore.xea.xn_leg_switch",),
+    "leg_ramp": ("xcore.xea.xp_ramp", "xcore.xea.xn_ramp", "xcore.xea.xn_ramp_cap"),
     "vg_off": ("xcore.xea.xp_vg_off",),
     "boost_sense": ("xcore.xea.xp_sense",),
     "boost_sink": ("xcore.xea.xn_sense_sink",),
     "boost_inverter": ("xcore.xea.xp_boost_inv", "xcore.xea.xn_boost_inv"),
     "boost": ("xcore.xea.xn_boost",),
     "boost_enable": ("xcore.xea.xn_boost_en",),
+    "boost_reference": ("xcore.xea.xn_boost_ref",),
     "bias_unit": ("xcore.xbias.xn_ref",),
     "bias_k": ("xcore.xbias.xn_k1", "xcore.xbias.xn_k2", "xcore.xbias.xn_k3", "xcore.xbias.xn_k4"),
-    "bias_r": ("xcore.xbias.xr_bias",),
+    "bias_r": tuple(f"xcore.xbias.xr_bias{index}" for index in range(1, 11)),
     "bias_pmos": ("xcore.xbias.xp_ref", "xcore.xbias.xp_out"),
     "weak": ("xcore.xbias.xp_weak1", "xcore.xbias.xp_weak2", "xcore.xbias.xp_weak3"),
     "copy": ("xcore.xbias.xn_copy",),
@@ -162,13 +164,11 @@ GROUPS = {
     "replica": ("xcore.xcomp.xp_replica",),
     "cascode": ("xcore.xcomp.xp_rep_cascode",),
     "fold": ("xcore.xcomp.xn_fold", "xcore.xcomp.xn_sink"),
-    "cc_fixed": ("xcore.xcomp.xc_fixed",),
-    "cc_switched": ("xcore.xcomp.xc_switched",),
-    "cc_switch": ("xcore.xcomp.xn_cc_switch", "xcore.xcomp.xp_cc_switch"),
-    "park": ("xcore.xcomp.xp_park",),
+    "floor": ("xcore.xcomp.xn_floor",),
+    "rz_switch": ("xcore.xcomp.xp_rz_on", "xcore.xcomp.xn_rz_on", "xcore.xcomp.xp_rz_off"),
     "divider": tuple(f"xdiv.xr_{half}{index}" for half in ("up", "dn") for index in range(1, 6)),
-    "cff": ("xdiv.xc_ff",),
 }
+PLATES = {"cc_fixed": op.CC_FIXED, "cc_switched": op.CC_SWITCHED, "cff": op.CFF}
 OPTIONAL_GROUPS = {"rz_switched": (op.RZ_SWITCHED,)}
 
 
@@ -177,6 +177,8 @@ def drawn(devices):
     for name, members in OPTIONAL_GROUPS.items():
         if all(op.optional(devices, short) for short in members):
             groups[name] = [op.device(devices, short) for short in members]
+    for name, short in PLATES.items():
+        groups[name] = op.capacitors(devices, short)
     groups["cout"] = op.capacitors(devices, op.COUT)
     listed = {item.path for members in groups.values() for item in members}
     missing = sorted(set(devices) - listed)
@@ -400,7 +402,7 @@ def collect(groups, points):
     capacitance["cc"] = {"full": capacitance["cc_fixed"],
                          "eco": capacitance["cc_fixed"] + capacitance["cc_switched"]}
     design["capacitance"] = capacitance
-    design["bias_r_length"] = groups["bias_r"][0].length
+    design["bias_r_length"] = sum(item.length for item in groups["bias_r"])
     design["bias"] = size_bias(design["unit"], design["bias_r_length"], design["bias_pmos"])
     design["segments"] = len(groups["divider"])
     design["segment"] = groups["divider"][0].length
@@ -467,7 +469,8 @@ def block_rows(devices, groups, design, points):
     mode_units = round(TAIL_CURRENT["full"] / BIAS_CURRENT) - eco_units
     add_mos("amplifier", "tail", eco_units * unit["width"], f"{eco_units} units of the bias give 2 uA")
     add_mos("amplifier", "leg", mode_units * unit["width"], f"MODE leg, {mode_units} units more for 40 uA in full")
-    add_mos("amplifier", "leg_switch", None, "connects the MODE leg in full")
+    add_mos("amplifier", "leg_switch", None, "connects the MODE leg in full, under the leg")
+    add_mos("amplifier", "leg_ramp", None, "slow enable of the leg switch, so the tail does not step")
     add_mos("amplifier", "vg_off", None, "EN low pulls VG to VIN")
 
     # slew boost
@@ -480,6 +483,7 @@ def block_rows(devices, groups, design, points):
                                                   "moves slowly")
     add_mos("slew boost", "boost", None, "weak pull-down on VG, so eco start-up does not overshoot")
     add_mos("slew boost", "boost_enable", None, "EN switch of the pull-down")
+    add_mos("slew boost", "boost_reference", None, "gate at VREF, so the pull-down cannot raise VOUT with no reference")
 
     # bias and start-up
     bias_id = op.device(devices, op.BIAS_DIODE).op("id")
@@ -487,7 +491,6 @@ def block_rows(devices, groups, design, points):
             f"near weak inversion at 0.5 uA, so its VGS tracks the tails: gm/ID {bias['unit_gmid']:.1f} at tt "
             f"(weak-inversion top {bias['unit_gmid_top']:.1f})")
     add_mos("bias", "bias_k", BIAS_RATIO * unit["width"], f"beta multiplier, K = {BIAS_RATIO}", total="in all")
-    length = groups["bias_r"][0].length
     current_tt = abs(points["tt"][("eco", LEAST_LOAD)][bias_id])
     add_resistor("bias", "bias_r", bias["length"],
                  f"n UT ln {BIAS_RATIO} / 0.5 uA is {engineering(bias['formula'], 'Ohm')} (n {bias['slope']:.2f}); "
@@ -540,8 +543,10 @@ def block_rows(devices, groups, design, points):
         f"eco {engineering(modes['eco']['rule'], 'F')}", agreement(modes["eco"]["cc"], modes["eco"]["rule"]),
         f"miller capacitor added in eco; rule {FEEDBACK:g} gm1 / (2 pi {engineering(UGF['eco'], 'Hz')}) at tt "
         f"for the sum")
-    add_mos("compensation", "cc_switch", None, "connect the eco capacitor")
-    add_mos("compensation", "park", None, "holds the parked plate at VG in full, so reconnecting it shares no charge")
+    add_mos("compensation", "rz_switch", None,
+            "Rz of the eco capacitor to the tracking diode in eco, off at VIN in full, so the part floats and carries "
+            "no signal")
+    add_mos("compensation", "floor", None, "a fifth of a bias unit caps Rz at light load")
 
     # divider and output
     segments = len(groups["divider"])

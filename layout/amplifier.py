@@ -1,0 +1,393 @@
+import gdstk
+
+from parts import ROOT, LAYERS, device, port, rect, snap, tap, via
+
+# name: kind, total width, length, units (parallel devices or fingers of width / units);
+# xn_in is each half of the quad, xp_mirror each of xp_diode and xp_out, and xp_sense is one of its units;
+# Magic's generator rounds a unit up to 0.01 um, so the mirror's 0.625 um units come out 0.63 (5.04 a side)
+SIZES = {
+    "xn_in": ("nfet_01v8_lvt", 40, 2, 4),
+    "xp_mirror": ("pfet_01v8", 5, 0.5, 8),
+    "xn_tail": ("nfet_01v8", 16, 1, 4),
+    "xn_leg": ("nfet_01v8", 304, 1, 76),
+    "xn_leg_switch": ("nfet_01v8", 10, 0.15, 2),
+    "xp_ramp": ("pfet_01v8", 0.42, 8, 1),
+    "xn_ramp": ("nfet_01v8", 0.42, 8, 1),
+    "xn_ramp_cap": ("nfet_01v8", 10, 5, 2),
+    "xp_vg_off": ("pfet_01v8", 2, 0.15, 1),
+    "xn_sense_sink": ("nfet_01v8", 0.5, 2, 1),
+    "xp_boost_inv": ("pfet_01v8", 0.42, 2, 1),
+    "xn_boost_inv": ("nfet_01v8", 0.42, 2, 1),
+    "xn_boost": ("nfet_01v8", 0.42, 1, 1),
+    "xn_boost_en": ("nfet_01v8", 2, 0.15, 1),
+    "xp_inv": ("pfet_01v8", 0.42, 0.15, 1),
+    "xn_inv": ("nfet_01v8", 0.42, 0.15, 1),
+}
+ARRAY_ROWS = 4
+
+# rows of device, size, drain, gate, source; the array, quad and mirror hold the rest
+NMOS = [
+    [("xinv_en_n", "xn_inv", "enb", "EN", "VSS"),
+     ("xinv_eni_n", "xn_inv", "eni", "enb", "VSS"),
+     ("xinv_mb_n", "xn_inv", "modeb", "MODE", "VSS"),
+     ("xinv_mi_n", "xn_inv", "modei", "modeb", "VSS"),
+     ("xn_boost_en", "xn_boost_en", "boost_en", "eni", "VSS"),
+     ("xn_boost", "xn_boost", "VG", "boost_gate", "boost_en"),
+     ("xn_boost_inv", "xn_boost_inv", "boost_gate", "boost_sense", "VSS"),
+     ("xn_sense_sink", "xn_sense_sink", "boost_sense", "NBIAS", "VSS")],
+    [("xn_leg_switch", "xn_leg_switch", "leg", "leg_enable", "VSS"),
+     ("xn_ramp", "xn_ramp", "leg_enable", "modeb", "VSS"),
+     ("xn_ramp_cap", "xn_ramp_cap", "VSS", "leg_enable", "VSS")],
+]
+PMOS = [
+    [("xinv_en_p", "xp_inv", "enb", "EN", "VIN"),
+     ("xinv_eni_p", "xp_inv", "eni", "enb", "VIN"),
+     ("xinv_mb_p", "xp_inv", "modeb", "MODE", "VIN"),
+     ("xinv_mi_p", "xp_inv", "modei", "modeb", "VIN"),
+     ("xp_vg_off", "xp_vg_off", "VG", "eni", "VIN"),
+     ("xp_boost_inv", "xp_boost_inv", "boost_gate", "boost_sense", "VIN"),
+     ("xp_ramp", "xp_ramp", "leg_enable", "modeb", "VIN")],
+]
+
+PORTS = ["VIN", "VSS", "EN", "MODE", "VREF", "FB", "VG", "NBIAS"]
+COLUMNS = ["tail", "leg", "NBIAS", "FB", "VREF", "mirror", "VG", "boost_sense", "boost_gate",
+           "boost_en", "eni", "enb", "EN", "leg_enable", "modei", "modeb", "MODE"]
+SUPPLIES = ("VSS", "VIN")
+TAP = 0.41
+GAP = 0.6
+MARGIN = TAP + 0.7
+PITCH = 0.6
+TRACK = 0.32
+COLUMN = 0.8
+SPACE = 0.8
+DIFF_GAP = 0.3
+# lvtn is not in parts.LAYERS
+IMPLANTS = [LAYERS["nsdm"], LAYERS["psdm"], (125, 44)]
+
+
+class Columns:
+    """Horizontal met2 tracks ending on one met3 column a net, right of the block."""
+
+    def __init__(self, cell, x0):
+        self.cell = cell
+        self.x = {net: snap(x0 + COLUMN * i) for i, net in enumerate(COLUMNS)}
+        self.span = {}
+
+    def track(self, net, y, x0):
+        x = self.x[net]
+        via(self.cell, "met2", "met3", x - 0.01, y - 0.01, x + 0.01, y + 0.01)
+        rect(self.cell, "met2", x0, y - TRACK / 2, x + 0.185, y + TRACK / 2)
+        low, high = self.span.get(net, (y, y))
+        self.span[net] = (min(low, y), max(high, y))
+
+    def draw(self, top):
+        for net, x in self.x.items():
+            low, high = self.span[net]
+            if net in PORTS:
+                rect(self.cell, "met3", x - 0.15, low - 0.185, x + 0.15, top)
+                port(self.cell, net, "met3", x - 0.15, top - 1.0, x + 0.15, top)
+            else:
+                rect(self.cell, "met3", x - 0.15, low - 0.185, x + 0.15, max(high + 0.185, low + 0.8))
+
+
+def centre(box):
+    return (box[0] + box[2]) / 2
+
+
+def middle(box):
+    return (box[1] + box[3]) / 2
+
+
+def by_x(boxes):
+    return sorted(boxes, key=lambda b: b[0])
+
+
+def stub(cell, box, y, narrow=False):
+    """Stretch a met1 terminal to height y and drop a via to met2 there."""
+    x = centre(box)
+    x0, x1 = (x - 0.115, x + 0.115) if narrow else (box[0], box[2])
+    rect(cell, "met1", x0, min(box[1], y), x1, max(box[3], y))
+    via(cell, "met1", "met2", x - 0.01, y - 0.01, x + 0.01, y + 0.01)
+
+
+def drop(cell, box, y):
+    """Stretch a met1 terminal to a tap strip at height y."""
+    rect(cell, "met1", box[0], min(box[1], y), box[2], max(box[3], y))
+
+
+def tie_gate(cell, pad, stripe):
+    """Join a dummy's gate pad to its outer stripe."""
+    rect(cell, "met1", stripe[0], min(stripe[1], pad[1]), stripe[2], max(stripe[3], pad[3]))
+    rect(cell, "met1", min(stripe[0], pad[0]), pad[1], max(stripe[2], pad[2]), pad[3])
+
+
+def ladder(cell, width, levels, well=False):
+    """Tap strips across at each level, joined at both sides."""
+    for y in levels:
+        tap(cell, 0, y, width, y + TAP, well)
+    for low, high in zip(levels, levels[1:]):
+        tap(cell, 0, low + TAP, TAP, high, well)
+        tap(cell, width - TAP, low + TAP, width, high, well)
+
+
+def unit(name):
+    kind, w, l, units = SIZES[name]
+    assert w / units >= 0.42, f"{name} units under the kit's 0.42 um"
+    return kind, snap(w / units), l, units
+
+
+def tail_slots(rows, pairs, count):
+    """Pair slots of the tail, taken nearest the centre and in point-symmetric couples."""
+    def key(slot):
+        r, p = slot
+        mirror = (rows - 1 - r, pairs - 1 - p)
+        return ((r - (rows - 1) / 2) ** 2 + (p - (pairs - 1) / 2) ** 2, min(slot, mirror), slot)
+    slots = sorted(((r, p) for r in range(rows) for p in range(pairs)), key=key)
+    return set(slots[:count])
+
+
+def extent(part, layer, x=0, y=0, rotation=0):
+    """Bounding box of a part's shapes on one layer, placed; None where it has none."""
+    boxes = [p.bounding_box() for p in part.cell.get_polygons(layer=layer[0], datatype=layer[1])]
+    if not boxes:
+        return None
+    x0, y0 = min(b[0][0] for b in boxes), min(b[0][1] for b in boxes)
+    x1, y1 = max(b[1][0] for b in boxes), max(b[1][1] for b in boxes)
+    if rotation == 180:
+        x0, y0, x1, y1 = -x1, -y1, -x0, -y0
+    return (x + x0, y + y0, x + x1, y + y1)
+
+
+def with_dummies(cell, main, dummy, x, y, rotation=0):
+    """Place a row and a one-finger dummy in its own diffusion at each end; fill the implants across."""
+    d0, _, d1, _ = extent(main, LAYERS["diff"])
+    e0, _, e1, _ = extent(dummy, LAYERS["diff"])
+    places = [(main, x), (dummy, snap(x + d0 - DIFF_GAP - e1)), (dummy, snap(x + d1 + DIFF_GAP - e0))]
+    if rotation == 180:
+        places[1], places[2] = (dummy, snap(x - d1 - DIFF_GAP + e0)), (dummy, snap(x - d0 + DIFF_GAP + e1))
+    placed = [part.place(cell, px, y, rotation) for part, px in places]
+    for number, datatype in IMPLANTS:
+        boxes = [b for part, px in places if (b := extent(part, (number, datatype), px, y, rotation))]
+        if boxes:
+            cell.add(gdstk.rectangle((snap(min(b[0] for b in boxes)), snap(min(b[1] for b in boxes))),
+                                     (snap(max(b[2] for b in boxes)), snap(max(b[3] for b in boxes))),
+                                     layer=number, datatype=datatype))
+    return placed
+
+
+def array(lib, cell, columns, width, y):
+    """Tail and mode leg as equal units in pairs about a source, drains on tail, one row a tap strip."""
+    kind, w, l, tail_units = unit("xn_tail")
+    leg_kind, leg_w, leg_l, leg_units = unit("xn_leg")
+    assert (kind, w, l) == (leg_kind, leg_w, leg_l), "tail and leg units differ"
+    per_row = (tail_units + leg_units) // ARRAY_ROWS
+    assert per_row * ARRAY_ROWS == tail_units + leg_units and per_row % 2 == 0 and tail_units % 2 == 0
+    assert w >= 1.6, "two tracks cross each unit"
+    main = device(lib, kind, w=w, l=l, nf=per_row, guard=0, topc=1, botc=0)
+    dummy = device(lib, kind, w=w, l=l, nf=1, guard=0, topc=1, botc=0)
+    tails = tail_slots(ARRAY_ROWS, per_row // 2, tail_units // 2)
+    levels = []
+    for r in range(ARRAY_ROWS):
+        levels.append(y)
+        cy = snap(y + TAP + GAP - main.box[1])
+        t, left, right = with_dummies(cell, main, dummy, snap(width / 2), cy)
+        stripes, pads = by_x(t["sd"]), by_x(t["gate_top"])
+        diff_y = middle(stripes[0])
+        track_y = {"tail": snap(diff_y + 0.6), "leg": snap(diff_y - 0.6)}
+        first = {}
+        for i, s in enumerate(stripes):
+            net = "tail" if i % 2 == 0 else "VSS" if (r, i // 2) in tails else "leg"
+            if net == "VSS":
+                drop(cell, s, y + TAP / 2)
+                continue
+            stub(cell, s, track_y[net])
+            first.setdefault(net, centre(s))
+        for net, x in first.items():
+            columns.track(net, track_y[net], x - 0.16)
+        for d, outer in ((left, 0), (right, -1)):
+            ends(cell, d, outer, y + TAP / 2)
+        rect(cell, "met1", pads[0][0], pads[0][1], pads[-1][2], pads[0][3])
+        pad = pads[-1]
+        via(cell, "met1", "met2", centre(pad) - 0.01, middle(pad) - 0.01, centre(pad) + 0.01, middle(pad) + 0.01)
+        columns.track("NBIAS", middle(pad), centre(pad) - 0.16)
+        y = snap(pad[3] + GAP)
+    return levels, y
+
+
+def ends(cell, dummy, outer, tap_y):
+    """Tie a dummy's stripes to the tap strip at tap_y and its gate to its outer stripe."""
+    stripes = by_x(dummy["sd"])
+    for s in stripes:
+        drop(cell, s, tap_y)
+    tie_gate(cell, dummy["gate_top"][0], stripes[outer])
+
+
+def quad(lib, cell, columns, width, y):
+    """Input pair as A B over B A, gates facing in the middle, a dummy at each row end."""
+    kind, w, l, fingers = unit("xn_in")
+    assert fingers % 2 == 0, "even fingers a half keep the tail stripes outside"
+    assert w >= 3, "three tracks cross each finger"
+    main = device(lib, kind, w=w, l=l, nf=2 * fingers, guard=0, topc=1, botc=0)
+    dummy = device(lib, kind, w=w, l=l, nf=1, guard=0, topc=1, botc=0)
+    halves = {"A": ("mirror", "FB"), "B": ("VG", "VREF")}
+    pad_top = max(b[3] for b in main.terminals["gate_top"])
+    x = snap(width / 2)
+
+    # bottom row, gates up
+    bottom = y
+    cy1 = snap(y + TAP + GAP - main.box[1])
+    row1 = with_dummies(cell, main, dummy, x, cy1)
+    channel = snap(cy1 + pad_top)
+    gate_y = {"FB": snap(channel + 0.45), "VREF": snap(channel + 1.05)}
+
+    # top row, turned round
+    cy2 = snap(channel + 1.5 + pad_top)
+    row2 = with_dummies(cell, main, dummy, x, cy2, rotation=180)
+    top = snap(cy2 - main.box[1] + GAP)
+
+    first = {}
+    for (t, left, right), order, tap_y, offset in ((row1, "AB", bottom + TAP / 2, 1), (row2, "BA", top + TAP / 2, 2)):
+        stripes, pads = by_x(t["sd"]), by_x(t["gate_top"])
+        diff_y = middle(stripes[0])
+        track_y = {"tail": snap(diff_y), halves[order[0]][0]: snap(diff_y - 1.2),
+                   halves[order[1]][0]: snap(diff_y + 1.2)}
+        row_first = {}
+        for i, s in enumerate(stripes):
+            net = "tail" if i % 2 == 0 else halves[order[(i - 1) // fingers]][0]
+            stub(cell, s, track_y[net])
+            row_first.setdefault(net, centre(s))
+        for net, start in row_first.items():
+            columns.track(net, track_y[net], start - 0.16)
+        for h in range(2):
+            gate = halves[order[h]][1]
+            group = pads[h * fingers:(h + 1) * fingers]
+            rect(cell, "met1", group[0][0], group[0][1], group[-1][2], group[0][3])
+            pad = group[offset]
+            stub(cell, pad, gate_y[gate], narrow=True)
+            first[gate] = min(first.get(gate, centre(pad)), centre(pad))
+        for d, outer in ((left, 0), (right, -1)):
+            ends(cell, d, outer, tap_y)
+    for gate, start in first.items():
+        columns.track(gate, gate_y[gate], start - 0.16)
+    return [bottom, top], top
+
+
+def small_row(lib, cell, columns, entries, y):
+    """Gate tracks below, drain tracks above, supply sources up to the tap strip above."""
+    gates = list(dict.fromkeys(e[3] for e in entries))
+    drains = list(dict.fromkeys(n for e in entries for n in (e[2], e[4]) if n not in SUPPLIES))
+    parts = []
+    for _, size, drain, gate, source in entries:
+        kind, w, l, units = unit(size)
+        part = device(lib, kind, w=w, l=l, nf=1, guard=0, topc=0, botc=1)
+        parts += [(part, drain, gate, source)] * units
+    height = max(p[0].box[3] - p[0].box[1] for p in parts)
+    gate_y = {net: snap(y + TAP + 0.6 + PITCH * k) for k, net in enumerate(gates)}
+    row_y = snap(gate_y[gates[-1]] + 0.6)
+    drain_y = {net: snap(row_y + height + 0.5 + PITCH * k) for k, net in enumerate(drains)}
+    top = snap(drain_y[drains[-1]] + 0.6)
+    first = {}
+    x = MARGIN
+    for part, drain, gate, source in parts:
+        x = snap(x - part.box[0])
+        t = part.place(cell, x, snap(row_y - part.box[1]))
+        x = snap(x + part.box[2] + SPACE)
+        s, d = by_x(t["sd"])
+        pad = t["gate_bottom"][0]
+        stub(cell, pad, gate_y[gate], narrow=True)
+        first.setdefault(("gate", gate), centre(pad))
+        for box, net in ((s, source), (d, drain)):
+            if net in SUPPLIES:
+                drop(cell, box, top + TAP / 2)
+            else:
+                stub(cell, box, drain_y[net])
+                first.setdefault(("drain", net), centre(box))
+    for (side, net), start in first.items():
+        columns.track(net, (gate_y if side == "gate" else drain_y)[net], start - 0.16)
+    return top, x
+
+
+def mirror(lib, cell, columns, width, y):
+    """Diode and output pairs as A B B A ..., the sense finger at the end, a dummy at each end."""
+    kind, w, l, fingers = unit("xp_mirror")
+    assert fingers % 4 == 0, "pairs of each side in A B B A order"
+    pairs = "".join("dood" for _ in range(fingers // 4))
+    main = device(lib, kind, w=w, l=l, nf=2 * fingers + 1, guard=0, topc=1, botc=0)
+    dummy = device(lib, kind, w=w, l=l, nf=1, guard=0, topc=1, botc=0)
+    nets = {"d": "mirror", "o": "VG"}
+    track_y = {net: snap(y + TAP + 0.6 + PITCH * k) for k, net in enumerate(("mirror", "VG", "boost_sense"))}
+    cy = snap(track_y["boost_sense"] + 0.6 - main.box[1])
+    t, left, right = with_dummies(cell, main, dummy, snap(width / 2), cy)
+    stripes, pads = by_x(t["sd"]), by_x(t["gate_top"])
+    first = {}
+    for i, s in enumerate(stripes):
+        if i % 2 == 0:
+            drop(cell, s, y + TAP / 2)
+            continue
+        net = "boost_sense" if i == len(stripes) - 1 else nets[pairs[i // 2]]
+        stub(cell, s, track_y[net])
+        first.setdefault(net, centre(s))
+    for net, start in first.items():
+        columns.track(net, track_y[net], start - 0.16)
+    for d, outer in ((left, 0), (right, -1)):
+        ends(cell, d, outer, y + TAP / 2)
+    rect(cell, "met1", pads[0][0], pads[0][1], pads[-1][2], pads[0][3])
+    pad = pads[len(pads) // 2]
+    via(cell, "met1", "met2", centre(pad) - 0.01, middle(pad) - 0.01, centre(pad) + 0.01, middle(pad) + 0.01)
+    columns.track("mirror", middle(pad), centre(pad) - 0.16)
+    return snap(pads[0][3] + GAP)
+
+
+def width(lib):
+    """Widest of the matched rows with their dummies, between the side taps."""
+    per_row = (SIZES["xn_tail"][3] + SIZES["xn_leg"][3]) // ARRAY_ROWS
+    span = 0
+    for name, fingers in (("xn_tail", per_row), ("xn_in", 2 * SIZES["xn_in"][3]),
+                          ("xp_mirror", 2 * SIZES["xp_mirror"][3] + 1)):
+        kind, w, l, _ = unit(name)
+        main = extent(device(lib, kind, w=w, l=l, nf=fingers, guard=0, topc=1, botc=0), LAYERS["diff"])
+        dummy = extent(device(lib, kind, w=w, l=l, nf=1, guard=0, topc=1, botc=0), LAYERS["diff"])
+        span = max(span, main[2] - main[0] + 2 * (DIFF_GAP + dummy[2] - dummy[0]))
+    return snap(round((span + 2 * MARGIN) / 0.01 + 0.5) * 0.01)
+
+
+def draw(lib):
+    cell = lib.new_cell("weyreg_ea")
+    size = width(lib)
+    columns = Columns(cell, size + 1.0)
+
+    # substrate: tail array, input pair, small nmos
+    levels, y = array(lib, cell, columns, size, 0.0)
+    quad_levels, y = quad(lib, cell, columns, size, y)
+    levels += quad_levels
+    for entries in NMOS:
+        y, right = small_row(lib, cell, columns, entries, y)
+        assert right - SPACE <= size - MARGIN, f"nmos row runs to {right}"
+        levels.append(y)
+    ladder(cell, size, levels)
+
+    # n-well: small pmos, mirror
+    levels = [snap(y + TAP + 1.3)]
+    for entries in PMOS:
+        y, right = small_row(lib, cell, columns, entries, levels[-1])
+        assert right - SPACE <= size - MARGIN, f"pmos row runs to {right}"
+        levels.append(y)
+    top = mirror(lib, cell, columns, size, y)
+    levels.append(top)
+    ladder(cell, size, levels, well=True)
+    rect(cell, "nwell", -0.18, levels[0] - 0.18, size + 0.18, top + TAP + 0.18)
+
+    top += TAP
+    columns.draw(top)
+    port(cell, "VSS", "met1", 1.0, 0, 3.0, TAP)
+    port(cell, "VIN", "met1", 1.0, top - TAP, 3.0, top)
+    return cell
+
+
+if __name__ == "__main__":
+    lib = gdstk.Library("weyreg_ea", unit=1e-6, precision=1e-9)
+    cell = draw(lib)
+    out = ROOT / "build" / "layout" / "weyreg_ea.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(out))
+    print(out.relative_to(ROOT), [round(v, 3) for corner in cell.bounding_box() for v in corner])
