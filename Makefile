@@ -4,10 +4,18 @@ CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/logic_load.spice
 
-.PHONY: all logic logic-test sizing test pytest signoff clean
+.PHONY: all logic logic-test layout sizing test pytest signoff crossings mode-toggle clean
 
-all: logic
+CROSSINGS := crossings/weyreg_crossings.toml
+SHORT_BENCHES := psrr loop startup powerup accuracy dropout step iq toggle noref
+
+all: logic layout
 	signoff sim signoff/weyreg.toml job --corner tt
+
+layout: build/layout/weyreg_core.gds
+
+build/layout/weyreg_core.gds: $(wildcard layout/*.py)
+	$(PYTHON) layout/core.py
 
 logic: $(LOGIC)
 
@@ -30,7 +38,7 @@ sizing:
 	$(PYTHON) sizing/sweep.py
 	$(PYTHON) sizing/size.py
 
-test: logic logic-test pytest signoff
+test: logic layout logic-test pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -38,6 +46,14 @@ pytest:
 signoff:
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+crossings:
+	for bench in $(SHORT_BENCHES); do signoff sim $(CROSSINGS) $$bench > build/crossings_$$bench.log 2>&1 || exit 1; done
+	$(PYTHON) crossings/report.py doc/crossings.md Crossings $(SHORT_BENCHES)
+
+mode-toggle:
+	signoff sim $(CROSSINGS) toggle | tee build/mode_toggle.log
+	$(PYTHON) crossings/report.py doc/mode_toggle.md "MODE toggle" toggle
 
 clean:
 	rm -rf build

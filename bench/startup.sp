@@ -2,7 +2,7 @@ weyreg startup bench
 .include ../ip/weyreg.spice
 .include fixture.spice
 
-.param vdd=1.8 vref=0.6 mode=1 imin=50u imax=5m
+.param vdd=1.8 vref=0.6 mode=1 imin=50u imax=5m cload=0
 
 * EN rises at 5 us through the kit buffer; resistive loads keep VOUT above VSS while the pass device is off
 vsupply supply 0 {vdd}
@@ -12,6 +12,8 @@ vmode mode_in 0 {mode*vdd}
 xdrive vin 0 en_in mode_in en mode vref weyreg_drive
 xdut vin 0 vout vref en mode weyreg
 rload vout 0 {1.2/imin}
+* rail capacitance that logic beside the IP brings of its own
+cload vout 0 {cload}
 
 vrmax rmax_level 0 {1.2/imax}
 

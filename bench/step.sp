@@ -2,7 +2,7 @@ weyreg step bench
 .include ../ip/weyreg.spice
 .include fixture.spice
 
-.param vdd=1.8 vref=0.6 mode=1 ilow=500u ihigh=5m tedge=1u
+.param vdd=1.8 vref=0.6 mode=1 ilow=500u ihigh=5m tedge=1u cload=0
 
 vsupply supply 0 {vdd}
 rsupply supply vin 1
@@ -14,6 +14,8 @@ xdut vin 0 vout vref en mode weyreg
 * load rises at 20 us and falls at 60 us, each edge tedge long
 iload load 0 pwl(0 {ilow} 20u {ilow} {20u+tedge} {ihigh} 60u {ihigh} {60u+tedge} {ilow})
 vload vout load 0
+* rail capacitance that logic beside the IP brings of its own
+cload vout 0 {cload}
 
 .control
 set num_threads=1

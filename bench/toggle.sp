@@ -2,24 +2,34 @@ weyreg mode toggle bench
 .include ../ip/weyreg.spice
 .include fixture.spice
 
-.param vdd=1.8 vref=0.6 iload=300u ilow=50u tedge=1u
+.param vdd=1.8 vref=0.6 iload=300u ilow=50u ihigh=5m tedge=1u tfirst=200u
 
-* full mode from the operating point; MODE falls at 80 us (full to eco) and rises at 190 us (eco to full)
+* EN rises at 5 us in full mode; MODE falls at tfirst and 1 ms later (full to eco) and rises in between
 vsupply supply 0 {vdd}
 rsupply supply vin 1
-ven en_in 0 {vdd}
-vmode mode_in 0 pwl(0 {vdd} 80u {vdd} 80.001u 0 190u 0 190.001u {vdd})
+ven en_in 0 pwl(0 0 5u 0 5.001u {vdd})
+vmode mode_in 0 pwl(0 {vdd} {tfirst} {vdd} {tfirst+1n} 0 {tfirst+105u} 0 {tfirst+105u+1n} {vdd}
++ {tfirst+1005u} {vdd} {tfirst+1005u+1n} 0)
 xdrive vin 0 en_in mode_in en mode vref weyreg_drive
 xdut vin 0 vout vref en mode weyreg
 
-* the load visits ilow once in full mode, while the switched plate is parked, and once in eco
-iload load 0 pwl(0 {iload} 20u {iload} {20u+tedge} {ilow} 50u {ilow} {50u+tedge} {iload}
-+ 120u {iload} {120u+tedge} {ilow} 150u {ilow} {150u+tedge} {iload})
+* ilow is resistive, so VOUT stays above VSS before EN; the sink brings the load to iload
+* from 12 us, visits ilow in eco and ihigh in full, and is back at iload before each toggle
+rload vout 0 {1.2/ilow}
+iload load 0 pwl(0 0 12u 0 {12u+tedge} {iload-ilow}
++ {tfirst+35u} {iload-ilow} {tfirst+35u+tedge} 0 {tfirst+65u} 0 {tfirst+65u+tedge} {iload-ilow}
++ {tfirst+175u} {iload-ilow} {tfirst+175u+tedge} {ihigh-ilow} {tfirst+875u} {ihigh-ilow}
++ {tfirst+875u+tedge} {iload-ilow})
 vload vout load 0
+
+vtfirst tfirst_level 0 {tfirst}
 
 .control
 set num_threads=1
-tran 10n 230u
+op
+let stop = v(tfirst_level) + 1.08m
+set stop = $&stop
+tran 10n $stop
 write toggle.raw v(mode) v(vout) i(vload)
 .endc
 .end

@@ -23,8 +23,7 @@ xc_fixed7 VG x sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * miller capacitor added in eco mode, always on VG
 * its own Rz of the same size keeps Rz Cc equal in both branches, so eco sees half the resistance
-* full mode turns this Rz off and leaves x_switched floating, so the part carries no signal; its
-* junction to the VOUT well holds x_switched at VOUT, where it sits in eco, so switching shares no charge
+* full mode turns this Rz off with its gate at VIN, so the part carries almost no signal
 xc_switched1 VG x_switched sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xc_switched2 VG x_switched sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xc_switched3 VG x_switched sky130_fd_pr__cap_mim_m3_1 w=29 l=29
@@ -34,11 +33,20 @@ xc_switched6 VG x_switched sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xc_switched7 VG x_switched sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xp_rz_switched x_switched rz_switched VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28
 
+* hold x_switched at VOUT in full mode, where it sits in eco, so switching to eco shares no charge
+* a start-up in full mode moves VG by a volt and drags the floating plate with it; 0.42/8 puts
+* megaohms in series with the part, which leaves the full-mode loop alone and settles the plate
+* in tens of microseconds at tt
+xp_plate x_switched modeb VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * Rz gate switch: to the tracking diode in eco, to VIN in full
 * VIN and not VOUT, because the lvt device at VSG 0 leaks enough at 125 C to put the part back in the loop
 xp_rz_on rz_switched modei rz_gate VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn_rz_on rz_switched modeb rz_gate VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_rz_off rz_switched modeb VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* holds rz_gate to VOUT, so the eco gate's charge, parked at VIN, moves it by tens of millivolts
+* and not past VOUT when MODE falls
+xc_rz_gate VOUT rz_gate sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * replica of the pass device at 1/1000 of its width and the same length
 xp_replica rep_drain VG VIN VIN sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 ad=0.23 as=0.23 pd=2.18 ps=2.18

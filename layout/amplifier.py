@@ -3,11 +3,10 @@ import gdstk
 from parts import ROOT, LAYERS, device, port, rect, snap, tap, via
 
 # name: kind, total width, length, units (parallel devices or fingers of width / units);
-# xn_in is each half of the quad, xp_mirror each of xp_diode and xp_out, and xp_sense is one of its units;
-# Magic's generator rounds a unit up to 0.01 um, so the mirror's 0.625 um units come out 0.63 (5.04 a side)
+# xn_in is each half of the quad, xp_mirror each of xp_diode and xp_out, and xp_sense is one of its units
 SIZES = {
-    "xn_in": ("nfet_01v8_lvt", 40, 2, 4),
-    "xp_mirror": ("pfet_01v8", 5, 0.5, 8),
+    "xn_in": ("nfet_01v8_lvt", 40, 4, 4),
+    "xp_mirror": ("pfet_01v8", 24, 1, 8),
     "xn_tail": ("nfet_01v8", 16, 1, 4),
     "xn_leg": ("nfet_01v8", 304, 1, 76),
     "xn_leg_switch": ("nfet_01v8", 10, 0.15, 2),
@@ -19,6 +18,7 @@ SIZES = {
     "xp_boost_inv": ("pfet_01v8", 0.42, 2, 1),
     "xn_boost_inv": ("nfet_01v8", 0.42, 2, 1),
     "xn_boost": ("nfet_01v8", 0.42, 1, 1),
+    "xn_boost_ref": ("nfet_01v8_lvt", 1, 0.5, 1),
     "xn_boost_en": ("nfet_01v8", 2, 0.15, 1),
     "xp_inv": ("pfet_01v8", 0.42, 0.15, 1),
     "xn_inv": ("nfet_01v8", 0.42, 0.15, 1),
@@ -32,7 +32,8 @@ NMOS = [
      ("xinv_mb_n", "xn_inv", "modeb", "MODE", "VSS"),
      ("xinv_mi_n", "xn_inv", "modei", "modeb", "VSS"),
      ("xn_boost_en", "xn_boost_en", "boost_en", "eni", "VSS"),
-     ("xn_boost", "xn_boost", "VG", "boost_gate", "boost_en"),
+     ("xn_boost_ref", "xn_boost_ref", "boost_ref", "VREF", "boost_en"),
+     ("xn_boost", "xn_boost", "VG", "boost_gate", "boost_ref"),
      ("xn_boost_inv", "xn_boost_inv", "boost_gate", "boost_sense", "VSS"),
      ("xn_sense_sink", "xn_sense_sink", "boost_sense", "NBIAS", "VSS")],
     [("xn_leg_switch", "xn_leg_switch", "leg", "leg_enable", "VSS"),
@@ -51,7 +52,7 @@ PMOS = [
 
 PORTS = ["VIN", "VSS", "EN", "MODE", "VREF", "FB", "VG", "NBIAS"]
 COLUMNS = ["tail", "leg", "NBIAS", "FB", "VREF", "mirror", "VG", "boost_sense", "boost_gate",
-           "boost_en", "eni", "enb", "EN", "leg_enable", "modei", "modeb", "MODE"]
+           "boost_ref", "boost_en", "eni", "enb", "EN", "leg_enable", "modei", "modeb", "MODE"]
 SUPPLIES = ("VSS", "VIN")
 TAP = 0.41
 GAP = 0.6

@@ -25,7 +25,8 @@ PMOS = (
     [("xinv_mb_p", "pfet_01v8", 0.42, 0.15, "modeb", "MODE", "VIN"),
      ("xinv_mi_p", "pfet_01v8", 0.42, 0.15, "modei", "modeb", "VIN"),
      ("xp_rz_off", "pfet_01v8", 0.42, 0.15, "rz_switched", "modeb", "VIN"),
-     ("xp_rz_on", "pfet_01v8_lvt", 1, 0.35, "rz_switched", "modei", "rz_gate")],
+     ("xp_rz_on", "pfet_01v8_lvt", 1, 0.35, "rz_switched", "modei", "rz_gate"),
+     ("xp_plate", "pfet_01v8_lvt", 0.42, 8, "x_switched", "modeb", "VOUT")],
     [("xp_replica", "pfet_01v8", 0.8, 0.25, "rep_drain", "VG", "VIN"),
      ("xp_rep_cascode", "pfet_01v8_lvt", 4, 0.35, "rep_fold", "VREF", "rep_drain")],
 )
@@ -50,6 +51,10 @@ BUS = {"x": 1.7, "x_switched": 3.3}
 BUS_HALF = 0.5
 STRAP = (1.5, 3.5)
 TAB = 8.0
+# xc_rz_gate sits above the bank, LIFT over the top row so that each capm is 1.7 um from the
+# other plate's met3 (capm.11), and BESIDE the small rows, with room for its rz_gate tab
+LIFT = 1.5
+BESIDE = 1.5
 # lvtn is not in parts.LAYERS
 IMPLANTS = [LAYERS["psdm"], (125, 44)]
 
@@ -177,8 +182,9 @@ def plan(lib, groups, anchor):
     return places, x - SPACE
 
 
-def small_row(cell, columns, places, x0, y):
-    """Gate tracks below, drain tracks above, supply sources up to the tap strip above; returns the top."""
+def small_row(cell, columns, places, x0, y, start=None):
+    """Gate tracks below, drain tracks above, supply sources up to the tap strip above; returns the top
+    and the drain tracks' heights. A net in start has its drain track begin there."""
     entries = [e for e, _, _ in places]
     gates = list(dict.fromkeys(e[5] for e in entries))
     drains = list(dict.fromkeys(n for e in entries for n in (e[4], e[6]) if n not in SUPPLIES))
@@ -200,9 +206,11 @@ def small_row(cell, columns, places, x0, y):
             else:
                 stub(cell, box, drain_y[net])
                 first.setdefault(("drain", net), centre(box))
-    for (side, net), start in first.items():
-        columns.track(net, (gate_y if side == "gate" else drain_y)[net], start - 0.16)
-    return top
+    for net, x in (start or {}).items():
+        first[("drain", net)] = min(first[("drain", net)], x + 0.16)
+    for (side, net), x in first.items():
+        columns.track(net, (gate_y if side == "gate" else drain_y)[net], x - 0.16)
+    return top, drain_y
 
 
 def resistors(cell, columns, places, x0, y):
@@ -270,6 +278,15 @@ def capacitor(lib, cell, columns, x0):
     return 2 * ph + CHANNEL
 
 
+def hold_plate(lib, cell, right, bottom):
+    """xc_rz_gate with its met3 edge at right and its foot at bottom; returns its box and top-plate met4."""
+    plate = device(lib, "cap_mim_m3_1", w=PLATE, l=PLATE)
+    px0, py0, px1, _ = plate.box
+    cx, cy = snap(right - px1), snap(bottom - py0)
+    t = plate.place(cell, cx, cy)
+    return plate.extent(cx, cy), t["top"][0]
+
+
 def draw(lib):
     cell = lib.new_cell("weyreg_comp")
     islands, anchor, bank_right = bank(lib)
@@ -285,15 +302,23 @@ def draw(lib):
     # miller capacitor
     y = capacitor(lib, cell, columns, snap(width - array))
 
+    # rz_gate hold capacitor
+    box, plate_top = hold_plate(lib, cell, x0 - BESIDE, snap(y + LIFT))
+    tab = snap(box[2] + 0.5)
+
     # substrate: mode inverters, rz switch, fold mirror and floor
     bottom = snap(y + 2.0)
-    y = small_row(cell, columns, nmos, x0, bottom)
+    y, _ = small_row(cell, columns, nmos, x0, bottom)
     ring(cell, x0, bottom, width, y + TAP)
     port(cell, "VSS", "met1", x0 + 1.0, bottom, x0 + 3.0, bottom + TAP)
 
     # n-well at VIN: mode inverters, rz switches, replica and cascode
     bottom = snap(y + TAP + 1.3)
-    y = small_row(cell, columns, pmos, x0, bottom)
+    y, drain_y = small_row(cell, columns, pmos, x0, bottom, start={"rz_gate": tab - 0.3})
+    hold_y = drain_y["rz_gate"]
+    assert box[1] + 1.0 < hold_y < box[3] - 1.0, "rz_gate track misses the hold capacitor"
+    rect(cell, "met3", box[2] - 0.5, hold_y - 0.3, tab + 0.3, hold_y + 0.3)
+    via(cell, "met2", "met3", tab - 0.3, hold_y - 0.3, tab + 0.3, hold_y + 0.3)
     ring(cell, x0, bottom, width, y + TAP, well=True)
     rect(cell, "nwell", x0 - 0.18, bottom - 0.18, width + 0.18, y + TAP + 0.18)
     port(cell, "VIN", "met1", x0 + 1.0, y, x0 + 3.0, y + TAP)
@@ -306,7 +331,14 @@ def draw(lib):
     via(cell, "met1", "met2", width - TAP + 0.05, vout_y - 0.16, width - 0.05, vout_y + 0.16)
     columns.track("VOUT", vout_y, width - TAP + 0.05)
 
-    columns.draw(y + TAP)
+    # hold capacitor's top plate over the VOUT well's top strip to the VOUT column
+    edge = y + TAP
+    x = columns.x["VOUT"]
+    rect(cell, "met4", centre(plate_top) - 1.5, plate_top[3] - 0.5, centre(plate_top) + 1.5, edge)
+    rect(cell, "met4", centre(plate_top) - 1.5, edge - 1.0, x + 0.19, edge)
+    via(cell, "met3", "met4", x - 0.01, edge - 0.91, x + 0.01, edge - 0.09)
+
+    columns.draw(edge)
     return cell
 
 

@@ -17,7 +17,7 @@ from meas.psrr import psrr_at, psrr_dc
 from meas.startup import TARGET, startup
 from meas.step import edge_start, settle_time, step
 from meas.units import spice_value
-from meas.wave import first_crossing, time_mean, value_at, window
+from meas.wave import crossing_times, first_crossing, time_mean, value_at, window
 from meas.worst import worst
 
 KINDS = {
@@ -164,26 +164,25 @@ def post_toggle(plots):
     high = float(mode.max())
     if not high > 2 * abs(float(mode.min())):
         raise MeasError(f"v(mode) stays near {high:.3g} V")
-    to_eco = first_crossing(time, mode, high / 2, -1)
-    to_full = first_crossing(time, mode, high / 2, 1, after=to_eco)
+    edges = sorted([(moment, -1) for moment in crossing_times(time, mode, high / 2, -1)]
+                   + [(moment, 1) for moment in crossing_times(time, mode, high / 2, 1)])
+    if not any(sense < 0 for _, sense in edges) or not any(sense > 0 for _, sense in edges):
+        raise MeasError("MODE does not toggle both ways")
 
-    # each toggle is judged until the load next leaves its level, or to the end of the record
-    def excursion(edge, stop):
+    # each toggle is judged until the load next leaves its level, the next toggle or the end
+    figures = {"toggle_eco_mv": 0.0, "toggle_full_mv": 0.0}
+    for number, (edge, sense) in enumerate(edges):
+        stop = edges[number + 1][0] if number + 1 < len(edges) else float(time[-1])
         level = value_at(time, load, edge)
-        moved = np.nonzero((time > edge) & (time < stop) & (np.abs(load - level) > 0.01 * level))[0]
+        moved = np.nonzero((time > edge) & (time < stop) & (np.abs(load - level) > 0.05 * level))[0]
+        if number + 1 < len(edges) and moved.size == 0:
+            raise MeasError(f"the load does not change between the toggles at {edge:.4g} and {stop:.4g} s")
         end = float(time[moved[0]]) if moved.size else stop
         result = step(time, vout, edge, end)
-        return max(result.undershoot, result.overshoot)
-
-    if not np.any((time > to_eco) & (time < to_full) & (np.abs(load - value_at(time, load, to_eco)) > 0.01 * load.max())):
-        raise MeasError("the load does not change between the toggles")
-    eco = excursion(to_eco, to_full)
-    full = excursion(to_full, float(time[-1]))
-    return {
-        "toggle_eco_mv": eco * 1e3,
-        "toggle_full_mv": full * 1e3,
-        "excursion_mv": max(eco, full) * 1e3,
-    }
+        name = "toggle_full_mv" if sense > 0 else "toggle_eco_mv"
+        figures[name] = max(figures[name], max(result.undershoot, result.overshoot) * 1e3)
+    figures["excursion_mv"] = max(figures["toggle_eco_mv"], figures["toggle_full_mv"])
+    return figures
 
 
 def post_noref(plots):
@@ -193,7 +192,20 @@ def post_noref(plots):
         raise MeasError(f"v(en) ends at {enable[-1]:.3g} V, so it never enables")
     rise = first_crossing(time, enable, enable[-1] / 2, 1)
     _, after = window(time, vout, rise, float(time[-1]))
-    return {"vout_peak_v": float(after.max()), "vout_end_v": float(vout[-1])}
+    return {"vout_peak_mv": float(after.max()) * 1e3, "vout_end_mv": float(vout[-1]) * 1e3}
+
+
+def post_core_gain(plots):
+    plot = plots_of(plots, "dc", single=True)[0]
+    fb, vg = np.real(plot["v(fb)"]), np.real(plot["v(vg)"])
+    if fb.size < 3 or np.any(np.diff(fb) <= 0):
+        raise MeasError("v(fb) does not rise through the sweep")
+    # FB drives the mirror's diode side, so VG must rise with it
+    slope = np.gradient(vg, fb)
+    peak = int(np.argmax(slope))
+    if slope[peak] <= 0:
+        raise MeasError("VG never rises with FB: the amplifier's sign is wrong")
+    return {"gain_db": float(20 * np.log10(slope[peak])), "fb_at_peak_v": float(fb[peak]), "vg_at_peak_v": float(vg[peak])}
 
 
 def post_iq(plots):
@@ -270,6 +282,7 @@ BENCHES = {
     "iq": post_iq,
     "toggle": post_toggle,
     "noref": post_noref,
+    "core_gain": post_core_gain,
     "accuracy": post_accuracy,
     "dropout": post_dropout,
     "job": post_job,

@@ -51,6 +51,10 @@ class Device:
 
     @property
     def width(self):
+        # the kit's fixed-width high-po resistors carry their width in the name, as in res_high_po_0p69
+        head, _, tail = self.model.rpartition("_")
+        if "w" not in self.params and head.startswith("res_") and tail[:1].isdigit() and "p" in tail:
+            return float(tail.replace("p", "."))
         return self.number("w")
 
     @property

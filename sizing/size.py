@@ -166,9 +166,10 @@ GROUPS = {
     "fold": ("xcore.xcomp.xn_fold", "xcore.xcomp.xn_sink"),
     "floor": ("xcore.xcomp.xn_floor",),
     "rz_switch": ("xcore.xcomp.xp_rz_on", "xcore.xcomp.xn_rz_on", "xcore.xcomp.xp_rz_off"),
+    "plate": ("xcore.xcomp.xp_plate",),
     "divider": tuple(f"xdiv.xr_{half}{index}" for half in ("up", "dn") for index in range(1, 6)),
 }
-PLATES = {"cc_fixed": op.CC_FIXED, "cc_switched": op.CC_SWITCHED, "cff": op.CFF}
+PLATES = {"cc_fixed": op.CC_FIXED, "cc_switched": op.CC_SWITCHED, "cff": op.CFF, "rz_gate_cap": "xcore.xcomp.xc_rz_gate"}
 OPTIONAL_GROUPS = {"rz_switched": (op.RZ_SWITCHED,)}
 
 
@@ -547,6 +548,10 @@ def block_rows(devices, groups, design, points):
             "Rz of the eco capacitor to the tracking diode in eco, off at VIN in full, so the part floats and carries "
             "no signal")
     add_mos("compensation", "floor", None, "a fifth of a bias unit caps Rz at light load")
+    add_mos("compensation", "plate", None,
+            "holds the eco part's free plate at VOUT in full mode through megaohms, so it settles after a start-up")
+    add("compensation", "rz_gate_cap", f"{len(groups['rz_gate_cap'])} plate", "", "",
+        "holds rz_gate to VOUT, so the eco gate's charge moves it by tens of millivolts when MODE falls")
 
     # divider and output
     segments = len(groups["divider"])

@@ -119,6 +119,7 @@ def test_startup(tmp_path):
     assert figures["t_slew_us"] == pytest.approx(6 + 39 * 1.17 / 1.236 - 5, rel=1e-9)
     assert figures["overshoot_mv"] == pytest.approx(36.0, rel=1e-9)
     assert figures["vout_min_v"] == 0.0
+    assert figures["vout_max_v"] == pytest.approx(1.236, rel=1e-9)
 
 
 def test_startup_below_ground_fails(tmp_path):
@@ -145,7 +146,8 @@ def test_powerup(tmp_path, start):
     raw.write(tmp_path / "powerup.raw", [powerup_plot(0.0 if start is None else 1e-4)])
     code, figures, error = post("powerup", tmp_path, **conditions)
     assert code == 0, error
-    assert figures == pytest.approx({"t_settle_us": 18.0, "vout_min_v": 0.0, "overshoot_mv": 50.0}, rel=1e-9)
+    assert figures == pytest.approx({"t_settle_us": 18.0, "vout_min_v": 0.0, "vout_max_v": 1.25, "overshoot_mv": 50.0},
+                                    rel=1e-9)
 
 
 def test_powerup_conditions_must_match(tmp_path):
@@ -174,6 +176,70 @@ def test_step_needs_a_step(tmp_path):
     flat = raw.new_plot("Transient Analysis", {"time": time, "v(vout)": np.full(11, 1.2), "i(vload)": np.full(11, 1e-3)})
     raw.write(tmp_path / "step.raw", [flat])
     expect_failure("step", tmp_path)
+
+
+def toggle_plot(eco_dip, full_peak, load_change=True):
+    time = np.linspace(0, 230e-6, 23001)
+    mode = np.interp(time, [0, 80e-6, 80.01e-6, 190e-6, 190.01e-6, 230e-6], [1.8, 1.8, 0, 0, 1.8, 1.8])
+    low = 50e-6 if load_change else 300e-6
+    load = np.interp(time, [0, 120e-6, 121e-6, 150e-6, 151e-6, 230e-6], [300e-6, 300e-6, low, low, 300e-6, 300e-6])
+    # each toggle moves VOUT, and the load change between them moves it further, which must not count
+    vout = np.interp(time, np.array([0, 80.01, 82, 90, 121, 122, 130, 151, 152, 160, 190.01, 192, 200, 230]) * 1e-6,
+                     [1.2, 1.2, 1.2 - eco_dip, 1.2, 1.2, 1.35, 1.2, 1.2, 1.05, 1.2, 1.2, 1.2 + full_peak, 1.2, 1.2])
+    return raw.new_plot("Transient Analysis", {"time": time, "v(mode)": mode, "v(vout)": vout, "i(vload)": load})
+
+
+@pytest.mark.parametrize("eco, full", [(0.02, 0.005), (0.005, 0.02)])
+def test_toggle(tmp_path, eco, full):
+    raw.write(tmp_path / "toggle.raw", [toggle_plot(eco, full)])
+    code, figures, error = post("toggle", tmp_path)
+    assert code == 0, error
+    assert figures["toggle_eco_mv"] == pytest.approx(eco * 1e3, rel=1e-6)
+    assert figures["toggle_full_mv"] == pytest.approx(full * 1e3, rel=1e-6)
+    assert figures["excursion_mv"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_toggle_needs_a_load_change(tmp_path):
+    raw.write(tmp_path / "toggle.raw", [toggle_plot(0.02, 0.005, load_change=False)])
+    assert "load" in expect_failure("toggle", tmp_path)
+
+
+def test_noref(tmp_path):
+    time = np.linspace(0, 200e-6, 2001)
+    enable = np.where(time < 5e-6, 0.0, 1.8)
+    vout = np.interp(time, [0, 4e-6, 5e-6, 20e-6, 200e-6], [0.3, 0.3, 0, 0.04, 0.01])
+    raw.write(tmp_path / "noref.raw", [raw.new_plot("Transient Analysis", {"time": time, "v(en)": enable, "v(vout)": vout})])
+    code, figures, error = post("noref", tmp_path)
+    assert code == 0, error
+    assert figures["vout_peak_mv"] == pytest.approx(40.0, rel=1e-9)
+    assert figures["vout_end_mv"] == pytest.approx(10.0, rel=1e-9)
+
+
+def test_noref_needs_enable(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    plot = raw.new_plot("Transient Analysis", {"time": time, "v(en)": np.zeros(11), "v(vout)": np.zeros(11)})
+    raw.write(tmp_path / "noref.raw", [plot])
+    assert "never enables" in expect_failure("noref", tmp_path)
+
+
+def gain_plot(sign):
+    fb = np.linspace(0.57, 0.63, 121)
+    vg = 0.9 + sign * 0.5 * np.tanh(100 * (fb - 0.6))
+    return raw.new_plot("DC transfer characteristic", {"v(v-sweep)": fb, "v(fb)": fb, "v(vg)": vg})
+
+
+def test_core_gain(tmp_path):
+    # the slope of 0.5 tanh(100 x) peaks at 50 where x = 0, 34 dB
+    raw.write(tmp_path / "core_gain.raw", [gain_plot(1)])
+    code, figures, error = post("core_gain", tmp_path)
+    assert code == 0, error
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(50), abs=0.02)
+    assert figures["fb_at_peak_v"] == pytest.approx(0.6, abs=1e-9)
+
+
+def test_core_gain_wrong_sign_fails(tmp_path):
+    raw.write(tmp_path / "core_gain.raw", [gain_plot(-1)])
+    assert "sign" in expect_failure("core_gain", tmp_path)
 
 
 def test_iq(tmp_path):

@@ -14,4 +14,4 @@ with its own nulling resistor of the same size, so both branches keep the same R
 In the sign-off run full mode crosses over at 1.5 to 3.5 MHz with at least 57.3 degrees
 of margin, eco at 65 to 110 kHz with at least 64.8 degrees, and PSRR at 100 kHz in full
 mode at 5 mA is at least 25.9 dB (loop and psrr benches, schematic, tt, ss_cold and
-ff_hot). The parked plate is held at VG in full mode.
+ff_hot). These figures are from before the eco part was left floating in full mode (see the MODE toggle note).

@@ -2,16 +2,17 @@
 
 ## Failure
 
-The nfet_01v8_lvt pair at 0.5 um and 20 um a side needs about 0.58 V of VGS at ss,
--40 C with 20 uA a side, which leaves the tail 20 mV at the 0.6 V common mode. The full
-leg then fell to 22 uA instead of about 31 uA at that corner (ngspice operating point of
-the schematic at the time).
+The nfet_01v8_lvt pair at 0.5 um and 20 um a side needed about 0.58 V of VGS at ss,
+-40 C with 20 uA a side, which left the tail 20 mV at the 0.6 V common mode, and the full
+leg fell to 22 uA instead of about 31 uA there (ngspice operating point of the schematic
+at the time).
 
 ## Fix, in part
 
-The pair is 80 um a side at 2 um (two 40 um halves), which raises the tail to 62 mV at
-ss, -40 C, 1.62 V, full mode, 5 mA, 22 mV above the tail device's saturation voltage
-(headroom table of sizing/size.py). That is short of the plan's 100 mV. There the mode
-leg carries 24.5 uA and the eco tail 1.28 uA, about 10% under 76 and 4 times the bias
-unit's 0.355 uA (ngspice operating point of the schematic). A wider pair costs FB
-capacitance and a lower common mode is not available, so the shortfall stays listed.
+The pair is 80 um a side at 4 um (two halves of 40/4), which leaves the tail at 53 mV at
+ss, -40 C, 1.62 V, full mode, 5 mA, 13 mV above the tail device's saturation voltage of
+40 mV (ngspice operating point of the psrr bench's circuit, schematic). The leg carries
+23.5 uA there and the eco tail 1.31 uA. The length went from 2 to 4 um to balance the
+pair's output conductances (see the note on PSRR at the skewed corners), which cost 9 mV
+of tail. A 100 mV tail would take about 650 um a side (sizing/size.py) and the FB node's
+capacitance with it, so the shortfall stays listed. Every row is met at that corner.

@@ -1,0 +1,19 @@
+# Nulling resistor drawn in fingers
+
+## Failure
+
+The nulling resistor was one pfet_01v8_lvt of 45/0.35 on the schematic. Drawn as 1 um
+fingers beside the 1 um tracking diode, as the matching asks, it extracted at about half
+the schematic's resistance at 0.1 uA of diode current (24 against 62 kOhm at -40 C, 19
+against 44 kOhm at 27 C, tt; within 4% at 10 uA), because narrow and wide lvt devices
+reach a given current at different gate voltages. The light-load margin on the
+schematic would not have carried over to the layout.
+
+## Fix
+
+Rz is now written as 28 fingers of the diode's own 1/0.35 (m=28 on the kit device), so
+the schematic simulates what is drawn, and the count was set again from the loop bench:
+at least 54 degrees in full mode with nothing beside VOUT and 46.7 degrees with 0.3 nF,
+over the sign-off corners and the crossings (schematic). A floor sink of about 0.1 uA
+from the bias on the tracking diode keeps Rz from growing too large at light load at
+-40 C, where the lvt diode runs at a lower inversion level than the pass device.

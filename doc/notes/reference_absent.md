@@ -1,0 +1,16 @@
+# Rail with the reference absent
+
+## Failure
+
+With EN high and VREF at VSS, both pair inputs are off, the mirror's diode side carries
+nothing, and the slew boost took that for a start-up and pulled VG down. VOUT rose until
+FB drew enough current to stop it, at 0.46 to 0.92 V over the corners and crossings
+(noref bench on the schematic).
+
+## Fix
+
+An nfet_01v8_lvt with its gate at VREF sits in series with the pull-down, so the boost
+acts only while a reference is present. VOUT now stays under 30 mV in that state at
+every corner and crossing (noref bench; rows vout_no_reference_eco and
+vout_no_reference_full). The weaker pull-down lengthens eco start-up at ss_cold from 21
+to 40 us, within the 100 us limit.
