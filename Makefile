@@ -51,9 +51,10 @@ crossings:
 	for bench in $(SHORT_BENCHES); do signoff sim $(CROSSINGS) $$bench > build/crossings_$$bench.log 2>&1 || exit 1; done
 	$(PYTHON) crossings/report.py doc/crossings.md Crossings $(SHORT_BENCHES)
 
+# the first toggle follows a full-mode start-up from EN by tfirst; 200 us is the row's own
 mode-toggle:
-	signoff sim $(CROSSINGS) toggle | tee build/mode_toggle.log
-	$(PYTHON) crossings/report.py doc/mode_toggle.md "MODE toggle" toggle
+	signoff sim $(CROSSINGS) toggle --at tfirst=20u,50u,100u,200u > build/mode_toggle.log 2>&1
+	$(PYTHON) crossings/report.py --split=tfirst doc/mode_toggle.md "MODE toggle" toggle
 
 clean:
 	rm -rf build

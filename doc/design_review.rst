@@ -3,9 +3,17 @@ Design review
 
 The plan was reviewed before any circuit was designed, by passes that had only the
 specification and the plan and worked concrete cases by hand. A second set of cases came
-from a later reading of the plan. The table keeps each finding, the fix taken and the
-run that covers it now. "Sign-off run" means ``signoff run signoff/weyreg.toml`` on the
-schematic at tt, ss_cold and ff_hot; figures are in ``spec/table.md`` of that run.
+from a later reading of the plan (rows 10 to 17), from a review of the landed circuit
+just off its corners, which ran the project's decks and short decks of its own. The
+changed plan that answered those cases (the eco Miller part left floating in full mode
+and held at VOUT, the slowed mode leg, the larger feed-forward capacitor, the boost
+gated by VREF, the nulling resistor in fingers with a floor current) was reviewed again
+by a pass that had only the specification and the changed plan, worked its cases by
+hand and with single-device runs of the kit, and ran no project circuit (rows 18 to 23).
+The table keeps each finding, the fix taken and the run that covers it now.
+"Sign-off run" means ``signoff run signoff/weyreg.toml`` at tt, ss_cold and ff_hot with
+the core extracted; figures are in ``spec/table.md`` of that run. "Crossings" means
+``make crossings`` on the schematic, recorded in doc/crossings.md.
 
 .. list-table::
    :header-rows: 1
@@ -95,3 +103,125 @@ schematic at tt, ss_cold and ff_hot; figures are in ``spec/table.md`` of that ru
        load to the on-chip 200 pF until Cc and Rz are sized over a stated range.
      - loop bench with cload = 3.3n, rows pm_eco_rail_3n3 and pm_full_rail_3n3 of the
        project's own configuration, listed in signoff/pending.
+   * - 11
+     - At sf, -40 C, 1.62 V, full mode, 50 uA, PSRR at DC is 46.9 dB; at fs, 125 C,
+       1.98 V the full-mode margin is 48.3 degrees; at ss, -40 C with the passives low
+       PSRR at DC is 53.2 dB.
+     - blocks psrr_dc_full at a skew
+     - The pair's two halves ran at 0.21 and 0.52 V of VDS, and their unequal output
+       conductances reached VG through the mirror. The pair is 80/4 a side and the
+       mirror 24/1, so the imbalance changes sign over load. The margin at 125 C and
+       light load came from the nulling resistor's tracking, fixed with rows 14 and 16.
+       See the notes on PSRR at the skewed corners and on the nulling resistor in
+       fingers.
+     - psrr and loop benches in the crossings: PSRR at DC in full mode at least
+       52.2 dB (sf, -40 C), full-mode margin at least 54 degrees. Fixed.
+   * - 12
+     - MODE toggled at 0.3 mA: full to eco dips VOUT by 104 mV (ss, -40 C) and 137 mV
+       (sf, -40 C); eco to full overshoots by 66 mV (tt) and 99 mV (ff, 125 C).
+     - blocks the toggle band of 30 mV
+     - The parking pmos could not conduct below its threshold, and the tail's step
+       coupled onto FB and VREF unequally. The eco part now stays on VG and its own Rz
+       is turned off in full mode, the mode leg's switch sits under the leg with a slow
+       enable, and the feed-forward capacitor is about 11 pF. See the MODE toggle note.
+     - ``make mode-toggle`` (doc/mode_toggle.md) and row mode_toggle of the sign-off
+       run. Fixed.
+   * - 13
+     - With 0.5 nF beside VOUT the margin is 40.4 degrees (eco) and 39.6 degrees (full)
+       at ff_hot and 35.3 degrees (full) at fs, 125 C; the datasheet allowed 0.5 nF
+       from tt alone.
+     - blocks stability with such a load
+     - Cc, Rz and the feed-forward capacitor sized again; 1 nF was not reached. The
+       datasheet states 0.3 nF, at which every corner and crossing holds 45 degrees.
+       See the note on capacitance beside VOUT, with three recorded attempts.
+     - rows pm_eco_rail_0n3, pm_full_rail_0n3, startup_eco_rail_0n3,
+       startup_full_rail_0n3 and undershoot_rail_0n3 of the sign-off run; loop bench
+       in the crossings with ``--at cload=0.3n``. Listed: 0.5 and 1 nF reach 41.8 and
+       35.5 degrees (crossings).
+   * - 14
+     - With EN high and VREF at VSS the rail sits at 0.46 to 0.88 V: the slew boost
+       pulls VG down once both inputs are off.
+     - costs a safe state at power-up
+     - An lvt nmos with its gate at VREF in series with the pull-down. See the note on
+       the rail with the reference absent.
+     - noref bench, rows vout_no_reference_eco and vout_no_reference_full. Fixed.
+   * - 15
+     - A 10 uA to 0.5 mA step in eco with a 1 us edge undershoots by 149 to 206 mV and
+       overshoots by 120 to 188 mV; no row names it.
+     - costs margin (duty-cycled use)
+     - Printed at every corner and stated in the datasheet. The eco loop crosses over
+       near 85 kHz on a 2 uA tail, so the step is slew- and bandwidth-limited; the
+       repairs above moved it little.
+     - step bench at eco's range, stretch rows undershoot_eco and overshoot_eco of the
+       sign-off run, with the full-mode limit as the project's target. Listed.
+   * - 16
+     - EN rising in eco at ff_hot overshoots to 1.28 V, and the start-up bench did not
+       print the highest VOUT.
+     - cosmetic
+     - The start-up and power-up benches print vout_max_v; the datasheet states it per
+       corner.
+     - startup bench in the sign-off run. Fixed.
+   * - 17
+     - Cc was one 77 by 77 um cap_mim_m3_1, while the kit's MIM cell stops at 30 by
+       30 um.
+     - blocks LVS of the drawn core
+     - Every MIM in the schematic is written as the plates that the layout draws (29 um
+       plates for Cc, 30 um plates for the feed-forward capacitor and Cout).
+     - LVS of ``signoff run signoff/weyreg_core.toml``. Fixed.
+   * - 18
+     - A full-to-eco toggle after a full-mode start-up, or after a long heavy-load
+       period at 125 C followed by a load drop: the floating eco plate keeps the
+       voltage that its history left, and the toggle dumps it into VG; 0.45 V or more
+       of dip is estimated at 0.3 mA.
+     - blocks the toggle band
+     - A long lvt pmos (0.42/8) holds the free plate at VOUT in full mode through
+       megaohms, which settles it in tens of microseconds and leaves the full-mode
+       loop alone (1 dB of PSRR at 100 kHz). The toggle bench now starts from a
+       transient start-up, visits 5 mA in full before the second full-to-eco toggle,
+       and takes tfirst. A toggle 20 us after EN still dips by 0.2 to 0.7 V, and 50 us
+       after EN by up to 0.42 V at ss, -40 C; from 100 us on every corner stays within
+       13 mV, so the datasheet asks for 100 us in full mode before switching to eco.
+     - toggle bench with ``--at tfirst=20u``, ``50u``, ``100u`` and the default 200u
+       in the crossings. Fixed from 100 us after EN; the earlier toggle is listed.
+   * - 19
+     - On a full-to-eco toggle the eco Rz gate, parked at VIN, is shorted onto rz_gate,
+       which lifts it above VOUT and cuts both nulling resistors off for 0.2 to 1.1 us.
+     - costs margin
+     - A 29 um MIM plate from rz_gate to VOUT cut the share, but it also held rz_gate
+       above VOUT during an eco start-up, so both nulling resistors stayed off, VG
+       slewed on the pass device's gate alone and VOUT overshot to VIN (1.62 V at
+       ss_cold); it was taken out. The toggle bench gives the same excursions with
+       and without it (at most 20.5 mV at 0.3 mA, 20 uA and 10 uA), so the short
+       cut-off costs no margin that the benches show. The park stays at VIN, because
+       parking at VOUT let the lvt fingers leak at 125 C and cut PSRR at 100 kHz to
+       20.2 dB there.
+     - toggle bench at 0.3 mA and at 20 uA with 10 uA between in the crossings,
+       schematic; startup bench at ss_cold. Measured, no change kept.
+   * - 20
+     - The plan gave the bias resistor as about 390 kOhm, while ten 19 um segments of
+       0.69 um res_high_po are about 97 kOhm.
+     - cosmetic
+     - The plan's figure was wrong; the drawn value gives 0.507 uA at tt in
+       simulation, and the tail sits at 53 mV at ss, -40 C, full, 5 mA.
+     - operating point of the psrr bench's circuit at ss_cold; tail_headroom stays on
+       signoff/pending. Wrong as stated.
+   * - 21
+     - The slow leg enable ramps the tail only from eco to full; from full to eco the
+       leg current falls in about 21 ns.
+     - cosmetic
+     - Left: the falling tail step disturbs VOUT by at most 12 mV in the toggle bench,
+       against 20 mV for the rising one before the feed-forward capacitor grew.
+     - toggle_eco_mv of the toggle bench. No change.
+   * - 22
+     - At ff, 125 C, 1.62 V the eco fingers that are off leak about 1.3 nA each, so
+       the floating part is not free of signal in full mode.
+     - cosmetic
+     - The plate holder of row 18 ties it to VOUT through megaohms anyway; the full-mode
+       loop and PSRR at 100 kHz include it.
+     - loop and psrr benches in the crossings. Stated.
+   * - 23
+     - The plan stated PSRR at DC for full mode only.
+     - cosmetic
+     - The datasheet states both modes.
+     - psrr_dc_eco of the sign-off run. Stated.
+

@@ -44,9 +44,6 @@ xp_plate x_switched modeb VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1
 xp_rz_on rz_switched modei rz_gate VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn_rz_on rz_switched modeb rz_gate VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_rz_off rz_switched modeb VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* holds rz_gate to VOUT, so the eco gate's charge, parked at VIN, moves it by tens of millivolts
-* and not past VOUT when MODE falls
-xc_rz_gate VOUT rz_gate sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * replica of the pass device at 1/1000 of its width and the same length
 xp_replica rep_drain VG VIN VIN sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 ad=0.23 as=0.23 pd=2.18 ps=2.18

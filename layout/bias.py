@@ -1,6 +1,6 @@
 import gdstk
 
-from parts import ROOT, device, port, rect, tap, via
+from parts import ROOT, centre, device, ladder, middle, port, rect, stub, tap, via
 
 TAP = 0.41
 TRACK = 0.32
@@ -34,28 +34,8 @@ class Wiring:
                 port(self.cell, net, "met3", x - 0.15, top - 1.0, x + 0.15, top + 0.185)
 
 
-def centre(box):
-    return (box[0] + box[2]) / 2
 
 
-def middle(box):
-    return (box[1] + box[3]) / 2
-
-
-def leg(cell, box, y):
-    """Stretch a met1 terminal to height y and drop a via to met2 there."""
-    rect(cell, "met1", box[0], min(box[1], y), box[2], max(box[3], y))
-    x = centre(box)
-    via(cell, "met1", "met2", x - 0.01, y - 0.01, x + 0.01, y + 0.01)
-
-
-def ladder(cell, width, levels, well=False):
-    """Tap strips across at each level, joined at both sides: one closed ring per pair of levels."""
-    for y in levels:
-        tap(cell, 0, y, width, y + TAP, well)
-    for low, high in zip(levels, levels[1:]):
-        tap(cell, 0, low + TAP, TAP, high, well)
-        tap(cell, width - TAP, low + TAP, width, high, well)
 
 
 def draw(lib):
@@ -97,7 +77,7 @@ def draw(lib):
             if net == "NBIAS":
                 rect(cell, "met1", box[0], box[3] - 0.01, box[2], terminals["gate_top"][0][1] + 0.01)
             else:
-                leg(cell, box, tracks[net])
+                stub(cell, box, tracks[net])
     gate = [p["gate_top"][0] for p in placed]
     rect(cell, "met1", gate[1][0], gate[1][1], gate[-2][2], gate[1][3])
     rect(cell, "met1", TAP - 0.01, gate[0][1], gate[0][2], gate[0][3])
@@ -136,9 +116,9 @@ def draw(lib):
         terminals = part.place(cell, x, small_y)
         source, drain = terminals["sd"]
         rect(cell, "met1", source[0], source[1], source[2], level_p + 0.01)
-        leg(cell, drain, drain_y[drain_net])
+        stub(cell, drain, drain_y[drain_net])
         wiring.track(drain_net, drain_y[drain_net], centre(drain) - 0.16)
-        leg(cell, terminals["gate_bottom"][0], gate_y[gate_net])
+        stub(cell, terminals["gate_bottom"][0], gate_y[gate_net])
         wiring.track(gate_net, gate_y[gate_net], centre(terminals["gate_bottom"][0]) - 0.16)
         x += part.box[2] + 1.4
 
@@ -153,9 +133,9 @@ def draw(lib):
     nbias_p = mirror_y - 2.5
     reference = mirror.place(cell, TAP + 0.8 + 1.47, mirror_y)
     output = mirror.place(cell, TAP + 0.8 + 1.47 + 3.4, mirror_y)
-    leg(cell, reference["sd"][0], vin)
-    leg(cell, output["sd"][0], vin)
-    leg(cell, output["sd"][1], nbias_p)
+    stub(cell, reference["sd"][0], vin)
+    stub(cell, output["sd"][0], vin)
+    stub(cell, output["sd"][1], nbias_p)
     wiring.track("NBIAS", nbias_p, centre(output["sd"][1]) - 0.16)
     drain = reference["sd"][1]
     rect(cell, "met1", drain[0], drain[3] - 0.01, drain[2], reference["gate_top"][0][1] + 0.01)
@@ -199,9 +179,9 @@ def draw(lib):
         terminals = part.place(cell, x, small_y)
         source, drain = terminals["sd"]
         rect(cell, "met1", source[0], source[1], source[2], top_p + 0.01)
-        leg(cell, drain, drain_y[drain_net])
+        stub(cell, drain, drain_y[drain_net])
         wiring.track(drain_net, drain_y[drain_net], centre(drain) - 0.16)
-        leg(cell, terminals["gate_bottom"][0], gate_y[gate_net])
+        stub(cell, terminals["gate_bottom"][0], gate_y[gate_net])
         wiring.track(gate_net, gate_y[gate_net], centre(terminals["gate_bottom"][0]) - 0.16)
         x += part.box[2] + 1.4
 

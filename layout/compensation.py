@@ -1,6 +1,6 @@
 import gdstk
 
-from parts import ROOT, LAYERS, device, port, rect, ring, snap, via
+from parts import ROOT, LAYERS, by_x, centre, device, drop, extent, middle, port, rect, ring, snap, stub, tie_gate, via
 
 # the lead may still tune these; the topology stays
 TUNE = {
@@ -51,10 +51,6 @@ BUS = {"x": 1.7, "x_switched": 3.3}
 BUS_HALF = 0.5
 STRAP = (1.5, 3.5)
 TAB = 8.0
-# xc_rz_gate sits above the bank, LIFT over the top row so that each capm is 1.7 um from the
-# other plate's met3 (capm.11), and BESIDE the small rows, with room for its rz_gate tab
-LIFT = 1.5
-BESIDE = 1.5
 # lvtn is not in parts.LAYERS
 IMPLANTS = [LAYERS["psdm"], (125, 44)]
 
@@ -88,46 +84,11 @@ class Columns:
                 rect(self.cell, "met3", x - 0.15, low, x + 0.15, max(high, low + 1.0))
 
 
-def centre(box):
-    return (box[0] + box[2]) / 2
 
 
-def middle(box):
-    return (box[1] + box[3]) / 2
 
 
-def by_x(boxes):
-    return sorted(boxes, key=lambda b: b[0])
 
-
-def stub(cell, box, y, narrow=False):
-    """Stretch a met1 terminal to height y and drop a via to met2 there."""
-    x = centre(box)
-    x0, x1 = (x - 0.115, x + 0.115) if narrow else (box[0], box[2])
-    rect(cell, "met1", x0, min(box[1], y), x1, max(box[3], y))
-    via(cell, "met1", "met2", x - 0.01, y - 0.01, x + 0.01, y + 0.01)
-
-
-def drop(cell, box, y, narrow=False):
-    """Stretch a met1 terminal to a tap strip at height y."""
-    x = centre(box)
-    x0, x1 = (x - 0.115, x + 0.115) if narrow else (box[0], box[2])
-    rect(cell, "met1", x0, min(box[1], y), x1, max(box[3], y))
-
-
-def tie_gate(cell, pad, stripe):
-    """Join a dummy's gate pad to its outer stripe, so that all its terminals share one net."""
-    rect(cell, "met1", stripe[0], min(stripe[1], pad[1]), stripe[2], max(stripe[3], pad[3]))
-    rect(cell, "met1", min(stripe[0], pad[0]), pad[1], max(stripe[2], pad[2]), pad[3])
-
-
-def extent(part, layer, x=0, y=0):
-    """Bounding box of a part's shapes on one layer, placed; None where it has none."""
-    boxes = [p.bounding_box() for p in part.cell.get_polygons(layer=layer[0], datatype=layer[1])]
-    if not boxes:
-        return None
-    return (x + min(b[0][0] for b in boxes), y + min(b[0][1] for b in boxes),
-            x + max(b[1][0] for b in boxes), y + max(b[1][1] for b in boxes))
 
 
 def fill(cell, places, y):
@@ -182,9 +143,8 @@ def plan(lib, groups, anchor):
     return places, x - SPACE
 
 
-def small_row(cell, columns, places, x0, y, start=None):
-    """Gate tracks below, drain tracks above, supply sources up to the tap strip above; returns the top
-    and the drain tracks' heights. A net in start has its drain track begin there."""
+def small_row(cell, columns, places, x0, y):
+    """Gate tracks below, drain tracks above, supply sources up to the tap strip above; returns the top."""
     entries = [e for e, _, _ in places]
     gates = list(dict.fromkeys(e[5] for e in entries))
     drains = list(dict.fromkeys(n for e in entries for n in (e[4], e[6]) if n not in SUPPLIES))
@@ -206,11 +166,9 @@ def small_row(cell, columns, places, x0, y, start=None):
             else:
                 stub(cell, box, drain_y[net])
                 first.setdefault(("drain", net), centre(box))
-    for net, x in (start or {}).items():
-        first[("drain", net)] = min(first[("drain", net)], x + 0.16)
-    for (side, net), x in first.items():
-        columns.track(net, (gate_y if side == "gate" else drain_y)[net], x - 0.16)
-    return top, drain_y
+    for (side, net), start in first.items():
+        columns.track(net, (gate_y if side == "gate" else drain_y)[net], start - 0.16)
+    return top
 
 
 def resistors(cell, columns, places, x0, y):
@@ -278,15 +236,6 @@ def capacitor(lib, cell, columns, x0):
     return 2 * ph + CHANNEL
 
 
-def hold_plate(lib, cell, right, bottom):
-    """xc_rz_gate with its met3 edge at right and its foot at bottom; returns its box and top-plate met4."""
-    plate = device(lib, "cap_mim_m3_1", w=PLATE, l=PLATE)
-    px0, py0, px1, _ = plate.box
-    cx, cy = snap(right - px1), snap(bottom - py0)
-    t = plate.place(cell, cx, cy)
-    return plate.extent(cx, cy), t["top"][0]
-
-
 def draw(lib):
     cell = lib.new_cell("weyreg_comp")
     islands, anchor, bank_right = bank(lib)
@@ -302,23 +251,15 @@ def draw(lib):
     # miller capacitor
     y = capacitor(lib, cell, columns, snap(width - array))
 
-    # rz_gate hold capacitor
-    box, plate_top = hold_plate(lib, cell, x0 - BESIDE, snap(y + LIFT))
-    tab = snap(box[2] + 0.5)
-
     # substrate: mode inverters, rz switch, fold mirror and floor
     bottom = snap(y + 2.0)
-    y, _ = small_row(cell, columns, nmos, x0, bottom)
+    y = small_row(cell, columns, nmos, x0, bottom)
     ring(cell, x0, bottom, width, y + TAP)
     port(cell, "VSS", "met1", x0 + 1.0, bottom, x0 + 3.0, bottom + TAP)
 
     # n-well at VIN: mode inverters, rz switches, replica and cascode
     bottom = snap(y + TAP + 1.3)
-    y, drain_y = small_row(cell, columns, pmos, x0, bottom, start={"rz_gate": tab - 0.3})
-    hold_y = drain_y["rz_gate"]
-    assert box[1] + 1.0 < hold_y < box[3] - 1.0, "rz_gate track misses the hold capacitor"
-    rect(cell, "met3", box[2] - 0.5, hold_y - 0.3, tab + 0.3, hold_y + 0.3)
-    via(cell, "met2", "met3", tab - 0.3, hold_y - 0.3, tab + 0.3, hold_y + 0.3)
+    y = small_row(cell, columns, pmos, x0, bottom)
     ring(cell, x0, bottom, width, y + TAP, well=True)
     rect(cell, "nwell", x0 - 0.18, bottom - 0.18, width + 0.18, y + TAP + 0.18)
     port(cell, "VIN", "met1", x0 + 1.0, y, x0 + 3.0, y + TAP)
@@ -331,14 +272,7 @@ def draw(lib):
     via(cell, "met1", "met2", width - TAP + 0.05, vout_y - 0.16, width - 0.05, vout_y + 0.16)
     columns.track("VOUT", vout_y, width - TAP + 0.05)
 
-    # hold capacitor's top plate over the VOUT well's top strip to the VOUT column
-    edge = y + TAP
-    x = columns.x["VOUT"]
-    rect(cell, "met4", centre(plate_top) - 1.5, plate_top[3] - 0.5, centre(plate_top) + 1.5, edge)
-    rect(cell, "met4", centre(plate_top) - 1.5, edge - 1.0, x + 0.19, edge)
-    via(cell, "met3", "met4", x - 0.01, edge - 0.91, x + 0.01, edge - 0.09)
-
-    columns.draw(edge)
+    columns.draw(y + TAP)
     return cell
 
 

@@ -234,3 +234,57 @@ def ring(cell, x0, y0, x1, y1, width=0.41, well=False):
     tap(cell, x0, y1 - width, x1, y1, well)
     tap(cell, x0, y0 + width, x0 + width, y1 - width, well)
     tap(cell, x1 - width, y0 + width, x1, y1 - width, well)
+
+
+def centre(box):
+    return (box[0] + box[2]) / 2
+
+
+def middle(box):
+    return (box[1] + box[3]) / 2
+
+
+def by_x(boxes):
+    return sorted(boxes, key=lambda b: b[0])
+
+
+def stub(cell, box, y, narrow=False):
+    """Stretch a met1 terminal to height y and drop a via to met2 there."""
+    x = centre(box)
+    x0, x1 = (x - 0.115, x + 0.115) if narrow else (box[0], box[2])
+    rect(cell, "met1", x0, min(box[1], y), x1, max(box[3], y))
+    via(cell, "met1", "met2", x - 0.01, y - 0.01, x + 0.01, y + 0.01)
+
+
+def drop(cell, box, y, narrow=False):
+    """Stretch a met1 terminal to a tap strip at height y."""
+    x = centre(box)
+    x0, x1 = (x - 0.115, x + 0.115) if narrow else (box[0], box[2])
+    rect(cell, "met1", x0, min(box[1], y), x1, max(box[3], y))
+
+
+def tie_gate(cell, pad, stripe):
+    """Join a dummy's gate pad to its outer stripe, so that all its terminals share one net."""
+    rect(cell, "met1", stripe[0], min(stripe[1], pad[1]), stripe[2], max(stripe[3], pad[3]))
+    rect(cell, "met1", min(stripe[0], pad[0]), pad[1], max(stripe[2], pad[2]), pad[3])
+
+
+def ladder(cell, width, levels, well=False, strip=0.41):
+    """Tap strips across at each level, joined at both sides: one closed ring per pair of levels."""
+    for y in levels:
+        tap(cell, 0, y, width, y + strip, well)
+    for low, high in zip(levels, levels[1:]):
+        tap(cell, 0, low + strip, strip, high, well)
+        tap(cell, width - strip, low + strip, width, high, well)
+
+
+def extent(part, layer, x=0, y=0, rotation=0):
+    """Bounding box of a part's shapes on one layer, placed; None where it has none."""
+    boxes = [p.bounding_box() for p in part.cell.get_polygons(layer=layer[0], datatype=layer[1])]
+    if not boxes:
+        return None
+    x0, y0 = min(b[0][0] for b in boxes), min(b[0][1] for b in boxes)
+    x1, y1 = max(b[1][0] for b in boxes), max(b[1][1] for b in boxes)
+    if rotation == 180:
+        x0, y0, x1, y1 = -x1, -y1, -x0, -y0
+    return (x + x0, y + y0, x + x1, y + y1)

@@ -169,7 +169,7 @@ GROUPS = {
     "plate": ("xcore.xcomp.xp_plate",),
     "divider": tuple(f"xdiv.xr_{half}{index}" for half in ("up", "dn") for index in range(1, 6)),
 }
-PLATES = {"cc_fixed": op.CC_FIXED, "cc_switched": op.CC_SWITCHED, "cff": op.CFF, "rz_gate_cap": "xcore.xcomp.xc_rz_gate"}
+PLATES = {"cc_fixed": op.CC_FIXED, "cc_switched": op.CC_SWITCHED, "cff": op.CFF}
 OPTIONAL_GROUPS = {"rz_switched": (op.RZ_SWITCHED,)}
 
 
@@ -550,8 +550,6 @@ def block_rows(devices, groups, design, points):
     add_mos("compensation", "floor", None, "a fifth of a bias unit caps Rz at light load")
     add_mos("compensation", "plate", None,
             "holds the eco part's free plate at VOUT in full mode through megaohms, so it settles after a start-up")
-    add("compensation", "rz_gate_cap", f"{len(groups['rz_gate_cap'])} plate", "", "",
-        "holds rz_gate to VOUT, so the eco gate's charge moves it by tens of millivolts when MODE falls")
 
     # divider and output
     segments = len(groups["divider"])

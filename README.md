@@ -8,9 +8,11 @@ Miller capacitor is a triode PMOS whose gate sits one diode drop below VOUT, and
 diode carries a copy of the pass current taken from a 1/1000 replica of the pass
 device. Rz therefore follows 1/gm of the pass device over the load range, and the
 compensation zero stays in the left half-plane near the output pole. MODE selects eco
-(10 uA to 0.5 mA at about 6 uA of quiescent current) or full (50 uA to 5 mA with a
-1.5 to 3.5 MHz loop bandwidth) by switching the amplifier's tail current and the Miller
-capacitor. These figures come from the sign-off run below, on the schematic.
+(10 uA to 0.5 mA at about 6 uA of quiescent current) or full (50 uA to 5 mA at about
+40 uA) by switching the amplifier's tail current and the Miller capacitor: in full mode
+the eco part of the capacitor stays on VG but its own nulling resistor is off, so it
+carries no signal and switching shares no charge. These figures come from the sign-off
+run below, with the core extracted.
 
 ```
  VIN ──────────┬─────────────────┬──────────────────────┬──────────
@@ -26,9 +28,12 @@ capacitor. These figures come from the sign-off run below, on the schematic.
                     └──── divider res_high_po 1:1, Cff ◄┘
 ```
 
-The core (error amplifier, bias and compensation network) is `weyreg_core`; the pass
-device, the divider and the output capacitor are separate blocks, each one subcircuit
-in `ip/`. The datasheet is `doc/datasheet.md`.
+The core (error amplifier, bias and compensation network) is `weyreg_core`, drawn by
+`layout/core.py` and simulated after extraction in every bench; the pass device, the
+divider and the output capacitor are separate blocks on the schematic, each one
+subcircuit in `ip/`. The datasheet is `doc/datasheet.md`.
+
+![drawn core](doc/layout.png)
 
 ## Results
 
@@ -67,16 +72,20 @@ The figures below are the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic load from its SystemVerilog and runs the whole circuit (the job bench) at the typical corner |
+| `make` | builds the logic load from its SystemVerilog and the core's GDS (`make layout`), then runs the whole circuit (the job bench) at the typical corner |
+| `make layout` | draws the core into build/layout/weyreg_core.gds with `layout/core.py` (devices from Magic's generators) |
 | `make test` | the logic load's reset tests in Icarus, pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make sizing` | gm/ID sweeps of the kit's devices and the sizing tables of every block |
+| `make crossings` | every bench but job at the corners and the crossings of `crossings/weyreg_crossings.toml` on the schematic, outside CI; writes doc/crossings.md |
+| `make mode-toggle` | the MODE toggle bench at the same corners, with the first toggle 20, 50, 100 and 200 us after EN; writes doc/mode_toggle.md |
 
 `.ci/run` installs the Python packages and any missing Debian package, then runs
 `make test`.
 
 ## Tools
 
-ngspice 45, Yosys, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, Python 3 with
+ngspice 45, Yosys, Icarus Verilog, Magic, netgen and KLayout (the core's DRC, LVS and
+extraction, through `signoff`), the sky130A kit under `$PDK_ROOT`, Python 3 with
 numpy, scipy, pytest, gdstk, matplotlib and pygmid, and `signoff`, which runs every
 bench at every corner and holds each figure to the specification. Only a run whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
@@ -94,7 +103,9 @@ with a warning.
 | ip/ | one subcircuit a file: weyreg, weyreg_core, weyreg_ea, weyreg_bias, weyreg_comp, weyreg_pass, weyreg_div, weyreg_cout (the last typed out by `ip/make_cout.py`) |
 | sizing/ | ngspice gm/ID sweeps of the kit's devices, the sizing of each block and the operating-point tables |
 | bench/ | one ngspice deck a bench; bench/logic/ holds the logic load |
+| layout/ | the gdstk script of the core: parts.py (kit devices and wiring), bias.py, amplifier.py, compensation.py, core.py |
+| crossings/ | the configuration of the corners and crossings run outside CI, and the script that writes its results into doc/ |
 | meas/ | measurement scripts that read raw files and print figures |
-| signoff/ | weyreg.limits.toml (locked), weyreg.toml, pending |
+| signoff/ | weyreg.limits.toml (locked), weyreg.toml, weyreg_core.toml (the drawn core, kind analog), pending |
 | tests/ | pytest tests; tests/cases/ for inputs written here, tests/faults/ for planted faults |
-| doc/ | datasheet, design review, design notes, plots |
+| doc/ | datasheet, design review, design notes, crossings and MODE toggle records, plots (made by doc/plots.py and doc/layout_plot.py) |
