@@ -53,7 +53,8 @@ crossings:
 
 # the first toggle follows a full-mode start-up from EN by tfirst; 200 us is the row's own
 mode-toggle:
-	signoff sim $(CROSSINGS) toggle --at tfirst=20u,50u,100u,200u > build/mode_toggle.log 2>&1
+	# signoff sim exits non-zero on any miss, and the early toggles miss by design; the report fails on missing results
+	-signoff sim $(CROSSINGS) toggle --at tfirst=20u,50u,100u,200u > build/mode_toggle.log 2>&1
 	$(PYTHON) crossings/report.py --split=tfirst doc/mode_toggle.md "MODE toggle" toggle
 
 clean:

@@ -6,7 +6,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "crossings" / "weyreg_crossings.toml"
 RUNS = ROOT / "build" / "signoff"
-SIGNED = ("tt", "ss_cold", "ff_hot")
 
 
 def load(path):
@@ -72,12 +71,12 @@ def main(output, title, benches, split=None):
                 continue
             value = worst(values, row)
             mark = "" if holds(value, row) else " x"
-            if mark and corner not in SIGNED:
+            if mark:
                 misses.append(f"{name} at {corner}: {value:.4g} {row.get('unit', '')}".rstrip())
             cells.append(f"{value:.4g}{mark}")
         stretch = " (stretch)" if row.get("stretch") else ""
         lines.append(f"| {name}{stretch} | {limit.strip()} | " + " | ".join(cells) + " |")
-    lines += ["", "## Misses at the crossings", ""]
+    lines += ["", "## Misses", ""]
     lines += [f"- {miss}" for miss in misses] or ["None."]
     Path(output).write_text("\n".join(lines) + "\n")
 
