@@ -115,7 +115,7 @@ the core extracted; figures are in ``spec/table.md`` of that run. "Crossings" me
        See the notes on PSRR at the skewed corners and on the nulling resistor in
        fingers.
      - psrr and loop benches in the crossings: PSRR at DC in full mode at least
-       52.2 dB (sf, -40 C), full-mode margin at least 54 degrees. Fixed.
+       52.2 dB (sf, -40 C), full-mode margin at least 57.3 degrees. Fixed.
    * - 12
      - MODE toggled at 0.3 mA: full to eco dips VOUT by 104 mV (ss, -40 C) and 137 mV
        (sf, -40 C); eco to full overshoots by 66 mV (tt) and 99 mV (ff, 125 C).
@@ -136,8 +136,8 @@ the core extracted; figures are in ``spec/table.md`` of that run. "Crossings" me
        See the note on capacitance beside VOUT, with three recorded attempts.
      - rows pm_eco_rail_0n3, pm_full_rail_0n3, startup_eco_rail_0n3,
        startup_full_rail_0n3 and undershoot_rail_0n3 of the sign-off run; loop bench
-       in the crossings with ``--at cload=0.3n``. Listed: 0.5 and 1 nF reach 41.8 and
-       35.5 degrees (crossings).
+       in the crossings with ``--at cload=0.3n``. Listed: 0.5 and 1 nF reach 43.7 and
+       38.0 degrees (crossings).
    * - 14
      - With EN high and VREF at VSS the rail sits at 0.46 to 0.88 V: the slew boost
        pulls VG down once both inputs are off.
@@ -178,11 +178,12 @@ the core extracted; figures are in ``spec/table.md`` of that run. "Crossings" me
        megaohms, which settles it in tens of microseconds and leaves the full-mode
        loop alone (1 dB of PSRR at 100 kHz). The toggle bench now starts from a
        transient start-up, visits 5 mA in full before the second full-to-eco toggle,
-       and takes tfirst. A toggle 20 us after EN still dips by 0.2 to 0.7 V, and 50 us
-       after EN by up to 0.42 V at ss, -40 C; from 100 us on every corner stays within
-       13 mV, so the datasheet asks for 100 us in full mode before switching to eco.
-     - toggle bench with ``--at tfirst=20u``, ``50u``, ``100u`` and the default 200u
-       in the crossings. Fixed from 100 us after EN; the earlier toggle is listed.
+       and takes tfirst. A toggle 20 us after EN still dips by 0.28 to 0.70 V, and 50 us
+       after EN by up to 0.45 V at ss, -40 C; from 100 us on every corner stays within
+       20 mV, so the datasheet asks for 100 us in full mode before switching to eco.
+     - ``make mode-toggle`` (doc/mode_toggle.md): the toggle bench with tfirst at 20,
+       50, 100 and 200 us in the crossings; row mode_toggle (200 us) of the sign-off run.
+       Fixed from 100 us after EN; the earlier toggle is listed.
    * - 19
      - On a full-to-eco toggle the eco Rz gate, parked at VIN, is shorted onto rz_gate,
        which lifts it above VOUT and cuts both nulling resistors off for 0.2 to 1.1 us.

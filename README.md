@@ -37,36 +37,57 @@ subcircuit in `ip/`. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-The figures below are the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), copied from `spec/table.md` of `signoff run signoff/weyreg.toml` on this commit's circuit (8 min 24 s on 8 cores). Every figure comes from the schematic: no layout is drawn and the behavioural model is not built. The last two rows are the project's own, with logic rail capacitance beside VOUT, and stay open in `signoff/pending` with the model row. The verdict of that run is SIGNOFF OPEN.
+The figures below are the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
+-40 C) and ff_hot (1.98 V, 125 C), copied from `spec/table.md` of `signoff run
+signoff/weyreg.toml` in the clean-clone run of `.ci/run` on this commit's circuit (16 min
+10 s on 8 cores for the whole of CI; the longest bench run is job at ss_cold, full, 351 s).
+The core (bias, amplifier, compensation network) is simulated from its extracted netlist
+in every row; the pass device, the divider and the output capacitor are schematic. No
+figure comes from the behavioural model, which is not built. The rows after
+model_psrr_100k are the project's own. The verdict of that run is SIGNOFF OPEN, with
+every open item on `signoff/pending`; `signoff run signoff/weyreg_core.toml` (drawn
+core: zero DRC errors in both decks, LVS match, gain row, layout fault caught) ends
+SIGNOFF PASS. The crossings and the MODE toggle records are in doc/crossings.md and
+doc/mode_toggle.md, on the schematic.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| psrr_dc_eco | at least 50 dB | 59.6 dB | ss_cold | met |
-| psrr_dc_full | at least 50 dB | 55.8 dB | ss_cold | met |
-| psrr_100k | at least 20 dB | 25.9 dB | ss_cold | met on the schematic; the row asks for the extracted core, which is not drawn |
-| psrr_1m (stretch) | at least 10 dB | 7.26 dB | ss_cold | missed |
-| pm_eco | at least 45 deg | 64.8 deg | ff_hot | met |
-| pm_full | at least 45 deg | 57.3 deg | ff_hot | met |
-| startup_eco | at most 100 us | 20.6 us | ss_cold | met |
-| startup_full | at most 100 us | 2.34 us | ss_cold | met |
-| bias_startup | at most 100 us | 0 us | every corner | met (settled before the ramp ends) |
-| vout_accuracy_eco | at most 2.5 % | 0.859 % | ff_hot, 125 C | met |
-| vout_accuracy_full | at most 2.5 % | 1.37 % | ff_hot, 125 C | met |
-| vout_mismatch_eco | at most 2.5 % | 1.51 % | tt, 125 C, 30 samples | met |
-| vout_mismatch_full | at most 2.5 % | 1.68 % | tt, 125 C, 30 samples | met |
-| function_typical | at most 2.5 % | 1.08 % | tt | met |
-| function_eco | at most 2.5 % | 1.34 % | tt | met |
-| function_full | at most 2.5 % | 1.27 % | ff_hot | met |
-| function_logic_eco | 0 cycles | 0 | every corner | met |
-| function_logic_full | 0 cycles | 0 | every corner | met |
-| undershoot | at most 150 mV | 24.4 mV | ff_hot | met |
-| dropout | at most 300 mV | 178 mV | ss_cold, -40 C | met |
-| iq_eco | at most 24 uA | 5.59 uA | tt | met |
-| iq_full | at most 120 uA | 41.5 uA | tt | met |
-| iq_eco_stretch (stretch) | at most 12 uA | 5.59 uA | tt | met |
+| psrr_dc_eco | at least 50 dB | 62.6 dB | ff_hot | met |
+| psrr_dc_full | at least 50 dB | 57.3 dB | ss_cold | met |
+| psrr_100k | at least 20 dB | 26.4 dB | ss_cold | met on the extracted core |
+| psrr_1m (stretch) | at least 10 dB | 8.49 dB | ss_cold | missed |
+| pm_eco | at least 45 deg | 68.4 deg | ff_hot | met |
+| pm_full | at least 45 deg | 61.1 deg | ff_hot | met |
+| startup_eco | at most 100 us | 43.2 us | ss_cold | met |
+| startup_full | at most 100 us | 12.8 us | ss_cold | met |
+| bias_startup | at most 100 us | 0 us | tt | met |
+| vout_accuracy_eco | at most 2.5 % | 0.377 % | tt | met |
+| vout_accuracy_full | at most 2.5 % | 0.583 % | ff_hot | met |
+| vout_mismatch_eco | at most 2.5 % | 0.805 % | tt | met |
+| vout_mismatch_full | at most 2.5 % | 0.952 % | tt | met |
+| function_typical | at most 2.5 % | 0.928 % | tt | met |
+| function_eco | at most 2.5 % | 1.16 % | ff_hot | met |
+| function_full | at most 2.5 % | 1.03 % | ss_cold | met |
+| function_logic_eco | at most 0 | 0 | tt | met |
+| function_logic_full | at most 0 | 0 | tt | met |
+| undershoot | at most 150 mV | 19.8 mV | ff_hot | met |
+| dropout | at most 300 mV | 190 mV | ss_cold | met |
+| iq_eco | at most 24 uA | 5.72 uA | tt | met |
+| iq_full | at most 120 uA | 38.1 uA | tt | met |
+| iq_eco_stretch (stretch) | at most 12 uA | 5.72 uA | tt | met |
 | model_psrr_100k | at most 3 dB | | | not built |
-| pm_eco_rail_3n3 | at least 45 deg | 24.0 deg | ff_hot | missed, with 3.3 nF beside VOUT |
-| pm_full_rail_3n3 | at least 45 deg | 30.5 deg | ff_hot | missed, with 3.3 nF beside VOUT |
+| pm_eco_rail_3n3 | at least 45 deg | 30.8 deg | ff_hot | missed, with 3.3 nF beside VOUT; listed |
+| pm_full_rail_3n3 | at least 45 deg | 29.8 deg | ff_hot | missed, with 3.3 nF beside VOUT; listed |
+| mode_toggle | at most 30 mV | 20.5 mV | ff_hot | met |
+| vout_no_reference_eco | at most 100 mV | 2.87 mV | ff_hot | met |
+| vout_no_reference_full | at most 100 mV | 18.5 mV | ff_hot | met |
+| pm_eco_rail_0n3 | at least 45 deg | 54.3 deg | ff_hot | met |
+| pm_full_rail_0n3 | at least 45 deg | 51.5 deg | tt | met |
+| startup_eco_rail_0n3 | at most 100 us | 43.2 us | ss_cold | met |
+| startup_full_rail_0n3 | at most 100 us | 12.8 us | ss_cold | met |
+| undershoot_rail_0n3 | at most 150 mV | 23.2 mV | ff_hot | met |
+| undershoot_eco (stretch) | at most 150 mV | 186 mV | ff_hot | missed |
+| overshoot_eco (stretch) | at most 150 mV | 159 mV | ff_hot | missed |
 
 ## Use
 
