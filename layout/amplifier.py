@@ -1,6 +1,6 @@
 import gdstk
 
-from parts import ROOT, LAYERS, by_x, centre, device, drop, extent, ladder, middle, port, rect, snap, stub, tap, tie_gate, via
+from parts import ROOT, LAYERS, by_x, centre, device, drop, extent, hook_up, ladder, middle, port, rect, snap, stub, tie_gate, via
 
 # name: kind, total width, length, units (parallel devices or fingers of width / units);
 # xn_in is each half of the quad, xp_mirror each of xp_diode and xp_out, and xp_sense is one of its units
@@ -249,16 +249,7 @@ def small_row(lib, cell, columns, entries, y):
         x = snap(x - part.box[0])
         t = part.place(cell, x, snap(row_y - part.box[1]))
         x = snap(x + part.box[2] + SPACE)
-        s, d = by_x(t["sd"])
-        pad = t["gate_bottom"][0]
-        stub(cell, pad, gate_y[gate], narrow=True)
-        first.setdefault(("gate", gate), centre(pad))
-        for box, net in ((s, source), (d, drain)):
-            if net in SUPPLIES:
-                drop(cell, box, top + TAP / 2)
-            else:
-                stub(cell, box, drain_y[net])
-                first.setdefault(("drain", net), centre(box))
+        hook_up(cell, t, (drain, gate, source), gate_y, drain_y, top + TAP / 2, SUPPLIES, first)
     for (side, net), start in first.items():
         columns.track(net, (gate_y if side == "gate" else drain_y)[net], start - 0.16)
     return top, x

@@ -1,6 +1,6 @@
 import gdstk
 
-from parts import ROOT, centre, device, ladder, middle, port, rect, stub, tap, via
+from parts import ROOT, centre, device, ladder, middle, port, rect, stub, via
 
 TAP = 0.41
 TRACK = 0.32

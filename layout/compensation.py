@@ -1,6 +1,6 @@
 import gdstk
 
-from parts import ROOT, LAYERS, by_x, centre, device, drop, extent, middle, port, rect, ring, snap, stub, tie_gate, via
+from parts import ROOT, LAYERS, by_x, centre, device, drop, extent, hook_up, middle, port, rect, ring, snap, stub, tie_gate, via
 
 # the lead may still tune these; the topology stays
 TUNE = {
@@ -156,16 +156,7 @@ def small_row(cell, columns, places, x0, y):
     first = {}
     for (_, _, _, _, drain, gate, source), part, x in places:
         t = part.place(cell, x0 + x, snap(row_y - part.box[1]))
-        s, d = by_x(t["sd"])
-        pad = t["gate_bottom"][0]
-        stub(cell, pad, gate_y[gate], narrow=True)
-        first.setdefault(("gate", gate), centre(pad))
-        for box, net in ((s, source), (d, drain)):
-            if net in SUPPLIES:
-                drop(cell, box, top + TAP / 2)
-            else:
-                stub(cell, box, drain_y[net])
-                first.setdefault(("drain", net), centre(box))
+        hook_up(cell, t, (drain, gate, source), gate_y, drain_y, top + TAP / 2, SUPPLIES, first)
     for (side, net), start in first.items():
         columns.track(net, (gate_y if side == "gate" else drain_y)[net], start - 0.16)
     return top

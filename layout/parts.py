@@ -288,3 +288,19 @@ def extent(part, layer, x=0, y=0, rotation=0):
     if rotation == 180:
         x0, y0, x1, y1 = -x1, -y1, -x0, -y0
     return (x + x0, y + y0, x + x1, y + y1)
+
+
+def hook_up(cell, terminals, nets, gate_y, drain_y, supply_y, supplies, first):
+    """Wire one small device of a row: gate down to its track, supplies to the tap strip, others up to tracks."""
+    drain, gate, source = nets
+    s, d = by_x(terminals["sd"])
+    pad = terminals["gate_bottom"][0]
+    stub(cell, pad, gate_y[gate], narrow=True)
+    first.setdefault(("gate", gate), centre(pad))
+    for box, net in ((s, source), (d, drain)):
+        if net in supplies:
+            drop(cell, box, supply_y)
+        else:
+            stub(cell, box, drain_y[net])
+            first.setdefault(("drain", net), centre(box))
+
