@@ -95,7 +95,7 @@ doc/mode_toggle.md, on the schematic.
 |---|---|
 | `make` | builds the logic load from its SystemVerilog and the core's GDS (`make layout`), then runs the whole circuit (the job bench) at the typical corner |
 | `make layout` | draws the core into build/layout/weyreg_core.gds with `layout/core.py` (devices from Magic's generators) |
-| `make test` | the logic load's reset tests in Icarus, pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | builds the logic load and the core's GDS, runs the logic load's reset tests in Icarus and pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make sizing` | gm/ID sweeps of the kit's devices and the sizing tables of every block |
 | `make crossings` | every bench but job at the corners and the crossings of `crossings/weyreg_crossings.toml` on the schematic, outside CI; writes doc/crossings.md |
 | `make mode-toggle` | the MODE toggle bench at the same corners, with the first toggle 20, 50, 100 and 200 us after EN; writes doc/mode_toggle.md |
