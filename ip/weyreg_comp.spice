@@ -11,7 +11,7 @@ xinv_mi_n modei modeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 * margin at light load between -40 C and 125 C, and the drawn fingers are what is simulated
 xp_rz x rz_gate VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28
 
-* miller capacitor, always in circuit, 11.9 pF for a 1.5 to 3.5 MHz crossover in full mode
+* miller capacitor, always in circuit, 11.9 pF for a 1.9 to 4.6 MHz crossover in full mode
 * seven plates of 29 um, as drawn: the kit's mim cell stops at 30 um
 xc_fixed1 VG x sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xc_fixed2 VG x sky130_fd_pr__cap_mim_m3_1 w=29 l=29
@@ -34,9 +34,9 @@ xc_switched7 VG x_switched sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xp_rz_switched x_switched rz_switched VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28
 
 * hold x_switched at VOUT in full mode, where it sits in eco, so switching to eco shares no charge
-* a start-up in full mode moves VG by a volt and drags the floating plate with it; 0.42/8 puts
+* a start-up in full mode moves VG by a volt and drags the floating plate with it; lvt 0.42/8 puts
 * megaohms in series with the part, which leaves the full-mode loop alone and settles the plate
-* in tens of microseconds at tt
+* within 100 us of EN at every corner
 xp_plate x_switched modeb VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Rz gate switch: to the tracking diode in eco, to VIN in full

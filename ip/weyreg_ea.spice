@@ -21,13 +21,13 @@ xn_in2b VG VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=11.6 as=11
 
 * mirror load on VIN, so VG follows input ripple
 * 24/1 puts the diode side near the middle of VG's range over load, which balances the pair's two
-* output conductances; PSRR at DC at sf, -40 C went from 47 dB (5/0.5) to 55 dB
+* output conductances; PSRR at DC at sf, -40 C went from 47 dB (5/0.5) to 52 dB
 xp_diode mirror mirror VIN VIN sky130_fd_pr__pfet_01v8 w=24 l=1 nf=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xp_out VG mirror VIN VIN sky130_fd_pr__pfet_01v8 w=24 l=1 nf=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * tail: 4 units of the bias give 2 uA, the mode leg 76 units more, each a 4/1 finger as drawn
 xn_tail tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* the switch sits under the leg and turns on and off over about a microsecond: a tail step
+* the switch sits under the leg and turns on over about a microsecond: a fast tail step
 * couples through the pair's gates onto FB and VREF unequally and kicks VG
 xn_leg tail NBIAS leg VSS sky130_fd_pr__nfet_01v8 w=304 l=1 nf=76 ad=44.08 as=44.08 pd=346.4 ps=346.4
 * wide switch drops under 5 mV at 38 uA
