@@ -1,6 +1,6 @@
 import gdstk
 
-from parts import ROOT, LAYERS, by_x, centre, device, drop, extent, hook_up, ladder, middle, port, rect, snap, stub, tie_gate, via
+from parts import Columns, LAYERS, by_x, centre, device, drop, extent, hook_up, ladder, middle, port, rect, snap, stub, tie_gate, via, write
 
 # name: kind, total width, length, units (parallel devices or fingers of width / units);
 # xn_in is each half of the quad, xp_mirror each of xp_diode and xp_out, and xp_sense is one of its units
@@ -65,30 +65,6 @@ DIFF_GAP = 0.3
 # lvtn is not in parts.LAYERS
 IMPLANTS = [LAYERS["nsdm"], LAYERS["psdm"], (125, 44)]
 
-
-class Columns:
-    """Horizontal met2 tracks ending on one met3 column a net, right of the block."""
-
-    def __init__(self, cell, x0):
-        self.cell = cell
-        self.x = {net: snap(x0 + COLUMN * i) for i, net in enumerate(COLUMNS)}
-        self.span = {}
-
-    def track(self, net, y, x0):
-        x = self.x[net]
-        via(self.cell, "met2", "met3", x - 0.01, y - 0.01, x + 0.01, y + 0.01)
-        rect(self.cell, "met2", x0, y - TRACK / 2, x + 0.185, y + TRACK / 2)
-        low, high = self.span.get(net, (y, y))
-        self.span[net] = (min(low, y), max(high, y))
-
-    def draw(self, top):
-        for net, x in self.x.items():
-            low, high = self.span[net]
-            if net in PORTS:
-                rect(self.cell, "met3", x - 0.15, low - 0.185, x + 0.15, top)
-                port(self.cell, net, "met3", x - 0.15, top - 1.0, x + 0.15, top)
-            else:
-                rect(self.cell, "met3", x - 0.15, low - 0.185, x + 0.15, max(high + 0.185, low + 0.8))
 
 
 
@@ -302,7 +278,7 @@ def width(lib):
 def draw(lib):
     cell = lib.new_cell("weyreg_ea")
     size = width(lib)
-    columns = Columns(cell, size + 1.0)
+    columns = Columns(cell, size + 1.0, COLUMNS, PORTS, COLUMN, TRACK)
 
     # substrate: tail array, input pair, small nmos
     levels, y = array(lib, cell, columns, size, 0.0)
@@ -334,8 +310,4 @@ def draw(lib):
 
 if __name__ == "__main__":
     lib = gdstk.Library("weyreg_ea", unit=1e-6, precision=1e-9)
-    cell = draw(lib)
-    out = ROOT / "build" / "layout" / "weyreg_ea.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(out))
-    print(out.relative_to(ROOT), [round(v, 3) for corner in cell.bounding_box() for v in corner])
+    write(lib, draw(lib), "weyreg_ea")

@@ -1,6 +1,6 @@
 import gdstk
 
-from parts import ROOT, centre, device, ladder, middle, port, rect, stub, via
+from parts import centre, device, ladder, middle, port, rect, stub, via, write
 
 TAP = 0.41
 TRACK = 0.32
@@ -36,6 +36,22 @@ class Wiring:
 
 
 
+
+
+def small_row(lib, cell, wiring, entries, y, supply_y, gate_y, drain_y):
+    """Minimum-width devices in a row: sources up to the tap strip at supply_y, drains and gates to tracks."""
+    x = TAP + 1.5
+    for kind, length, drain_net, gate_net in entries:
+        part = device(lib, kind, w=0.42, l=length, nf=1, guard=0, topc=0, botc=1)
+        x += -part.box[0]
+        terminals = part.place(cell, x, y)
+        source, drain = terminals["sd"]
+        rect(cell, "met1", source[0], source[1], source[2], supply_y + 0.01)
+        stub(cell, drain, drain_y[drain_net])
+        wiring.track(drain_net, drain_y[drain_net], centre(drain) - 0.16)
+        stub(cell, terminals["gate_bottom"][0], gate_y[gate_net])
+        wiring.track(gate_net, gate_y[gate_net], centre(terminals["gate_bottom"][0]) - 0.16)
+        x += part.box[2] + 1.4
 
 
 def draw(lib):
@@ -109,18 +125,7 @@ def draw(lib):
         ("nfet_01v8", 0.15, "NBIAS", "enb"),
         ("nfet_01v8", 1, "pbias", "sense"),
     ]
-    x = TAP + 1.5
-    for kind, length, drain_net, gate_net in small:
-        part = device(lib, kind, w=0.42, l=length, nf=1, guard=0, topc=0, botc=1)
-        x += -part.box[0]
-        terminals = part.place(cell, x, small_y)
-        source, drain = terminals["sd"]
-        rect(cell, "met1", source[0], source[1], source[2], level_p + 0.01)
-        stub(cell, drain, drain_y[drain_net])
-        wiring.track(drain_net, drain_y[drain_net], centre(drain) - 0.16)
-        stub(cell, terminals["gate_bottom"][0], gate_y[gate_net])
-        wiring.track(gate_net, gate_y[gate_net], centre(terminals["gate_bottom"][0]) - 0.16)
-        x += part.box[2] + 1.4
+    small_row(lib, cell, wiring, small, small_y, level_p, gate_y, drain_y)
 
     # substrate taps: below the resistor, between resistor and nmos, above the nmos
     ladder(cell, width, [0, level_n, level_p])
@@ -171,19 +176,8 @@ def draw(lib):
     drain_tracks = [small_y + 0.39 + 0.4 + PITCH * k for k in range(3)]
     drain_y = dict(zip(["enb", "eni", "pbias"], drain_tracks))
     top_p = drain_tracks[-1] + 0.6
-    small = [("enb", "EN"), ("eni", "enb"), ("pbias", "eni")]
-    x = TAP + 1.5
-    for drain_net, gate_net in small:
-        part = device(lib, "pfet_01v8", w=0.42, l=0.15, nf=1, guard=0, topc=0, botc=1)
-        x += -part.box[0]
-        terminals = part.place(cell, x, small_y)
-        source, drain = terminals["sd"]
-        rect(cell, "met1", source[0], source[1], source[2], top_p + 0.01)
-        stub(cell, drain, drain_y[drain_net])
-        wiring.track(drain_net, drain_y[drain_net], centre(drain) - 0.16)
-        stub(cell, terminals["gate_bottom"][0], gate_y[gate_net])
-        wiring.track(gate_net, gate_y[gate_net], centre(terminals["gate_bottom"][0]) - 0.16)
-        x += part.box[2] + 1.4
+    small = [("pfet_01v8", 0.15, "enb", "EN"), ("pfet_01v8", 0.15, "eni", "enb"), ("pfet_01v8", 0.15, "pbias", "eni")]
+    small_row(lib, cell, wiring, small, small_y, top_p, gate_y, drain_y)
 
     # well taps and the well
     ladder(cell, width, [well_bottom, top_p], well=True)
@@ -201,9 +195,4 @@ def draw(lib):
 
 if __name__ == "__main__":
     lib = gdstk.Library("weyreg_bias", unit=1e-6, precision=1e-9)
-    cell = draw(lib)
-    out = ROOT / "build" / "layout" / "weyreg_bias.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(out))
-    box = cell.bounding_box()
-    print(out.relative_to(ROOT), [round(v, 3) for corner in box for v in corner])
+    write(lib, draw(lib), "weyreg_bias")

@@ -1,6 +1,6 @@
 import gdstk
 
-from parts import ROOT, LAYERS, by_x, centre, device, drop, extent, hook_up, middle, port, rect, ring, snap, stub, tie_gate, via
+from parts import Columns, LAYERS, by_x, centre, device, drop, extent, hook_up, middle, port, rect, ring, snap, stub, tie_gate, via, write
 
 # the lead may still tune these; the topology stays
 TUNE = {
@@ -54,34 +54,6 @@ TAB = 8.0
 # lvtn is not in parts.LAYERS
 IMPLANTS = [LAYERS["psdm"], (125, 44)]
 
-
-class Columns:
-    """Horizontal met2 tracks ending on one met3 column a net, right of the block."""
-
-    def __init__(self, cell, x0):
-        self.cell = cell
-        self.x = {net: snap(x0 + COLUMN * i) for i, net in enumerate(COLUMNS)}
-        self.span = {}
-
-    def reach(self, net, low, high):
-        was = self.span.get(net, (low, high))
-        self.span[net] = (min(was[0], low), max(was[1], high))
-
-    def track(self, net, y, x0, half=TRACK / 2):
-        x = self.x[net]
-        inset = max(0.01, half - 0.085)
-        via(self.cell, "met2", "met3", x - 0.01, y - inset, x + 0.01, y + inset)
-        rect(self.cell, "met2", x0, y - half, x + 0.185, y + half)
-        self.reach(net, y - max(inset, 0.185), y + max(inset, 0.185))
-
-    def draw(self, top):
-        for net, x in self.x.items():
-            low, high = self.span[net]
-            if net in PORTS:
-                rect(self.cell, "met3", x - 0.15, low, x + 0.15, top)
-                port(self.cell, net, "met3", x - 0.15, top - 1.0, x + 0.15, top)
-            else:
-                rect(self.cell, "met3", x - 0.15, low, x + 0.15, max(high, low + 1.0))
 
 
 
@@ -237,7 +209,7 @@ def draw(lib):
     array = TUNE["plates"] * (plate.box[2] - plate.box[0] + PLATE_GAP) - PLATE_GAP
     width = snap(max(block, array))
     x0 = snap(width - block)
-    columns = Columns(cell, width + 1.0)
+    columns = Columns(cell, width + 1.0, COLUMNS, PORTS, COLUMN, TRACK)
 
     # miller capacitor
     y = capacitor(lib, cell, columns, snap(width - array))
@@ -269,8 +241,4 @@ def draw(lib):
 
 if __name__ == "__main__":
     lib = gdstk.Library("weyreg_comp", unit=1e-6, precision=1e-9)
-    cell = draw(lib)
-    out = ROOT / "build" / "layout" / "weyreg_comp.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(out))
-    print(out.relative_to(ROOT), [round(v, 3) for corner in cell.bounding_box() for v in corner])
+    write(lib, draw(lib), "weyreg_comp")

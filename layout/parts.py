@@ -304,3 +304,42 @@ def hook_up(cell, terminals, nets, gate_y, drain_y, supply_y, supplies, first):
             stub(cell, box, drain_y[net])
             first.setdefault(("drain", net), centre(box))
 
+
+def write(lib, cell, name):
+    """Write a block's library to build/layout/NAME.gds and print its bounding box."""
+    out = ROOT / "build" / "layout" / f"{name}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(out))
+    print(out.relative_to(ROOT), [round(v, 3) for corner in cell.bounding_box() for v in corner])
+
+class Columns:
+    """Horizontal met2 tracks ending on one met3 column a net, right of the block; the ports run to its top."""
+
+    def __init__(self, cell, x0, names, ports, pitch=0.8, track=0.32):
+        self.cell = cell
+        self.ports = ports
+        self.track_width = track
+        self.x = {net: snap(x0 + pitch * i) for i, net in enumerate(names)}
+        self.span = {}
+
+    def reach(self, net, low, high):
+        was = self.span.get(net, (low, high))
+        self.span[net] = (min(was[0], low), max(was[1], high))
+
+    def track(self, net, y, x0, half=None):
+        half = self.track_width / 2 if half is None else half
+        x = self.x[net]
+        inset = max(0.01, half - 0.085)
+        via(self.cell, "met2", "met3", x - 0.01, y - inset, x + 0.01, y + inset)
+        rect(self.cell, "met2", x0, y - half, x + 0.185, y + half)
+        self.reach(net, y - max(inset, 0.185), y + max(inset, 0.185))
+
+    def draw(self, top):
+        for net, x in self.x.items():
+            low, high = self.span[net]
+            if net in self.ports:
+                rect(self.cell, "met3", x - 0.15, low, x + 0.15, top)
+                port(self.cell, net, "met3", x - 0.15, top - 1.0, x + 0.15, top)
+            else:
+                rect(self.cell, "met3", x - 0.15, low, x + 0.15, max(high, low + 1.0))
+

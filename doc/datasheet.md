@@ -160,8 +160,8 @@ boost's pull-down needs VREF on its series gate.
 | ss_cold | 157 mV | 122 mV |
 | ff_hot | 186 mV | 159 mV |
 
-The eco loop crosses over near 85 kHz on a 2 uA tail, so the step is limited by the
-loop's bandwidth and by slewing; at the crossings the undershoot reaches 200 mV and the
+The eco loop crosses over at 78 to 167 kHz on a 2 uA tail (loop bench of the sign-off
+run, extracted core), so the step is limited by the loop's bandwidth and by slewing; at the crossings the undershoot reaches 200 mV and the
 overshoot 175 mV (doc/crossings.md, schematic). Full mode's 0.5 to 5 mA step undershoots
 by at most 19.8 mV.
 

@@ -6,7 +6,8 @@ The nulling resistor was one pfet_01v8_lvt of 45/0.35 on the schematic. Drawn as
 fingers beside the 1 um tracking diode, as the matching asks, it extracted at about half
 the schematic's resistance at 0.1 uA of diode current (24 against 62 kOhm at -40 C, 19
 against 44 kOhm at 27 C, tt; within 4% at 10 uA), because narrow and wide lvt devices
-reach a given current at different gate voltages. The light-load margin on the
+reach a given current at different gate voltages (ngspice operating points of the tracking
+diode and Rz at 10 mV, one 45 um device against 45 fingers of 1 um, tt, each temperature). The light-load margin on the
 schematic would not have carried over to the layout.
 
 ## Fix
