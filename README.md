@@ -39,8 +39,8 @@ subcircuit in `ip/`. The datasheet is `doc/datasheet.md`.
 
 The figures below are the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C) and ff_hot (1.98 V, 125 C), copied from `spec/table.md` of `signoff run
-signoff/weyreg.toml` in the clean-clone run of `.ci/run` on this commit's circuit (14 min
-58 s on 8 cores for the whole of CI; the longest bench run is job at ss_cold, eco, 266 s).
+signoff/weyreg.toml` in the clean-clone run of `.ci/run` on this commit's circuit (15 min
+16 s on 8 cores for the whole of CI; the longest bench run is job at ss_cold, full, 351 s).
 The core (bias, amplifier, compensation network) is simulated from its extracted netlist
 in every row; the pass device, the divider and the output capacitor are schematic. No
 figure comes from the behavioural model, which is not built. The rows after
