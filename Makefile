@@ -3,13 +3,14 @@ PDK_ROOT ?= /opt/pdk
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/logic_load.spice
+MODEL := build/model/weyreg.osdi
 
-.PHONY: all logic logic-test layout sizing test pytest signoff crossings mode-toggle clean
+.PHONY: all logic logic-test layout model records sizing test pytest signoff crossings mode-toggle clean
 
 CROSSINGS := crossings/weyreg_crossings.toml
 SHORT_BENCHES := psrr loop startup powerup accuracy dropout step iq toggle noref
 
-all: logic layout
+all: logic layout model
 	signoff sim signoff/weyreg.toml job --corner tt
 
 layout: build/layout/weyreg_core.gds
@@ -17,14 +18,23 @@ layout: build/layout/weyreg_core.gds
 build/layout/weyreg_core.gds: $(wildcard layout/*.py)
 	$(PYTHON) layout/core.py
 
+model: $(MODEL)
+
+$(MODEL): model/weyreg.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 logic: $(LOGIC)
 
 build/logic/logic_load.v: bench/logic/logic_load.sv bench/logic/synth.tcl
 	mkdir -p build/logic
 	yosys -q -c bench/logic/synth.tcl
 
-$(LOGIC): build/logic/logic_load.v bench/logic/to_spice.py
-	$(PYTHON) bench/logic/to_spice.py $< $@
+# synth.tcl writes the JSON netlist beside the Verilog one
+build/logic/logic_load.json: build/logic/logic_load.v
+
+$(LOGIC): build/logic/logic_load.json bench/logic/spice_from_json.py
+	$(PYTHON) bench/logic/spice_from_json.py $< $@
 
 logic-test: build/logic/logic_load.v
 	$(PYTHON) bench/logic/model.py 256 build/logic/logic_expected.hex
@@ -38,7 +48,7 @@ sizing:
 	$(PYTHON) sizing/sweep.py
 	$(PYTHON) sizing/size.py
 
-test: logic layout logic-test pytest signoff
+test: logic layout model logic-test pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -50,6 +60,10 @@ signoff:
 crossings:
 	for bench in $(SHORT_BENCHES); do signoff sim $(CROSSINGS) $$bench > build/crossings_$$bench.log 2>&1 || exit 1; done
 	$(PYTHON) crossings/report.py doc/crossings.md Crossings $(SHORT_BENCHES)
+
+# long records on the behavioural model, outside CI: about 15 min on 3 cores
+records: logic layout model
+	$(PYTHON) model/records.py --tree "the project's checkout, with this commit's sources"
 
 # the first toggle follows a full-mode start-up from EN by tfirst; 200 us is the row's own
 mode-toggle:

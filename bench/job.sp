@@ -31,5 +31,6 @@ option method=gear
 option klu
 tran 0.5n 3.1u
 write job.raw v(vout) v(clk) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) i(vlogic)
+rusage time traniter tranpoints
 .endc
 .end

@@ -12,8 +12,8 @@ by a pass that had only the specification and the changed plan, worked its cases
 hand and with single-device runs of the kit, and ran no project circuit (rows 18 to 23).
 The table keeps each finding, the fix taken and the run that covers it now.
 "Sign-off run" means ``signoff run signoff/weyreg.toml`` at tt, ss_cold and ff_hot with
-the core extracted; figures are in ``spec/table.md`` of that run. "Crossings" means
-``make crossings`` on the schematic, recorded in doc/crossings.md.
+the core extracted; figures are in the spec table of that run. "Crossings" means
+``make crossings`` on the schematic, recorded in the Crossings record.
 
 .. list-table::
    :header-rows: 1
@@ -31,32 +31,39 @@ the core extracted; figures are in ``spec/table.md`` of that run. "Crossings" me
      - The plan's fix (an nfet_01v8_lvt Rz from X to VG, gate one diode VGS above VG)
        failed in simulation too, see the nulling-resistor note. Rz is now a
        pfet_01v8_lvt in triode between VOUT and X, in its own n-well at VOUT, with its
-       gate one lvt diode VSG below VOUT. No node needs to leave the rails.
+       gate one lvt diode VSG below VOUT. No node needs to leave the rails. At ff_hot,
+       full, 50 uA the gate sits 31 mV above VOUT, lifted by the leakage of the eco
+       resistor's gate switch (see the nulling-resistor note).
      - loop bench, seven loads, every corner, prints the VSG of the tracking diode.
-       Covered by the sign-off run (pm_eco, pm_full).
+       Covered by the sign-off run: pm_eco at least 68.4 and pm_full at least 61.1
+       degrees, both at ff_hot.
    * - 2
      - A pass device sized at 125 C alone has too little overdrive at ss, -40 C, and
        the loop gain falls where VG reaches the amplifier's floor.
      - blocks dropout
-     - Sized at ss for both ends. The plan's pfet_01v8_lvt leaks 60 to 300 uA at
-       ff, 125 C with VGS at 0, above the 10 uA least load, so the pass device is
-       pfet_01v8 at 0.25 um, 800 um wide (see the pass-device note).
+     - Sized at ss for both ends. The plan's pfet_01v8_lvt leaks about 70 uA at ff,
+       125 C with VGS at 0 at the width that carries 5 mA, and 300 uA at the plan's
+       1000 um, above the 10 uA least load, so the pass device is pfet_01v8 at 0.25 um,
+       800 um wide, which leaks 3.3 nA there (pass row of ``make sizing``; see the
+       pass-device note).
      - dropout row at -40, 27 and 125 C on every corner; accuracy rows at ff_hot with
-       10 uA. Covered by the sign-off run.
+       10 uA. Covered by the sign-off run: dropout at most 190.5 mV (ss_cold, -40 C).
    * - 3
      - The wide input pair loads FB, and the 150 kOhm divider source puts a pole
        inside the full-mode crossover; injecting at the FB gate hides it.
      - blocks pm_full
-     - Injection between VOUT and the divider top; a 0.8 pF feed-forward MIM across
-       the upper half.
-     - tests/test_loop.py (known RC at the break); loop bench at every corner.
-       Covered. The extracted core is not drawn yet.
+     - Injection between VOUT and the divider top; a feed-forward MIM across the upper
+       half, six 30 um plates of about 11 pF since the MODE toggle fix (row 12), which
+       puts its corner with the upper half near 50 kHz.
+     - tests/test_loop.py (known RC at the break); loop bench at every corner with the
+       core extracted, rows pm_eco and pm_full of the sign-off run. Covered.
    * - 4
      - Logic cannot draw the whole load in CI time, and a large logic load needs
        nanofarads of rail capacitance.
      - blocks function rows, CI time
-     - 34 flops of logic beside a current sink for iload; 3 us of activity after
-       reset; the bench prints the mean load current.
+     - 28 flops of logic (the count that ``make logic`` prints) beside a current sink
+       for iload; 3 us of activity after reset; the bench prints the mean load
+       current.
      - job bench at every corner. The rail capacitance that a large logic load needs is
        case 10 below.
    * - 5
@@ -70,10 +77,17 @@ the core extracted; figures are in ``spec/table.md`` of that run. "Crossings" me
      - Rz times gm of the pass device is the width ratio over n, and a replica drain
        far from VOUT miscounts the current.
      - costs margin
-     - A cascode with its gate at VREF holds the replica drain near VOUT; the ratio was
-       set from the simulated phase margin.
-     - sizing table of Rz times gm and the zero-to-pole ratio (``make sizing``); loop
-       bench at every corner. Covered.
+     - A cascode with its gate at VREF sets the replica drain a VSG above VREF, not at
+       VOUT: 47 to 547 mV below it, or up to 103 mV above at ss_cold, which moves the
+       replica current by -3 to +22% against a drain at VOUT. The larger miscount is
+       the replica's width: one 0.8 um finger carries 1.3 to 3.5 times its 1/1000 share
+       even with its drain at VOUT, so it runs 1.2 to 4.2 times its share (165 nA, 3.2
+       times, at ff_hot, full, 50 uA). The ratio and Rz were set from the simulated
+       phase margin with both in place.
+     - Rz table of ``make sizing`` (Rz times gm, zero-to-pole ratio, drain from VOUT,
+       schematic); a lone replica and a lone pass finger at the same node voltages
+       (ngspice) for the width; loop bench at every corner, core extracted. The margin
+       holds; the miscount stands.
    * - 7
      - Eco start-up must slew about 2.2 V on Cc from the eco tail.
      - costs margin
@@ -81,12 +95,16 @@ the core extracted; figures are in ``spec/table.md`` of that run. "Crossings" me
        under a quarter of its share. A strong pull-down overshot VOUT to 1.4 V, so it
        is a weak 0.42/1 um device (see the slew-boost note).
      - startup bench at both loads and every corner, printing t_slew_us. Covered:
-       25 us at ss_cold in the sign-off run.
+       43.2 us at ss_cold in eco in the sign-off run.
    * - 8
      - Reconnecting the switched part of Cc with a stale plate voltage kicks VOUT.
      - costs margin
-     - While out of circuit its free plate is held at VG through a long PMOS.
-     - The make target that toggles MODE is not built yet; listed in signoff/pending.
+     - The switched part now stays on VG in both modes. In full mode its own Rz is off
+       and a long lvt pmos (0.42/8) holds its free plate at VOUT, where it sits in eco
+       (rows 12 and 18).
+     - toggle bench: row mode_toggle of the sign-off run, at most 20.5 mV (ff_hot);
+       ``make mode-toggle`` over the crossings. Fixed from 100 us after a full-mode
+       start-up; the earlier toggle is listed (row 18).
    * - 9
      - Budget lines miscounted (random error, pass gain, PSRR at ss_cold, PSRR at
        1 MHz).
@@ -97,10 +115,10 @@ the core extracted; figures are in ``spec/table.md`` of that run. "Crossings" me
      - With the nanofarads of rail capacitance that the datasheet advises for a large
        logic load, the output pole falls and the margin is about 26 degrees.
      - blocks stability with such a load
-     - Holds: with 3.3 nF beside the rail the margin falls to 32.8 degrees (eco) and
-       35.7 degrees (full) at tt, and to 24.0 and 30.5 degrees at ff_hot (sign-off
-       run, schematic). Not fixed yet. The datasheet limits the
-       load to the on-chip 200 pF until Cc and Rz are sized over a stated range.
+     - Holds: with 3.3 nF beside the rail the margin falls to 34.4 degrees (eco) and
+       31.3 degrees (full) at tt, and to 30.8 and 29.8 degrees at ff_hot (sign-off
+       run, core extracted). Not fixed. The datasheet states at most 0.3 nF beside
+       VOUT (row 13).
      - loop bench with cload = 3.3n, rows pm_eco_rail_3n3 and pm_full_rail_3n3 of the
        project's own configuration, listed in signoff/pending.
    * - 11
@@ -111,7 +129,8 @@ the core extracted; figures are in ``spec/table.md`` of that run. "Crossings" me
      - The pair's two halves ran at 0.21 and 0.52 V of VDS, and their unequal output
        conductances reached VG through the mirror. The pair is 80/4 a side and the
        mirror 24/1, so the imbalance changes sign over load. The margin at 125 C and
-       light load came from the nulling resistor's tracking, fixed with rows 14 and 16.
+       light load came from the nulling resistor's tracking, fixed by writing Rz as the
+       fingers that are drawn, with a floor current on the tracking diode.
        See the notes on PSRR at the skewed corners and on the nulling resistor in
        fingers.
      - psrr and loop benches in the crossings: PSRR at DC in full mode at least
@@ -124,8 +143,8 @@ the core extracted; figures are in ``spec/table.md`` of that run. "Crossings" me
        coupled onto FB and VREF unequally. The eco part now stays on VG and its own Rz
        is turned off in full mode, the mode leg's switch sits under the leg with a slow
        enable, and the feed-forward capacitor is about 11 pF. See the MODE toggle note.
-     - ``make mode-toggle`` (doc/mode_toggle.md) and row mode_toggle of the sign-off
-       run. Fixed.
+     - ``make mode-toggle`` (the MODE toggle record) and row mode_toggle of the
+       sign-off run, at most 20.5 mV (ff_hot). Fixed.
    * - 13
      - With 0.5 nF beside VOUT the margin is 40.4 degrees (eco) and 39.6 degrees (full)
        at ff_hot and 35.3 degrees (full) at fs, 125 C; the datasheet allowed 0.5 nF
@@ -135,39 +154,45 @@ the core extracted; figures are in ``spec/table.md`` of that run. "Crossings" me
        datasheet states 0.3 nF, at which every corner and crossing holds 45 degrees.
        See the note on capacitance beside VOUT, with three recorded attempts.
      - rows pm_eco_rail_0n3, pm_full_rail_0n3, startup_eco_rail_0n3,
-       startup_full_rail_0n3 and undershoot_rail_0n3 of the sign-off run; loop bench
-       in the crossings with ``--at cload=0.3n``. Listed: 0.5 and 1 nF reach 43.7 and
-       38.0 degrees (crossings).
+       startup_full_rail_0n3 and undershoot_rail_0n3 of the sign-off run (margin at
+       least 51.5 degrees); loop bench in the crossings with ``--at cload=0.3n`` (at
+       least 48.2 degrees). Listed: 0.5 and 1 nF reach 43.7 and 38.0 degrees
+       (crossings).
    * - 14
      - With EN high and VREF at VSS the rail sits at 0.46 to 0.88 V: the slew boost
        pulls VG down once both inputs are off.
      - costs a safe state at power-up
      - An lvt nmos with its gate at VREF in series with the pull-down. See the note on
        the rail with the reference absent.
-     - noref bench, rows vout_no_reference_eco and vout_no_reference_full. Fixed.
+     - noref bench, rows vout_no_reference_eco and vout_no_reference_full of the
+       sign-off run: at most 18.5 mV (ff_hot, full). Fixed.
    * - 15
      - A 10 uA to 0.5 mA step in eco with a 1 us edge undershoots by 149 to 206 mV and
        overshoots by 120 to 188 mV; no row names it.
      - costs margin (duty-cycled use)
      - Printed at every corner and stated in the datasheet. The eco loop crosses over
-       near 85 kHz on a 2 uA tail, so the step is slew- and bandwidth-limited; the
-       repairs above moved it little.
+       at 78 to 167 kHz on a 2 uA tail (loop bench, sign-off run), so the step is
+       slew- and bandwidth-limited; the repairs above moved it little.
      - step bench at eco's range, stretch rows undershoot_eco and overshoot_eco of the
-       sign-off run, with the full-mode limit as the project's target. Listed.
+       sign-off run, with the full-mode limit as the project's target: 185.6 mV under
+       and 159.0 mV over at ff_hot. Listed.
    * - 16
      - EN rising in eco at ff_hot overshoots to 1.28 V, and the start-up bench did not
        print the highest VOUT.
      - cosmetic
      - The start-up and power-up benches print vout_max_v; the datasheet states it per
        corner.
-     - startup bench in the sign-off run. Fixed.
+     - startup bench in the sign-off run: at most 1.207 V (ff_hot, full). Fixed.
    * - 17
      - Cc was one 77 by 77 um cap_mim_m3_1, while the kit's MIM cell stops at 30 by
        30 um.
      - blocks LVS of the drawn core
-     - Every MIM in the schematic is written as the plates that the layout draws (29 um
-       plates for Cc, 30 um plates for the feed-forward capacitor and Cout).
-     - LVS of ``signoff run signoff/weyreg_core.toml``. Fixed.
+     - Every MIM in the schematic is written as plates the kit's cell can draw: 29 um
+       plates for Cc, which the core's layout draws, and 30 um plates for the
+       feed-forward capacitor and Cout, blocks that are on the schematic only.
+     - LVS of the drawn core in the sign-off run and in ``signoff run
+       signoff/weyreg_core.toml``: the circuits match. Fixed for Cc; no LVS checks the
+       feed-forward capacitor and Cout.
    * - 18
      - A full-to-eco toggle after a full-mode start-up, or after a long heavy-load
        period at 125 C followed by a load drop: the floating eco plate keeps the
@@ -181,7 +206,7 @@ the core extracted; figures are in ``spec/table.md`` of that run. "Crossings" me
        and takes tfirst. A toggle 20 us after EN still dips by 0.28 to 0.70 V, and 50 us
        after EN by up to 0.45 V at ss, -40 C; from 100 us on every corner stays within
        20 mV, so the datasheet asks for 100 us in full mode before switching to eco.
-     - ``make mode-toggle`` (doc/mode_toggle.md): the toggle bench with tfirst at 20,
+     - ``make mode-toggle`` (the MODE toggle record): the toggle bench with tfirst at 20,
        50, 100 and 200 us in the crossings; row mode_toggle (200 us) of the sign-off run.
        Fixed from 100 us after EN; the earlier toggle is listed.
    * - 19
@@ -200,18 +225,22 @@ the core extracted; figures are in ``spec/table.md`` of that run. "Crossings" me
        schematic; startup bench at ss_cold. Measured, no change kept.
    * - 20
      - The plan gave the bias resistor as about 390 kOhm, while ten 19 um segments of
-       0.69 um res_high_po are about 97 kOhm.
+       0.69 um res_high_po are about 97 kOhm (the review's own estimate from the plan).
      - cosmetic
-     - The plan's figure was wrong; the drawn value gives 0.507 uA at tt in
-       simulation, and the tail sits at 53 mV at ss, -40 C, full, 5 mA.
-     - operating point of the psrr bench's circuit at ss_cold; tail_headroom stays on
+     - The plan's figure was wrong. The beta multiplier needs 93.8 kOhm for 0.5 uA at
+       tt; the ten segments, a head each, give 94.7 kOhm and 522 nA of bias at tt,
+       against 496 nA with one 210 um bar in their place. The tail sits at 53 mV at
+       ss, -40 C, full, 5 mA.
+     - bias row of ``make sizing`` and the operating point of its netlist at tt;
+       operating point of the psrr bench's circuit at ss_cold; tail_headroom stays on
        signoff/pending. Wrong as stated.
    * - 21
      - The slow leg enable ramps the tail only from eco to full; from full to eco the
        leg current falls in about 21 ns.
      - cosmetic
-     - Left: the falling tail step disturbs VOUT by at most 12 mV in the toggle bench,
-       against 20 mV for the rising one before the feed-forward capacitor grew.
+     - Left: the falling tail step disturbs VOUT by at most 12.3 mV (toggle_eco_mv,
+       ff_hot), less than the slowed rising one's 20.5 mV (toggle_full_mv), toggle
+       bench of the sign-off run.
      - toggle_eco_mv of the toggle bench. No change.
    * - 22
      - At ff, 125 C, 1.62 V the eco fingers that are off leak about 1.3 nA each, so
@@ -224,5 +253,5 @@ the core extracted; figures are in ``spec/table.md`` of that run. "Crossings" me
      - The plan stated PSRR at DC for full mode only.
      - cosmetic
      - The datasheet states both modes.
-     - psrr_dc_eco of the sign-off run. Stated.
+     - psrr_dc_eco of the sign-off run: at least 62.6 dB (ff_hot). Stated.
 

@@ -13,10 +13,10 @@ xn_k1 pbias NBIAS nsrc VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 xn_k2 pbias NBIAS nsrc VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_k3 pbias NBIAS nsrc VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_k4 pbias NBIAS nsrc VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* n ut ln4 / 0.5 uA, trimmed in simulation for 0.5 uA at tt
-* ten segments as drawn side by side, on the 0p69 card that Magic extracts; it runs 5% above
-* the generic card at equal length, hence 19 um a segment, which keeps the current within 0.3%
-* of the single 210 um bar's from -40 to 125 C (0.507 uA at tt)
+* dVGS / (1 + gmbs/gm) of the unit gives 93.8 kOhm for 0.5 uA at tt, in ten 19 um segments as drawn
+* the 0p69 card is the generic res_high_po at w 0.69; each segment adds a 0.53 kOhm head, so the ten
+* give 94.7 kOhm against 99.4 kOhm for the earlier single 210 um bar, and 522 nA of bias at tt
+* against the bar's 496 nA (sizing/op.py)
 xr_bias1 nsrc nres1 VSS sky130_fd_pr__res_high_po_0p69 l=19
 xr_bias2 nres1 nres2 VSS sky130_fd_pr__res_high_po_0p69 l=19
 xr_bias3 nres2 nres3 VSS sky130_fd_pr__res_high_po_0p69 l=19
@@ -37,7 +37,7 @@ xp_out NBIAS pbias VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16
 xp_weak1 weak1 enb VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_weak2 weak2 enb weak1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_weak3 sense enb weak2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* two units, so the copy outweighs the pull-up at least twofold at every corner
+* two units, so the copy outweighs the pull-up at least twofold at tt, ss_cold and ff_hot
 xn_copy sense NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * the kick needs only to pull pbias below its running level
 xn_kick pbias sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -13,6 +13,7 @@ xp_rz x rz_gate VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29
 
 * miller capacitor, always in circuit, 11.9 pF for a 1.9 to 4.6 MHz crossover in full mode
 * seven plates of 29 um, as drawn: the kit's mim cell stops at 30 um
+* crossover over 50 uA to 5 mA from the loop bench at tt, ss_cold and ff_hot, core extracted
 xc_fixed1 VG x sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xc_fixed2 VG x sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xc_fixed3 VG x sky130_fd_pr__cap_mim_m3_1 w=29 l=29
@@ -46,15 +47,21 @@ xn_rz_on rz_switched modeb rz_gate VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad
 xp_rz_off rz_switched modeb VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * replica of the pass device at 1/1000 of its width and the same length
+* as one 0.8 um finger it carries 1.3 to 3.5 times its share even with its drain at VOUT, beside the
+* pass device's 5 um fingers; the replica ratio and Rz were set from the simulated phase margin with that in place
 xp_replica rep_drain VG VIN VIN sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 ad=0.23 as=0.23 pd=2.18 ps=2.18
-* cascode gate at VREF puts the replica drain near VOUT; 4 um keeps the replica out of triode at ss, -40 C, 5 mA
+* cascode gate at VREF sets the replica drain a VSG above VREF, not at VOUT: 47 to 547 mV below it,
+* or up to 103 mV above at ss, -40 C, which moves the replica current by -3 to +22% against a drain
+* at VOUT (165 nA, 3.2 times its share, at ff, 125 C, full, 50 uA)
+* 4 um leaves the replica 71 mV above its saturation voltage at ss, -40 C, 1.62 V, 5 mA
 xp_rep_cascode rep_fold VREF rep_drain VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * fold the replica current into a sink under the tracking diode, 1:1 and long for matching
 xn_fold rep_fold rep_fold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_sink rz_gate rep_fold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* a fifth of a bias unit, about 0.1 uA, caps Rz at light load, where the lvt diode
-* runs at a lower inversion level than the pass device at -40 C
+* a fifth of a bias unit caps Rz at light load, where the lvt diode runs at a lower inversion
+* level than the pass device at -40 C; it sinks 52 to 57 nA at ss, -40 C, 103 to 110 nA at tt
+* and up to 200 nA at ff, 125 C (full, 50 uA)
 xn_floor rz_gate NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
 
 * tracking diode, matched to the nulling resistor and fed from VOUT

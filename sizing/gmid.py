@@ -9,8 +9,6 @@ import numpy as np
 from pygmid import Lookup
 
 BUILD = Path(__file__).resolve().parents[1] / "build" / "sizing"
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -43,10 +41,6 @@ def engineering(value, unit="", digits=3):
         if abs(value) >= scale * 0.9995:
             break
     return f"{value / scale:.{digits}g} {prefix}{unit}".strip()
-
-
-def thermal_voltage(celsius):
-    return BOLTZMANN * (celsius + 273.15) / CHARGE
 
 
 class Table:
@@ -107,12 +101,6 @@ class Table:
         self._check(l, vds)
         return np.asarray(self.lookup.look_up("GM_ID", VGS=self.vgs_grid, L=l, VDS=vds), dtype=float)
 
-    def gmid_max(self, l, vds):
-        return float(np.max(self.gmid_curve(l, vds)))
-
-    def slope_factor(self, l, vds):
-        return 1.0 / (thermal_voltage(self.temp) * self.gmid_max(l, vds))
-
     def _check_gmid(self, gmid, l, vds):
         curve = self.gmid_curve(l, vds)
         top = curve.max()
@@ -120,28 +108,16 @@ class Table:
         if not low <= gmid <= top:
             raise ValueError(f"{self}: gm/ID {gmid:.3g} outside {low:.3g} to {top:.3g} at L {l} um, VDS {vds} V")
 
-    def vgs(self, gmid, l, vds):
-        self._check_gmid(gmid, l, vds)
-        return self._finite(self.lookup.look_upVGS(GM_ID=gmid, L=l, VDS=vds), "VGS")
-
     def id_w(self, gmid, l, vds):
         self._check_gmid(gmid, l, vds)
         return self._finite(self.lookup.look_up("ID_W", GM_ID=gmid, L=l, VDS=vds), "ID/W")
-
-    def gm_gds(self, gmid, l, vds):
-        self._check_gmid(gmid, l, vds)
-        return self._finite(self.lookup.look_up("GM_GDS", GM_ID=gmid, L=l, VDS=vds), "gm/gds")
-
-    def ft(self, gmid, l, vds):
-        self._check_gmid(gmid, l, vds)
-        return self._finite(self.lookup.look_up("GM_CGG", GM_ID=gmid, L=l, VDS=vds), "gm/Cgg") / (2 * math.pi)
 
     def at(self, name, vgs, l, vds):
         self._check(l, vds)
         if not self.vgs_grid.min() <= vgs <= self.vgs_grid.max():
             raise ValueError(f"{self}: VGS {vgs} V outside the swept range")
         key = {"id": "ID", "gm": "GM", "gds": "GDS", "gmbs": "GMB", "cgg": "CGG", "vth": "VT",
-               "vdsat": "VDSAT", "gm_id": "GM_ID", "gm_gds": "GM_GDS"}[name]
+               "vdsat": "VDSAT", "gm_id": "GM_ID"}[name]
         return self._finite(self.lookup.look_up(key, VGS=vgs, L=l, VDS=vds), name)
 
     def vgs_at_density(self, id_w, l, vds):

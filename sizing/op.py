@@ -36,15 +36,13 @@ RZ = "xcore.xcomp.xp_rz"
 RZ_SWITCHED = "xcore.xcomp.xp_rz_switched"
 TRACK = "xcore.xcomp.xp_track"
 PAIR_VG_SIDE = ("xcore.xea.xn_in2a", "xcore.xea.xn_in2b")
-MIRROR_OUT = "xcore.xea.xp_out"
 BIAS_DIODE = "xcore.xbias.xn_ref"
 PULL_UP = "xcore.xbias.xp_weak3"
 CC_FIXED = "xcore.xcomp.xc_fixed"
 CC_SWITCHED = "xcore.xcomp.xc_switched"
 CFF = "xdiv.xc_ff"
 COUT = "xcout"
-NODES = ("vout", "xdut.vg", "xdut.fb", "xdut.xcore.xcomp.x", "xdut.xcore.xcomp.rz_gate",
-         "xdut.xcore.xcomp.rep_drain")
+NODES = ("vout", "xdut.xcore.xcomp.rz_gate", "xdut.xcore.xcomp.rep_drain")
 
 BRANCHES = {
     "amplifier, FB side": ("xcore.xea.xp_diode", "xcore.xea.xn_in1a", "xcore.xea.xn_tail"),
@@ -67,10 +65,6 @@ def design(path=NETLIST):
 
 def device(devices, short):
     return devices[f"{INSTANCE}.{short}"]
-
-
-def optional(devices, short):
-    return devices.get(f"{INSTANCE}.{short}")
 
 
 def capacitors(devices, short):
@@ -140,12 +134,9 @@ def saves(devices):
             item = device(devices, short)
             vectors += [f"v({net})" for net in ends(item) if net != "0"]
             vectors += [item.op("vdsat"), item.op("id")]
-    vectors += [device(devices, PASS).op(quantity) for quantity in ("gm", "gds")]
-    vectors += [device(devices, RZ).op("gds"), device(devices, TRACK).op("id"), device(devices, MIRROR_OUT).op("gds"),
-                device(devices, PULL_UP).op("id")]
-    vectors += [device(devices, short).op(quantity) for short in PAIR_VG_SIDE for quantity in ("gm", "gds")]
-    if optional(devices, RZ_SWITCHED):
-        vectors.append(device(devices, RZ_SWITCHED).op("gds"))
+    vectors += [device(devices, PASS).op("gm"), device(devices, RZ).op("gds"), device(devices, RZ_SWITCHED).op("gds"),
+                device(devices, TRACK).op("id"), device(devices, PULL_UP).op("id")]
+    vectors += [device(devices, short).op("gm") for short in PAIR_VG_SIDE]
     for short in (CC_FIXED, CC_SWITCHED, CFF, COUT):
         vectors += [capacitance(item) for item in capacitors(devices, short)]
     return list(dict.fromkeys(vectors))
@@ -213,6 +204,11 @@ def zero_and_pole(gm, rz, cc, cout):
     return zero, pole
 
 
+def diode_share(diode_current, vsg, pass_current, ratio):
+    # ngspice gives a mosfet's id unsigned in either direction; a diode-connected device conducts the way its VSG points
+    return math.copysign(abs(diode_current), vsg) * ratio / abs(pass_current)
+
+
 def compensation(devices, values, mode):
     pass_device, replica = device(devices, PASS), device(devices, REPLICA)
     gm = values[pass_device.op("gm")]
@@ -222,21 +218,19 @@ def compensation(devices, values, mode):
     cc = fixed
     spread = 0.0
     if mode == "eco":
+        # two branches of one time constant act as one branch of their summed C and parallel R
+        gds_switched = values[device(devices, RZ_SWITCHED).op("gds")]
+        spread = (switched / gds_switched) / (fixed / gds) - 1
         cc += switched
-        second = optional(devices, RZ_SWITCHED)
-        if second:
-            # two branches of one time constant act as one branch of their summed C and parallel R
-            gds_switched = values[second.op("gds")]
-            spread = (switched / gds_switched) / (fixed / gds) - 1
-            gds += gds_switched
+        gds += gds_switched
     rz = 1 / gds
     cout = sum(values[capacitance(item)] for item in capacitors(devices, COUT))
     zero, pole = zero_and_pole(gm, rz, cc, cout)
     ratio = pass_device.width * pass_device.multiplier / (replica.width * replica.multiplier)
+    vsg = values["v(vout)"] - values["v(xdut.xcore.xcomp.rz_gate)"]
     return {"gm": gm, "rz": rz, "product": rz * gm, "cc": cc, "cout": cout, "zero": zero, "pole": pole,
-            "ratio": zero / pole, "vsg": values["v(vout)"] - values["v(xdut.xcore.xcomp.rz_gate)"],
-            "spread": spread,
-            "tracking": abs(values[pass_device.op("id")]) / abs(values[device(devices, TRACK).op("id")]) / ratio,
+            "ratio": zero / pole, "vsg": vsg, "spread": spread,
+            "share": diode_share(values[device(devices, TRACK).op("id")], vsg, values[pass_device.op("id")], ratio),
             "replica_vsd": values["v(xdut.xcore.xcomp.rep_drain)"] - values["v(vout)"]}
 
 

@@ -31,7 +31,6 @@ CORNERS = {
     "ss_cold": ("ss", -40),
     "ss_hot": ("ss", 125),
     "ff_hot": ("ff", 125),
-    "ff_cold": ("ff", -40),
 }
 WIDTH = 5.0
 VGS_STEP = 0.01
@@ -41,10 +40,9 @@ VDS_MAX = 1.8
 QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgso", "cgdo", "vth", "vdsat")
 PER_WIDTH = ("id", "gm", "gds", "gmbs", "cgg", "cgso", "cgdo")
 
-RESISTOR_SECTIONS = {"nom": "tt", "high": "hh", "low": "ll"}
-RESISTOR_TEMPS = (-40, 27, 125)
+# res_high_po_0p69 is this card at w 0.69, so the one fit serves both
 RESISTOR_WIDTH = 0.69
-RESISTOR_LENGTHS = (5.0, 10.0, 20.0, 50.0, 100.0)
+RESISTOR_LENGTHS = (5.0, 10.0, 20.0, 50.0, 100.0, 200.0)
 
 MISSING_MODEL = "could not find a valid modelname"
 RUN_TIMEOUT = 900
@@ -80,13 +78,14 @@ op
 """)
 
 RESISTOR_DECK = Template("""\
-* res_high_po at $section
-.lib $library $section
+* res_high_po at tt
+.lib $library tt
 $instances
 .control
 set num_threads=1
 set filetype=binary
-$runs
+op
+write res_high_po.raw
 .endc
 .end
 """)
@@ -219,28 +218,20 @@ def sweep_device(library, folder, device, process, corners, lengths):
     return device, process, seconds, written
 
 
-def sweep_resistor(library, folder, section):
+def sweep_resistor(library, folder):
     lines = []
     for i, l in enumerate(RESISTOR_LENGTHS):
         lines.append(f"v{i} r{i} 0 1")
         lines.append(f"xr{i} r{i} 0 0 sky130_fd_pr__res_high_po w={RESISTOR_WIDTH:g} l={l:g}")
-    runs = []
-    for temp in RESISTOR_TEMPS:
-        runs += [f"option temp={temp}", "op", f"write res_{section}_{temp}.raw"]
-    deck = RESISTOR_DECK.substitute(section=RESISTOR_SECTIONS[section], library=library,
-                                    instances="\n".join(lines), runs="\n".join(runs))
+    deck = RESISTOR_DECK.substitute(library=library, instances="\n".join(lines))
 
     start = time.monotonic()
-    code, log = run_ngspice(deck, folder, f"res_{section}")
+    code, log = run_ngspice(deck, folder, "res_high_po")
     seconds = time.monotonic() - start
     if code != 0 or re.search(r"^error", log, re.IGNORECASE | re.MULTILINE):
-        raise RuntimeError(f"res_high_po at {section} failed:\n{log[-2000:]}")
-
-    resistance = []
-    for temp in RESISTOR_TEMPS:
-        raw = read_raw(Path(folder) / f"res_{section}_{temp}.raw")
-        resistance.append([-1.0 / raw[f"i(v{i})"][0] for i in range(len(RESISTOR_LENGTHS))])
-    return section, seconds, np.array(resistance)
+        raise RuntimeError(f"res_high_po failed:\n{log[-2000:]}")
+    raw = read_raw(Path(folder) / "res_high_po.raw")
+    return seconds, np.array([-1.0 / raw[f"i(v{i})"][0] for i in range(len(RESISTOR_LENGTHS))])
 
 
 def main(argv=None):
@@ -275,24 +266,15 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             jobs = [pool.submit(sweep_device, library, folder, device, process, corners, valid[device])
                     for device in args.devices for process, corners in by_process.items()]
-            jobs += [pool.submit(sweep_resistor, library, folder, section) for section in RESISTOR_SECTIONS]
-            results = [job.result() for job in jobs]
+            resistor = pool.submit(sweep_resistor, library, folder)
+            for job in jobs:
+                device, process, seconds, written = job.result()
+                print(f"{device:15s} {process}: {seconds:5.1f} s -> {', '.join(p.name for p in written)}")
+            seconds, resistance = resistor.result()
+            print(f"res_high_po     tt: {seconds:5.1f} s")
 
-    resistors = {}
-    for result in results:
-        if len(result) == 4:
-            device, process, seconds, written = result
-            print(f"{device:15s} {process}: {seconds:5.1f} s -> {', '.join(p.name for p in written)}")
-        else:
-            section, seconds, resistance = result
-            resistors[section] = resistance
-            print(f"res_high_po     {section}: {seconds:5.1f} s")
-
-    sections = list(RESISTOR_SECTIONS)
-    np.savez(BUILD / "res_high_po.npz", sections=np.array(sections), libraries=np.array(
-        [RESISTOR_SECTIONS[s] for s in sections]), temps=np.array(RESISTOR_TEMPS, dtype=float),
-        width=RESISTOR_WIDTH, lengths=np.array(RESISTOR_LENGTHS),
-        resistance=np.stack([resistors[s] for s in sections]))
+    np.savez(BUILD / "res_high_po.npz", width=RESISTOR_WIDTH, lengths=np.array(RESISTOR_LENGTHS),
+             resistance=resistance)
     print(f"total {time.monotonic() - begin:.1f} s, tables in {BUILD}")
 
 

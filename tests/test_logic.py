@@ -1,5 +1,7 @@
 import importlib.util
+import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -22,7 +24,7 @@ def load(name, path):
 
 
 model = load("logic_model", ROOT / "bench" / "logic" / "model.py")
-to_spice = load("logic_to_spice", ROOT / "bench" / "logic" / "to_spice.py")
+mapping = load("logic_spice_from_json", ROOT / "bench" / "logic" / "spice_from_json.py")
 
 VDD = 1.2
 PERIOD = 20e-9
@@ -181,46 +183,99 @@ def test_cli_raises_on_missing_vector(tmp_path):
 
 # netlist to spice
 
+KIT = mapping.PDK_ROOT / "sky130A"
+TINY = CASES / "logic_netlist.json"
+
+
 @pytest.fixture(scope="module")
-def kit():
-    subcircuits = to_spice.read_subcircuit_pins(to_spice.CELLS_SPICE)
-    cells = {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfstp_1",
-             to_spice.ROOT_BUFFER, to_spice.LEAF_BUFFER}
-    return subcircuits, to_spice.read_liberty_pins(to_spice.LIBERTY, cells)
+def cells():
+    return mapping.read_cells(mapping.CELLS_SPICE)
 
 
-def convert(path, kit):
-    module = to_spice.read_netlist(path)
-    return to_spice.convert(module, *kit, clock="clk")
+def convert_tiny(cells):
+    return mapping.convert(json.loads(TINY.read_text())["modules"]["tiny"], cells)
 
 
-def test_to_spice_ports_pins_and_clock_tree(kit):
-    ports, lines, counts = convert(CASES / "logic_netlist.v", kit)
+def test_mapping_ports_pins_and_clock_tree(cells):
+    ports, lines, counts, _ = convert_tiny(cells)
     assert ports == ["VPWR", "VGND", "CLK", "RESET_B", "Q0", "Q1"]
     assert counts == {"flops": 2, "cells": 3, "clock_buffers": 2}
-    assert lines[:2] == [
+    assert lines[:5] == [
         "Xclk_root CLK VGND VGND VPWR VPWR clk_root sky130_fd_sc_hd__clkbuf_4",
         "Xclk_leaf0 clk_root VGND VGND VPWR VPWR clk_leaf0 sky130_fd_sc_hd__clkbuf_2",
+        "X_1_ Q0 VGND VGND VPWR VPWR _0_ sky130_fd_sc_hd__inv_1",
+        "X_2_ clk_leaf0 _0_ RESET_B VGND VGND VPWR VPWR Q0 sky130_fd_sc_hd__dfrtp_1",
+        "X_3_ clk_leaf0 Q0 RESET_B VGND VGND VPWR VPWR Q1 sky130_fd_sc_hd__dfstp_1",
     ]
-    assert "Xn_1_ Q0 VGND VGND VPWR VPWR n_0_ sky130_fd_sc_hd__inv_1" in lines
-    assert "Xn_2_ clk_leaf0 n_0_ RESET_B VGND VGND VPWR VPWR Q0 sky130_fd_sc_hd__dfrtp_1" in lines
-    assert "Xn_3_ clk_leaf0 Q0 RESET_B VGND VGND VPWR VPWR Q1 sky130_fd_sc_hd__dfstp_1" in lines
 
 
-@pytest.mark.parametrize("old, new", [
-    (".D(_0_)", ".D(1'b0)"),
-    (".A(\\state[0] )", ".A(clk)"),
-    (".D(_0_)", ".D()"),
-    ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nokit_1"),
-    ("  assign q[0] = \\state[0] ;\n", ""),
+def test_mapping_net_capacitance_by_hand(cells):
+    _, lines, _, capacitance = convert_tiny(cells)
+    # inv_1 Y, dfrtp_1 Q and dfstp_1 Q each sit on one nfet of 0.65 um and one pfet of 1 um
+    output = (0.65 * 0.29 * 1.35e-15 + (0.65 + 2 * 0.29) * 3.674e-17
+              + 1.0 * 0.29 * 7.461e-16 + (1.0 + 2 * 0.29) * 9.278e-17)
+    assert output == pytest.approx(0.6626e-15, rel=1e-4)
+    assert capacitance["_0_"] == pytest.approx(23.2746 * 1.42e-17 + output)
+    assert capacitance["Q0"] == pytest.approx(48.4862 * 1.42e-17 + output)
+    assert capacitance["Q1"] == pytest.approx(23.2746 * 1.42e-17 + output)
+    assert capacitance["RESET_B"] == pytest.approx(32.1136 * 1.42e-17)
+    assert capacitance["CLK"] == pytest.approx(23.2746 * 1.42e-17)
+    assert "C_0_ _0_ VGND 0.9931f ; wire 0.33f fanout 1, junction 0.663f n 0.65u p 1u" in lines
+    assert mapping.wire_farad(8) == pytest.approx((84.2649 + 2 * 8.3631) * 1.42e-17)
+
+
+def test_mapping_figures_are_the_kits():
+    liberty = (KIT / "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib").read_text()
+    assert 'default_wire_load : "Small"' in liberty
+    small = re.search(r'wire_load\("Small"\) \{(.*?)\}', liberty, re.S)[1]
+    assert float(re.search(r"capacitance : (\S+);", small)[1]) * 1e-12 == pytest.approx(mapping.WIRE_FARAD_PER_UM)
+    assert float(re.search(r"slope : (\S+);", small)[1]) == mapping.LENGTH_SLOPE_UM
+    assert tuple(map(float, re.findall(r"fanout_length\(\s*\d+,\s*(\S+)\);", small))) == mapping.FANOUT_LENGTH_UM
+
+    models = KIT / "libs.tech/combined/continuous"
+    fets = (models / "models_fet.spice").read_text()
+    tt = (models / "parameters_fet_tt.spice").read_text()
+    scale = float(re.search(r"sw_func_psd_nw_cj = \{sw_psd_nw_cj/(\S+)\}", (models / "models_global.spice").read_text())[1])
+    nfet = fets.split(".subckt  sky130_fd_pr__nfet_01v8 ")[1].split(".ends")[0]
+    pfet = fets.split(".subckt  sky130_fd_pr__pfet_01v8_hvt ")[1].split(".ends")[0]
+    assert "cjs = {sw_nsd_pw_cj}" in nfet
+    n_area = float(re.search(r"sw_nsd_pw_cj = \{(\S+?)\+", tt)[1]) * 1e-12
+    n_edge = float(re.search(r"cjsws = \{(\S+)\*sw_func_nsd_pw_cj\}", nfet)[1]) * 1e-6
+    p_ratio = float(re.search(r"sw_psd_nw_cj = \{(\S+?)\+", tt)[1]) / scale
+    p_area = float(re.search(r"cjs = \{(\S+)\*sw_func_psd_nw_cj\}", pfet)[1]) * 1e-12 * p_ratio
+    p_edge = float(re.search(r"cjsws = \{(\S+)\*sw_func_psd_nw_cj\}", pfet)[1]) * 1e-6 * p_ratio
+    assert mapping.JUNCTION["nfet"] == pytest.approx((n_area, n_edge), rel=1e-3)
+    assert mapping.JUNCTION["pfet"] == pytest.approx((p_area, p_edge), rel=1e-3)
+
+    symbol = (KIT / "libs.tech/xschem/sky130_fd_pr/nfet_01v8.sym").read_text()
+    assert f"W/nf * {mapping.DIFFUSION_UM}" in symbol
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ('"D": [6]', '"D": ["0"]', "tie cell"),
+    ('"A": [4]', '"A": [2]', "not a clock pin"),
+    ('"D": [6], ', "", "unconnected"),
+    ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nokit_1", "not in the kit"),
+    ('"modules"', '"module"', "KeyError"),
+    ("}\n  }\n}\n", "}\n", "JSONDecodeError"),
 ])
-def test_to_spice_rejects_bad_netlists(tmp_path, kit, old, new):
-    text = (CASES / "logic_netlist.v").read_text()
+def test_mapping_rejects_bad_netlists(tmp_path, old, new, says):
+    text = TINY.read_text()
     assert old in text
-    path = tmp_path / "bad.v"
+    path = tmp_path / "bad.json"
     path.write_text(text.replace(old, new))
-    with pytest.raises(to_spice.NetlistError):
-        convert(path, kit)
+    with pytest.raises(SystemExit) as stop:
+        mapping.main([str(path), str(tmp_path / "bad.spice")])
+    assert str(stop.value.code).startswith("spice_from_json:") and says in str(stop.value.code)
+    assert not (tmp_path / "bad.spice").exists()
+
+
+def test_mapping_fails_on_missing_files(tmp_path):
+    for arguments in ([str(tmp_path / "none.json")], [str(TINY), "--cells", str(tmp_path / "none.spice")]):
+        with pytest.raises(SystemExit) as stop:
+            mapping.main([*arguments, str(tmp_path / "out.spice")])
+        assert "No such file" in str(stop.value.code)
+    assert not (tmp_path / "out.spice").exists()
 
 
 # whole digital flow
@@ -230,27 +285,32 @@ def run(command, directory, **options):
 
 
 def test_flow_synthesis_spice_and_reset_test(tmp_path):
-    kit = to_spice.PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
     environment = {**os.environ, "TMPDIR": "/tmp", "LOGIC_BUILD": str(tmp_path)}
     synthesis = run(["yosys", "-q", "-c", str(ROOT / "bench/logic/synth.tcl")], ROOT, env=environment)
     assert synthesis.returncode == 0, synthesis.stdout + synthesis.stderr
-    netlist = tmp_path / "logic_load.v"
 
     spice = tmp_path / "logic_load.spice"
-    conversion = run([sys.executable, str(ROOT / "bench/logic/to_spice.py"), str(netlist), str(spice)], ROOT)
+    conversion = run([sys.executable, str(ROOT / "bench/logic/spice_from_json.py"), str(tmp_path / "logic_load.json"),
+                      str(spice)], ROOT)
     assert conversion.returncode == 0, conversion.stderr
     flops = int(conversion.stdout.split(" flops")[0].split()[-1])
     assert 24 <= flops <= 32
     text = spice.read_text()
     assert ".subckt logic_load VPWR VGND CLK RESET_B OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7" in text
     assert ".subckt sky130_fd_sc_hd" not in text
+    lines = text.splitlines()
+    nets = {node for line in lines if line.startswith("X") for node in line.split()[1:-1]} - {"VPWR", "VGND"}
+    capacitors = [line.split() for line in lines if line.startswith("C")]
+    assert sorted(fields[1] for fields in capacitors) == sorted(nets)
+    assert all(fields[2] == "VGND" and 0.3 < float(fields[3].rstrip("f")) < 10 for fields in capacitors)
 
+    cells = KIT / "libs.ref/sky130_fd_sc_hd/verilog"
     expected = tmp_path / "logic_expected.hex"
     model.write_hex(expected, 256)
     builds = {
         "rtl": [str(ROOT / "bench/logic/logic_load.sv")],
-        "gate": ["-DFUNCTIONAL", "-DUNIT_DELAY=#1", str(netlist), str(kit / "primitives.v"),
-                 str(kit / "sky130_fd_sc_hd.v")],
+        "gate": ["-DFUNCTIONAL", "-DUNIT_DELAY=#1", str(tmp_path / "logic_load.v"), str(cells / "primitives.v"),
+                 str(cells / "sky130_fd_sc_hd.v")],
     }
     for name, sources in builds.items():
         binary = tmp_path / f"reset_{name}.vvp"

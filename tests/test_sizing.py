@@ -24,11 +24,12 @@ GAIN_FACTOR = 100e-6
 LAMBDA = 0.1
 SLOPE = 1.4
 LENGTHS = np.array([0.5, 1.0, 2.0])
+UT = 0.025865
 VGS = np.round(np.arange(0.0, 1.8001, 0.01), 6)
 VDS = np.round(np.arange(0.1, 1.8001, 0.1), 6)
 
 
-def synthetic(law, temp=27.0):
+def synthetic(law):
     l = LENGTHS[:, None, None]
     vds = VDS[None, :, None]
     vgs = VGS[None, None, :]
@@ -38,12 +39,11 @@ def synthetic(law, temp=27.0):
         gm = 2 * GAIN_FACTOR / l * overdrive * (1 + LAMBDA * vds)
         gds = GAIN_FACTOR / l * overdrive ** 2 * LAMBDA
     else:
-        ut = gmid.thermal_voltage(temp)
-        current = 1e-7 / l * np.exp((vgs - VT) / (SLOPE * ut)) * (1 + LAMBDA * vds)
-        gm = current / (SLOPE * ut)
+        current = 1e-7 / l * np.exp((vgs - VT) / (SLOPE * UT)) * (1 + LAMBDA * vds)
+        gm = current / (SLOPE * UT)
         gds = current * LAMBDA / (1 + LAMBDA * vds)
     ones = np.ones_like(current)
-    return gmid.Table({"device": law, "corner": "synthetic", "temp": temp, "l": LENGTHS, "vgs": VGS, "vds": VDS,
+    return gmid.Table({"device": law, "corner": "synthetic", "temp": 27.0, "l": LENGTHS, "vgs": VGS, "vds": VDS,
                        "id": current, "gm": gm, "gds": gds, "gmbs": 0.3 * gm, "cgg": 2e-15 * ones,
                        "cgso": 0.5e-15 * ones, "cgdo": 0.5e-15 * ones, "vth": VT * ones, "vdsat": 0.1 * ones})
 
@@ -63,14 +63,9 @@ def test_square_law_gmid_is_two_over_overdrive(square):
         assert square.at("gm_id", VT + overdrive, 1.0, 0.4) == pytest.approx(2 / overdrive, rel=0.01)
 
 
-def test_square_law_inverse_lookups(square):
+def test_square_law_density_at_gmid(square):
     overdrive = 0.25
-    target = 2 / overdrive
-    assert square.vgs(target, 1.0, 0.4) == pytest.approx(VT + overdrive, abs=0.005)
-    assert square.id_w(target, 1.0, 0.4) == pytest.approx(GAIN_FACTOR * overdrive ** 2 * 1.04, rel=0.02)
-    assert square.gm_gds(target, 1.0, 0.4) == pytest.approx(20 * 1.04 / overdrive, rel=0.02)
-    assert square.ft(target, 1.0, 0.4) == pytest.approx(
-        2 * GAIN_FACTOR * overdrive * 1.04 / (2 * math.pi * 3e-15), rel=0.02)
+    assert square.id_w(2 / overdrive, 1.0, 0.4) == pytest.approx(GAIN_FACTOR * overdrive ** 2 * 1.04, rel=0.02)
 
 
 def test_square_law_interpolates_between_lengths(square):
@@ -78,11 +73,9 @@ def test_square_law_interpolates_between_lengths(square):
         0.5 * GAIN_FACTOR * 0.0625 * 1.04 * (1 / 1.0 + 1 / 2.0), rel=0.02)
 
 
-def test_exponential_gmid_and_slope_factor(exponential):
-    ut = gmid.thermal_voltage(27.0)
+def test_exponential_gmid(exponential):
     for vgs in (0.1, 0.3, 0.5):
-        assert exponential.at("gm_id", vgs, 1.0, 0.4) == pytest.approx(1 / (SLOPE * ut), rel=0.01)
-    assert exponential.slope_factor(1.0, 0.4) == pytest.approx(SLOPE, rel=0.01)
+        assert exponential.at("gm_id", vgs, 1.0, 0.4) == pytest.approx(1 / (SLOPE * UT), rel=0.01)
 
 
 def test_density_gives_back_vgs(exponential, square):
@@ -94,7 +87,7 @@ def test_density_gives_back_vgs(exponential, square):
 
 def test_lookup_refuses_points_off_the_table(square):
     with pytest.raises(ValueError):
-        square.vgs(500.0, 1.0, 0.4)
+        square.id_w(500.0, 1.0, 0.4)
     with pytest.raises(ValueError):
         square.id_w(10.0, 8.0, 0.4)
     with pytest.raises(ValueError):
@@ -217,17 +210,19 @@ v(x1.tail) = 120m
 
 
 def test_fingers_round_up():
-    assert size.round_fingers(199.3) == (40, 5.0)
-    assert size.round_fingers(201.0) == (42, 5.0)
-    assert size.round_fingers(776.0, 5.0, 4) == (156, 5.0)
-    count, finger = size.round_fingers(2.871)
-    assert count == 2 and finger == pytest.approx(1.44)
+    assert size.finger_count(794.0, 5.0, 2) == 160
+    assert size.finger_count(800.0, 5.0, 2) == 160
+    assert size.finger_count(801.0, 5.0, 2) == 162
+    assert size.finger_count(74.4, 10.0, 2) == 8
+    assert size.finger_count(22.2, 3.0) == 8
 
 
-def test_beta_multiplier_resistance():
-    ut = gmid.thermal_voltage(27.0)
-    assert ut == pytest.approx(0.025865, rel=1e-4)
-    assert size.beta_multiplier_resistance(1.3, 27.0, 4, 0.5e-6) == pytest.approx(1.3 * ut * math.log(4) / 0.5e-6)
+def test_segments_round_to_whole_micrometres(monkeypatch):
+    monkeypatch.setattr(size, "resistor_fit", lambda: (525.7, 471.0, 0.69))
+    assert size.segment_length(93.8e3 / 10) == 19
+    assert size.segment_length(59.4e3) == 125
+    assert size.segment_length(60e3) == 126
+    assert size.resistance(125) == pytest.approx(59400.7)
 
 
 def test_pass_length_is_swept_for_pfet_only():
@@ -274,8 +269,15 @@ def test_drawn_shapes(devices):
     assert size.shape([devices["xdut.xpass.xp_pass"]]) == "160 x 5/0.25"
     assert size.shape([devices["xdut.xcore.xp_load"]]) == "304/1, nf 16"
     assert size.shape([devices["xdut.xc_load"]]) == "30 x 30"
-    assert size.agreement(800, 830) == "differs"
-    assert size.agreement(16, 16.0) == "agrees"
+
+
+def test_rule_rows_compare_with_the_netlist(devices):
+    members = [devices["xdut.xpass.xp_pass"]]
+    row = size.size_row("pass", "pass", members, 800.0, 800, "rule")
+    assert row["agrees"] and row["size"] == "800" and row["shape"] == "160 x 5/0.25"
+    row = size.size_row("pass", "pass", members, 830.0, 800, "rule", "um")
+    assert not row["agrees"] and row["drawn"] == "800 um"
+    assert not size.size_row("pass", "pass", members, math.nan, 800, "rule")["agrees"]
 
 
 def test_operating_point_checks(devices):
@@ -296,6 +298,13 @@ def test_zero_and_output_pole():
     assert pole == pytest.approx(1e-3 / (2 * math.pi * cout))
     assert zero / pole == pytest.approx(1.0)
     assert op.zero_and_pole(1e-3, 500.0, cc, cout)[0] < 0
+
+
+def test_diode_share_takes_its_sign_from_vsg():
+    # the tracking diode at ff_hot, full, 50 uA: 94.7 nA back into VOUT at a VSG of -31 mV
+    assert op.diode_share(94.7e-9, -0.031, 52.1e-6, 1000) == pytest.approx(-1.82, abs=0.005)
+    assert op.diode_share(-94.7e-9, -0.031, 52.1e-6, 1000) == pytest.approx(-1.82, abs=0.005)
+    assert op.diode_share(6.93e-6, 0.606, -5.01e-3, 1000) == pytest.approx(1.38, abs=0.005)
 
 
 def test_kit_section_picks_res_and_cap():

@@ -30,4 +30,8 @@ opt_clean -purge
 
 check -assert
 tee -o $build/logic_load.stat stat -liberty $liberty
+# short public names for abc's cells and nets, the same in both netlists
+yosys rename -enumerate
 write_verilog -noattr -noexpr -nohex -nodec $build/logic_load.v
+# -selected leaves out the Liberty cells, which read_liberty -lib added as blackboxes
+write_json -selected $build/logic_load.json

@@ -7,7 +7,9 @@ whose second stage is the PMOS pass device. The nulling resistor in series with 
 Miller capacitor is a triode PMOS whose gate sits one diode drop below VOUT, and that
 diode carries a copy of the pass current taken from a 1/1000 replica of the pass
 device. Rz therefore follows 1/gm of the pass device over the load range, and the
-compensation zero stays in the left half-plane near the output pole. MODE selects eco
+compensation zero stays near the output pole; at ff, 125 C, eco, 10 uA it moves into the
+right half-plane at 26 times the output pole, where the eco margin is still 68.4 degrees
+(design note on the nulling resistor). MODE selects eco
 (10 uA to 0.5 mA at about 6 uA of quiescent current) or full (50 uA to 5 mA at about
 40 uA) by switching the amplifier's tail current and the Miller capacitor: in full mode
 the eco part of the capacitor stays on VG but its own nulling resistor is off, so it
@@ -37,67 +39,73 @@ subcircuit in `ip/`. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-The figures below are the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
--40 C) and ff_hot (1.98 V, 125 C), copied from `spec/table.md` of `signoff run
-signoff/weyreg.toml` in the clean-clone run of `.ci/run` on this commit's circuit (15 min
-16 s on 8 cores for the whole of CI; the longest bench run is job at ss_cold, full, 351 s).
-The core (bias, amplifier, compensation network) is simulated from its extracted netlist
-in every row; the pass device, the divider and the output capacitor are schematic. No
-figure comes from the behavioural model, which is not built. The rows after
+The table gives the worst figure of each row over the corners tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C) and ff_hot (1.98 V, 125 C), printed by `python3 doc/results.py --worst`
+from the values of `signoff run signoff/weyreg.toml` in the clean-clone run of `.ci/run`
+on this commit (CLEAN_CLONE_RUN). Source "extracted core" means transistors with the core (bias,
+amplifier, compensation network) simulated from its extracted netlist and the pass device,
+divider and output capacitor on the schematic; "model" means the behavioural model with
+its parameters fitted from block simulations at the same corner. The rows after
 model_psrr_100k are the project's own. The verdict of that run is SIGNOFF OPEN, with
-every open item on `signoff/pending`; `signoff run signoff/weyreg_core.toml` (drawn
-core: zero DRC errors in both decks, LVS match, gain row, layout fault caught) ends
-SIGNOFF PASS. The crossings and the MODE toggle records are in doc/crossings.md and
-doc/mode_toggle.md, on the schematic.
+every open item on `signoff/pending`; `signoff run signoff/weyreg_core.toml` (drawn core:
+zero DRC errors in both decks, LVS match, gain rows, layout fault caught) ends SIGNOFF
+PASS. The datasheet gives the minimum, typical and maximum of each row; the crossings,
+the MODE toggle and the model's long records are in doc/crossings.md, doc/mode_toggle.md
+and doc/model_records.md.
 
-| Row | Limit | Worst | Corner | Status |
-|---|---|---|---|---|
-| psrr_dc_eco | at least 50 dB | 62.6 dB | ff_hot | met |
-| psrr_dc_full | at least 50 dB | 57.3 dB | ss_cold | met |
-| psrr_100k | at least 20 dB | 26.4 dB | ss_cold | met on the extracted core |
-| psrr_1m (stretch) | at least 10 dB | 8.49 dB | ss_cold | missed |
-| pm_eco | at least 45 deg | 68.4 deg | ff_hot | met |
-| pm_full | at least 45 deg | 61.1 deg | ff_hot | met |
-| startup_eco | at most 100 us | 43.2 us | ss_cold | met |
-| startup_full | at most 100 us | 12.8 us | ss_cold | met |
-| bias_startup | at most 100 us | 0 us | tt | met |
-| vout_accuracy_eco | at most 2.5 % | 0.377 % | tt | met |
-| vout_accuracy_full | at most 2.5 % | 0.583 % | ff_hot | met |
-| vout_mismatch_eco | at most 2.5 % | 0.805 % | tt | met |
-| vout_mismatch_full | at most 2.5 % | 0.952 % | tt | met |
-| function_typical | at most 2.5 % | 0.928 % | tt | met |
-| function_eco | at most 2.5 % | 1.16 % | ff_hot | met |
-| function_full | at most 2.5 % | 1.03 % | ss_cold | met |
-| function_logic_eco | at most 0 | 0 | tt | met |
-| function_logic_full | at most 0 | 0 | tt | met |
-| undershoot | at most 150 mV | 19.8 mV | ff_hot | met |
-| dropout | at most 300 mV | 190 mV | ss_cold | met |
-| iq_eco | at most 24 uA | 5.72 uA | tt | met |
-| iq_full | at most 120 uA | 38.1 uA | tt | met |
-| iq_eco_stretch (stretch) | at most 12 uA | 5.72 uA | tt | met |
-| model_psrr_100k | at most 3 dB | | | not built |
-| pm_eco_rail_3n3 | at least 45 deg | 30.8 deg | ff_hot | missed, with 3.3 nF beside VOUT; listed |
-| pm_full_rail_3n3 | at least 45 deg | 29.8 deg | ff_hot | missed, with 3.3 nF beside VOUT; listed |
-| mode_toggle | at most 30 mV | 20.5 mV | ff_hot | met |
-| vout_no_reference_eco | at most 100 mV | 2.87 mV | ff_hot | met |
-| vout_no_reference_full | at most 100 mV | 18.5 mV | ff_hot | met |
-| pm_eco_rail_0n3 | at least 45 deg | 54.3 deg | ff_hot | met |
-| pm_full_rail_0n3 | at least 45 deg | 51.5 deg | tt | met |
-| startup_eco_rail_0n3 | at most 100 us | 43.2 us | ss_cold | met |
-| startup_full_rail_0n3 | at most 100 us | 12.8 us | ss_cold | met |
-| undershoot_rail_0n3 | at most 150 mV | 23.2 mV | ff_hot | met |
-| undershoot_eco (stretch) | at most 150 mV | 186 mV | ff_hot | missed |
-| overshoot_eco (stretch) | at most 150 mV | 159 mV | ff_hot | missed |
+| Row | Limit | Worst | Corner | Source | Status |
+|---|---|---|---|---|---|
+| psrr_dc_eco | at least 50 dB | 62.6 dB | ff_hot | extracted core | met |
+| psrr_dc_full | at least 50 dB | 57.3 dB | ss_cold | extracted core | met |
+| psrr_100k | at least 20 dB | 26.4 dB | ss_cold | extracted core | met |
+| psrr_1m | at least 10 dB | 8.49 dB | ss_cold | extracted core | missed (stretch) |
+| pm_eco | at least 45 deg | 68.4 deg | ff_hot | extracted core | met |
+| pm_full | at least 45 deg | 61.1 deg | ff_hot | extracted core | met |
+| startup_eco | at most 100 us | 43.2 us | ss_cold | extracted core | met |
+| startup_full | at most 100 us | 12.8 us | ss_cold | extracted core | met |
+| bias_startup | at most 100 us | 0 us | tt | extracted core | met |
+| vout_accuracy_eco | at most 2.5 % | 0.377 % | tt | extracted core | met |
+| vout_accuracy_full | at most 2.5 % | 0.583 % | ff_hot | extracted core | met |
+| vout_mismatch_eco | at most 2.5 % | 0.805 % | tt | extracted core | met |
+| vout_mismatch_full | at most 2.5 % | 0.952 % | tt | extracted core | met |
+| function_typical | at most 2.5 % | 0.933 % | tt | extracted core | met |
+| function_eco | at most 2.5 % | 1.18 % | ff_hot | extracted core | met |
+| function_full | at most 2.5 % | 1.03 % | ss_cold | extracted core | met |
+| function_logic_eco | at most 0  | 0  | tt | extracted core | met |
+| function_logic_full | at most 0  | 0  | tt | extracted core | met |
+| undershoot | at most 150 mV | 19.8 mV | ff_hot | extracted core | met |
+| dropout | at most 300 mV | 190 mV | ss_cold | extracted core | met |
+| iq_eco | at most 24 uA | 5.72 uA | tt | extracted core | met |
+| iq_full | at most 120 uA | 38.1 uA | tt | extracted core | met |
+| iq_eco_stretch | at most 12 uA | 5.72 uA | tt | extracted core | met (stretch) |
+| model_psrr_100k | at most 3 dB | 0.412 dB | ff_hot | model against the extracted core | met |
+| pm_eco_rail_3n3 | at least 45 deg | 30.8 deg | ff_hot | extracted core | missed |
+| pm_full_rail_3n3 | at least 45 deg | 29.8 deg | ff_hot | extracted core | missed |
+| mode_toggle | at most 30 mV | 20.5 mV | ff_hot | extracted core | met |
+| vout_no_reference_eco | at most 100 mV | 2.87 mV | ff_hot | extracted core | met |
+| vout_no_reference_full | at most 100 mV | 18.5 mV | ff_hot | extracted core | met |
+| pm_eco_rail_0n3 | at least 45 deg | 54.3 deg | ff_hot | extracted core | met |
+| pm_full_rail_0n3 | at least 45 deg | 51.5 deg | tt | extracted core | met |
+| startup_eco_rail_0n3 | at most 100 us | 43.2 us | ss_cold | extracted core | met |
+| startup_full_rail_0n3 | at most 100 us | 12.8 us | ss_cold | extracted core | met |
+| undershoot_rail_0n3 | at most 150 mV | 23.2 mV | ff_hot | extracted core | met |
+| undershoot_eco | at most 150 mV | 186 mV | ff_hot | extracted core | missed (stretch) |
+| overshoot_eco | at most 150 mV | 159 mV | ff_hot | extracted core | missed (stretch) |
+| psrr_100k_model | at least 20 dB | 26.1 dB | ss_cold | model | met |
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic load from its SystemVerilog and the core's GDS (`make layout`), then runs the whole circuit (the job bench) at the typical corner |
+| `make` | builds the logic load from its SystemVerilog, the core's GDS (`make layout`) and the behavioural model (`make model`), then runs the whole circuit (the job bench) at the typical corner |
+| `make model` | builds model/weyreg.va with OpenVAF into build/model/weyreg.osdi |
 | `make layout` | draws the core into build/layout/weyreg_core.gds with `layout/core.py` (devices from Magic's generators) |
-| `make test` | builds the logic load and the core's GDS, runs the logic load's reset tests in Icarus and pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make sizing` | gm/ID sweeps of the kit's devices and the sizing tables of every block |
+| `make test` | builds the logic load, the core's GDS and the model, runs the logic load's reset tests in Icarus and pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make sizing` | gm/ID sweeps of the kit's devices, then each drawn device's size from its rule against the netlist (non-zero exit where they differ), Rz and the compensation zero at each mode's least and greatest load, and the headroom at ss_cold, from operating points of the schematic at tt, ss_cold and ff_hot |
 | `make crossings` | every bench but job at the corners and the crossings of `crossings/weyreg_crossings.toml` on the schematic, outside CI; writes doc/crossings.md |
+| `make records` | the model's long records outside CI: fits at every corner, rejection spectra, a duty-cycled eco profile and a full-mode profile that follows the logic load's current; writes doc/model_records.md |
+| `python3 doc/results.py` | the rows of the last `signoff run signoff/weyreg.toml` as minimum, typical and maximum over the corners (`--worst` for the table above) |
+| `python3 doc/plots.py` | the datasheet's curves from the raw files of the last sign-off run |
 | `make mode-toggle` | the MODE toggle bench at the same corners, with the first toggle 20, 50, 100 and 200 us after EN; writes doc/mode_toggle.md |
 
 `.ci/run` installs the Python packages and any missing Debian package, then runs
@@ -105,7 +113,7 @@ doc/mode_toggle.md, on the schematic.
 
 ## Tools
 
-ngspice 45, Yosys, Icarus Verilog, Magic, netgen and KLayout (the core's DRC, LVS and
+ngspice 45, OpenVAF (the model), Yosys, Icarus Verilog, Magic, netgen and KLayout (the core's DRC, LVS and
 extraction, through `signoff`), the sky130A kit under `$PDK_ROOT`, Python 3 with
 numpy, scipy, pytest, gdstk, matplotlib and pygmid, and `signoff`, which runs every
 bench at every corner and holds each figure to the specification. Only a run whose
@@ -123,10 +131,11 @@ with a warning.
 |---|---|
 | ip/ | one subcircuit a file: weyreg, weyreg_core, weyreg_ea, weyreg_bias, weyreg_comp, weyreg_pass, weyreg_div, weyreg_cout (the last typed out by `ip/make_cout.py`) |
 | sizing/ | ngspice gm/ID sweeps of the kit's devices, the sizing of each block and the operating-point tables |
-| bench/ | one ngspice deck a bench; bench/logic/ holds the logic load |
+| bench/ | one ngspice deck a bench; bench/logic/ holds the logic load, synthesised by Yosys and mapped from its JSON netlist onto the kit's cells with an estimated wire and junction capacitance on every net |
+| model/ | the Verilog-A model, the model bench that fits its parameters from block simulations (fit.py, bench.py) and the long records that run on it |
 | layout/ | the gdstk script of the core: parts.py (kit devices and wiring), bias.py, amplifier.py, compensation.py, core.py |
 | crossings/ | the configuration of the corners and crossings run outside CI, and the script that writes its results into doc/ |
 | meas/ | measurement scripts that read raw files and print figures |
 | signoff/ | weyreg.limits.toml (locked), weyreg.toml, weyreg_core.toml (the drawn core, kind analog), pending |
 | tests/ | pytest tests; tests/cases/ for inputs written here, tests/faults/ for planted faults |
-| doc/ | datasheet, design review, design notes, crossings and MODE toggle records, plots (made by doc/plots.py and doc/layout_plot.py) |
+| doc/ | datasheet, design review, design notes, crossings, MODE toggle and model records, plots (made by doc/plots.py, doc/layout_plot.py and model/records.py), results tables (doc/results.py) |

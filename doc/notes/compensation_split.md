@@ -11,7 +11,9 @@ bandwidth was given away.
 
 11.9 pF is always in circuit and serves full mode; eco switches another 11.9 pF in,
 with its own nulling resistor of the same size, so both branches keep the same Rz Cc.
-In the sign-off run full mode crosses over at 1.5 to 3.5 MHz with at least 57.3 degrees
-of margin, eco at 65 to 110 kHz with at least 64.8 degrees, and PSRR at 100 kHz in full
-mode at 5 mA is at least 25.9 dB (loop and psrr benches, schematic, tt, ss_cold and
-ff_hot). These figures are from before the eco part was left floating in full mode (see the MODE toggle note).
+The eco part now stays on VG in both modes, with its resistor turned off in full mode
+(see the note on the MODE toggle). Over each mode's loads at tt, ss_cold and ff_hot, full
+mode crosses over at 1.9 to 4.6 MHz with at least 61.1 degrees of margin and eco at 78 to
+167 kHz with at least 68.4 degrees (loop bench, `signoff sim signoff/weyreg.toml loop` at
+each corner, core extracted). PSRR at 100 kHz in full mode at 5 mA is at least 26.4 dB
+(row psrr_100k of the sign-off run, core extracted).

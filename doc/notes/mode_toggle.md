@@ -30,7 +30,7 @@ tail in eco, and its gate is driven slowly through a long inverter into a gate
 capacitor. The feed-forward capacitor grew from 0.8 to about 11 pF, so FB follows VOUT
 above about 50 kHz and the kick no longer unbalances the pair. The worst excursion is now
 20.5 mV at ff_hot on the extracted core (row mode_toggle of the sign-off run) and at most
-19.8 mV over the crossings (doc/crossings.md, schematic). A review of the changed plan
+19.8 mV over the crossings (crossings record, schematic). A review of the changed plan
 then found that a start-up in full mode leaves the floating plate far from VOUT; a long
 lvt pmos now holds it at VOUT through megaohms in full mode, and a switch to eco must wait
-100 us after such a start-up (doc/mode_toggle.md).
+100 us after such a start-up (MODE toggle record).

@@ -24,12 +24,46 @@ from the replica current and the amplifier's bias, not simulated figures.
 Rz is a pfet_01v8_lvt in triode between VOUT and X, in its own n-well at VOUT, with Cc
 from X to VG. Its gate is one pfet_01v8_lvt diode VSG below VOUT. The diode carries the
 replica current out of VOUT into an NMOS sink, so no bias current enters VG and VOUT,
-a low-impedance node, takes the diode's current as a little more load. The gate stays
-between 0.44 and 1.18 V at every load and corner. Rz times gm of the pass device is set
-by the width ratio of Rz to the diode and the replica ratio. In the sign-off run the
-phase margin is at least 64.8 degrees in eco and 57.3 degrees in full over each mode's
-loads at tt, ss_cold and ff_hot (loop bench, schematic).
+a low-impedance node, takes the diode's current as a little more load. Rz times gm of the
+pass device is set by the width ratio of Rz to the diode and the replica ratio. Over the
+operating points of the sizing script (each mode's least and greatest load at tt, ss_cold
+and ff_hot, schematic) the gate lies between 0.43 V (ss_cold, full, 5 mA) and 1.24 V
+(ff_hot, full, 50 uA). The phase margin is at least 68.4 degrees in eco and 61.1 degrees
+in full over each mode's loads at tt, ss_cold and ff_hot (loop bench, core extracted; rows
+pm_eco and pm_full of the sign-off run give the same).
 
-At ff, 125 C the lvt diode's threshold is so low that at 10 uA its VSG is 17 mV, Rz times
-gm falls to about 1.2 and the zero moves far above the output pole (sizing/size.py).
-The eco margin there is still 64.8 degrees, but the tracking is weakest at that corner.
+## At ff, 125 C
+
+The lvt threshold there is only about 40 to 50 mV (ngspice, ff_hot). In eco at 10 uA the
+diode carries mostly the floor current at 56 mV of VSG, and the two nulling resistors in
+parallel give 3.25 kOhm against 4.85 kOhm of 1/gm: Rz times gm is 0.67, and the zero moves
+into the right half-plane at 4.72 MHz, 26 times the output pole at 184 kHz (Rz table and
+findings of `make sizing`, ff_hot). No zero then offsets the output pole, and at that load
+the eco loop crosses over at 127 kHz with 68.4 degrees of margin, its lowest over loads
+and corners (loop bench at ff_hot, core extracted). The right-half-plane zero lies 37
+times above the crossover and costs about 1.5 degrees there (worked from the two
+frequencies). The tracking is weakest at this corner.
+
+In full mode at 50 uA the gate sits 31 mV above VOUT (sizing operating point; 30.7 mV in the
+loop bench). The eco resistor's gate line is parked at VIN there, and the lvt pmos of its
+gate switch, at VSG near zero, leaks 479 nA into the node, more than the sink and the floor
+draw (184 and 200 nA); the other 95 nA flows back into VOUT through the tracking diode,
+which the share column of the Rz table prints as -1.82 (operating point of the sizing deck
+at ff_hot, full, 50 uA, with the node's currents saved). Rz is then set by that leakage and
+not by the pass current: at -31 mV of VSG the fingers still conduct, at 15.9 kOhm (Rz times
+gm 11.9, zero at 1.04 MHz in the left half-plane), and the margin there, 61.1 degrees at a
+2.51 MHz crossover, is full mode's lowest (loop bench at ff_hot). From 108 uA the gate is
+back below VOUT. More leakage, on a hotter or faster die, would lift the gate further and
+raise Rz steeply; no run here goes beyond ff_hot.
+
+## Replica headroom at ss, -40 C
+
+At ss, -40 C, 1.62 V, full mode, 5 mA the replica has 318 mV across it against a
+saturation voltage of 247 mV, 71 mV of margin where the plan asks for 100 mV (headroom
+table of `make sizing`, operating point of the schematic). Its drain sits a cascode VSG
+above VREF, 103 mV above VOUT, which costs 3% of replica current against a drain at VOUT
+(a lone replica at the same node voltages, ngspice); the rows at ss_cold are met, pm_full
+with 62.2 degrees (sign-off run, core extracted). The margin shrinks as VIN falls: with VIN
+at 1.50 V the replica is below its saturation voltage, yet its current falls only 5% and Rz
+rises 4% (operating-point deck of `make sizing` at ss_cold with VIN stepped down,
+schematic), so the tracking degrades softly, and only below the input range.

@@ -15,6 +15,7 @@ schematic would not have carried over to the layout.
 Rz is now written as 28 fingers of the diode's own 1/0.35 (m=28 on the kit device), so
 the schematic simulates what is drawn, and the count was set again from the loop bench:
 at least 57.3 degrees in full mode with nothing beside VOUT and 48.2 degrees with 0.3 nF,
-over the sign-off corners and the crossings (`make crossings`, schematic). A floor sink of about 0.1 uA
-from the bias on the tracking diode keeps Rz from growing too large at light load at
+over the sign-off corners and the crossings (`make crossings`, schematic). A floor sink from the bias
+on the tracking diode (104 nA at tt, 52 to 57 nA at ss_cold and up to 200 nA at ff_hot,
+operating points of `make sizing` on the schematic) keeps Rz from growing too large at light load at
 -40 C, where the lvt diode runs at a lower inversion level than the pass device.

@@ -11,9 +11,11 @@ same width, and a 1 um device needs three times the width for dropout.
 
 ## Fix
 
-The pass device is pfet_01v8 at 0.25 um, 160 fingers of 5 um (800 um). It leaks about
-3 nA at ff, 125 C, and at ss, -40 C, 1.62 V it carries 5 mA at 200 mV across it with
-VG at 0.36 V, above the amplifier's floor (pass-device table of sizing/size.py, from the
-ngspice sweeps). pfet_01v8 at 0.15 um leaks 14 uA for the same width (ngspice operating
-point) and was not used. The dropout row is met with 178 mV at ss_cold, -40 C in the
-sign-off run, on the schematic.
+The pass device is pfet_01v8 at 0.25 um, 160 fingers of 5 um (800 um), the shortest
+device that leaks under a tenth of the least load at ff, 125 C. It leaks 3.28 nA there,
+with VGS at 0 and 0.78 V across it, and 794 um carry 5 mA at ss, -40 C, 1.62 V with
+200 mV across and VG at 0.355 V, above the amplifier's floor; the fingers go in pairs,
+hence 800 um. pfet_01v8 at 0.15 um leaks 4.36 uA at the width it would need, and was not
+used (pass row of the sizes that `make sizing` prints, from the gm/ID sweeps of the kit's
+devices). The dropout row is met with 190 mV at ss_cold, -40 C in the sign-off run of
+2026-12-25, with the core extracted.

@@ -19,7 +19,7 @@ the pass device's gate.
 |---|---|---|
 | 1 | first design: Cc and Rz sized for 200 pF | 3.3 nF: 24.0 deg eco, 30.5 deg full at ff_hot (sign-off run of the first landing) |
 | 2 | eco part floating in full mode, 11 pF feed-forward capacitor, Rz as 45 um | 0.3 nF: 47.1 deg full at ss, 125 C; 0.5 nF: 42.3 deg; 1 nF not run |
-| 3 | Rz as 28 fingers of 1 um with a 0.1 uA floor, eco plate held at VOUT (the drawn design) | 0.3 nF: 48.2 deg full at ff, 125 C, 1.62 V (doc/crossings.md); 0.5 nF: 43.7 deg; 1 nF: 38.0 deg; 3.3 nF: 29.5 deg full and 30.8 deg eco |
+| 3 | Rz as 28 fingers of 1 um with a 0.1 uA floor, eco plate held at VOUT (the drawn design) | 0.3 nF: 48.2 deg full at ff, 125 C, 1.62 V (crossings record); 0.5 nF: 43.7 deg; 1 nF: 38.0 deg; 3.3 nF: 29.5 deg full and 30.8 deg eco |
 
 Rz widths from 25 to 60 um and Miller capacitors of 7 to 9 plates moved the margin
 between the -40 C and 125 C corners but not past 45 degrees at 0.5 nF everywhere

@@ -13,5 +13,5 @@ An nfet_01v8_lvt with its gate at VREF sits in series with the pull-down, so the
 acts only while a reference is present. VOUT now stays under 30 mV in that state at
 every corner and crossing (noref bench; rows vout_no_reference_eco and
 vout_no_reference_full). The weaker pull-down lengthens eco start-up at ss_cold from 21
-to 41.5 us on the schematic (doc/crossings.md) and 43.2 us with the core extracted
+to 41.5 us on the schematic (crossings record) and 43.2 us with the core extracted
 (sign-off run), within the 100 us limit.

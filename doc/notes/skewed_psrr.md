@@ -18,7 +18,7 @@ The pair is 80/4 a side, so its output conductance moves little with VDS, and th
 is 24/1, which puts the diode node near the middle of VG's range over load, so the
 imbalance changes sign across the load range instead of growing at one end. PSRR at DC
 in full mode reached 55.4 dB at sf, -40 C with single-finger devices; written in the
-drawn finger counts it is 52.2 dB there (doc/crossings.md, schematic) and at least
+drawn finger counts it is 52.2 dB there (crossings record, schematic) and at least
 57.3 dB at the sign-off corners with the core extracted (sign-off run). A wider mirror alone (40/0.5) cancelled
 the imbalance at 50 uA but reversed it at 5 mA, and a longer mirror alone (10/1) made it
 worse. Cascoding the pair left no headroom for VG at 5 mA and was dropped.

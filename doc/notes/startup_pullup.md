@@ -10,4 +10,7 @@ stops with a fatal parameter check, so no bench ran at ss_cold.
 
 Three 0.42 x 8 um devices in series. The copy of the core current that switches the
 start-up off was doubled to two units, so it outweighs the pull-up at least twofold at
-every corner (2.04 times at the worst operating point, sizing/size.py).
+tt, ss_cold and ff_hot: the pull-up draws at most 0.933 of the bias current, at ff_hot,
+so the two units outweigh it 2.14 times there (copy row of `make sizing`, which prints the
+share as 0.93, from the operating points of the schematic at each mode's least and
+greatest load).

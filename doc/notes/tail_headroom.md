@@ -14,5 +14,10 @@ ss, -40 C, 1.62 V, full mode, 5 mA, 13 mV above the tail device's saturation vol
 40 mV (ngspice operating point of the psrr bench's circuit, schematic). The leg carries
 23.5 uA there and the eco tail 1.31 uA. The length went from 2 to 4 um to balance the
 pair's output conductances (see the note on PSRR at the skewed corners), which cost 9 mV
-of tail. A 100 mV tail would take about 650 um a side (sizing/size.py) and the FB node's
-capacitance with it, so the shortfall stays listed. Every row is met at that corner.
+of tail. The headroom table of `make sizing`, from its own operating point of the
+schematic at that corner, gives 54 mV across the tail, 14 mV above its saturation voltage,
+and 13 mV of margin for the leg, both flagged under its 100 mV. A 100 mV tail would take
+646 um a side at 4 um and 20 uA a side (pair current density at 0.5 V of VGS with body
+effect, from the ss_cold gm/ID table of nfet_01v8_lvt that `make sizing` sweeps, worked
+outside the sizing script) and the FB node's capacitance with it, so the shortfall stays
+listed. Every row is met at that corner.
