@@ -73,16 +73,16 @@ errors in the kit's KLayout deck and in Magic's full rules, LVS match).
 ## Electrical characteristics
 
 Min, Typ and Max are taken over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
-passives high) and ff_hot (1.98 V, 125 C, passives low); Typ is tt, and where a row sweeps
-load, line, temperature or mismatch at a corner, each column holds the worst of that sweep.
-Rows at one corner are those that the specification states at the typical corner. The
-table is printed by `python3 doc/results.py` from the values of the sign-off run
-`signoff run signoff/weyreg.toml` in the clean-clone run of `.ci/run` on this commit
-(CLEAN_CLONE_RUN). Source
-"extracted core" means transistors with the core simulated from its extracted netlist with
-wiring capacitance and the pass device, divider and output capacitor on the schematic;
-"model" means the behavioural model with its parameters fitted at the corner. Rows from
-pm_eco_rail_3n3 on are the project's own; stretch rows gate nothing.
+passives high) and ff_hot (1.98 V, 125 C, passives low); Typ is tt, and where a row
+sweeps load, line, temperature or mismatch at a corner, each column holds the worst of
+that sweep. Rows at one corner are those that the specification states at the typical
+corner. The table is printed by `python3 doc/results.py` from the values of the sign-off
+run `signoff run signoff/weyreg.toml` in the clean-clone run of `.ci/run` on this commit
+(2026-12-25, 19:00 to 19:19 UTC). Source "extracted core" means transistors with the
+core simulated from its extracted netlist with wiring capacitance and the pass device,
+divider and output capacitor on the schematic; "model" means the behavioural model with
+its parameters fitted at the corner. Rows from pm_eco_rail_3n3 on are the project's own;
+stretch rows gate nothing.
 
 | Row | Min | Typ | Max | Limit | Unit | Worst at | Source | Status |
 |---|---|---|---|---|---|---|---|---|
