@@ -47,13 +47,11 @@ xn_rz_on rz_switched modeb rz_gate VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad
 xp_rz_off rz_switched modeb VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * replica of the pass device at 1/1000 of its width and the same length
-* as one 0.8 um finger it carries 1.3 to 3.5 times its share even with its drain at VOUT, beside the
-* pass device's 5 um fingers; the replica ratio and Rz were set from the simulated phase margin with that in place
+* as one 0.8 um finger it carries 1.3 to 3.5 times its share beside the pass device's 5 um fingers
+* (narrow-width effect, make sizing); every phase-margin row is met with it
 xp_replica rep_drain VG VIN VIN sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 ad=0.23 as=0.23 pd=2.18 ps=2.18
-* cascode gate at VREF sets the replica drain a VSG above VREF, not at VOUT: 47 to 547 mV below it,
-* or up to 103 mV above at ss, -40 C, which moves the replica current by -3 to +22% against a drain
-* at VOUT (165 nA, 3.2 times its share, at ff, 125 C, full, 50 uA)
-* 4 um leaves the replica 71 mV above its saturation voltage at ss, -40 C, 1.62 V, 5 mA
+* cascode gate at VREF holds the replica drain a VSG above VREF, 47 to 547 mV below VOUT and up to
+* 103 mV above it at ss, -40 C; 4 um leaves the replica 71 mV above saturation there at 5 mA
 xp_rep_cascode rep_fold VREF rep_drain VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * fold the replica current into a sink under the tracking diode, 1:1 and long for matching

@@ -2,7 +2,7 @@
 
 * pass device, 160 fingers of 5 um
 * pfet_01v8 at 0.25 um: 794 um carry 5 mA at ss, -40 C, 1.62 V with 200 mV across and VG at 0.355 V,
-* and leak 3 nA at ff, 125 C, where pfet_01v8_lvt of the same strength leaks about 70 uA
+* rounded up to fingers in pairs, and leak 3 nA at ff, 125 C, where pfet_01v8_lvt leaks about 70 uA
 xp_pass drain gate source VIN sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=160
 
 * estimated wire loads

@@ -320,8 +320,11 @@ def main():
         raise MeasError(f"{OSDI} is missing; make builds it")
     temp = environment("temp")
     mode = int(environment("mode"))
+    load, other = environment("imin"), environment("imax")
+    if load != other:
+        raise MeasError(f"the model bench runs at one load; imin {load:g} and imax {other:g} differ")
     loads = dict(LOADS)
-    loads[mode] = environment("imin")
+    loads[mode] = load
 
     closed = run(folder, "closed", closed_loop(loads))
     point = operating_point(raw.read(folder / "op.raw"))

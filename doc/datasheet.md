@@ -6,7 +6,8 @@ weyreg is a capless low-dropout regulator for SKY130 that makes a 1.2 V rail for
 logic from a 1.62 to 1.98 V input shared with switching digital. It needs no capacitor
 outside the IP: 200 pF of MIM capacitance sits on VOUT. MODE selects eco, for 10 uA to
 0.5 mA at 5.7 uA of quiescent current, or full, for 50 uA to 5 mA at 38 uA, where the
-rail rejects 26 dB or more of input ripple at 100 kHz.
+rail rejects 26 dB or more of input ripple at 100 kHz (sign-off run of the table below,
+core extracted).
 
 The loop is a Miller-compensated two-stage amplifier whose second stage is the pass
 device. The error amplifier is an nfet_01v8_lvt differential pair, 80/4 um a side as two

@@ -28,8 +28,7 @@ instead of the model's PSRR.
 
 **Fix.** The bench clips that capacitance at zero. Under the slip the model then gives
 16.6 dB of PSRR at 100 kHz against the transistors' 16.85 dB at ss_cold (fit before the
-barrier-lowering term), and the project
-row psrr_100k_model catches the slip (`signoff sim signoff/weyreg.toml model --corner
+barrier-lowering term), and the project row psrr_100k_model catches the slip (`signoff sim signoff/weyreg.toml model --corner
 ss_cold` on a copy with the patch applied).
 
 ## Output conductance at light load
