@@ -42,8 +42,8 @@ subcircuit in `ip/`. The datasheet is `doc/datasheet.md`.
 The table gives the worst figure of each row over the corners tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), printed by `python3 doc/results.py --worst`
 from the values of `signoff run signoff/weyreg.toml` in the clean-clone run of `.ci/run`
-on this commit (2026-12-25, 19:00 to 19:19 UTC: 19 min 1 s on 8 cores for the whole of
-CI; the longest bench run is job at ss_cold, full, 408 s). Source "extracted core" means
+on this commit (2026-12-25, 19:26 to 19:44 UTC: 18 min 20 s on 8 cores for the whole of
+CI; the longest bench run is job at ss_cold, full, 372 s). Source "extracted core" means
 transistors with the core (bias, amplifier, compensation network) simulated from its
 extracted netlist and the pass device, divider and output capacitor on the schematic;
 "model" means the behavioural model with its parameters fitted from block simulations at

@@ -79,7 +79,7 @@ sweeps load, line, temperature or mismatch at a corner, each column holds the wo
 that sweep. Rows at one corner are those that the specification states at the typical
 corner. The table is printed by `python3 doc/results.py` from the values of the sign-off
 run `signoff run signoff/weyreg.toml` in the clean-clone run of `.ci/run` on this commit
-(2026-12-25, 19:00 to 19:19 UTC). Source "extracted core" means transistors with the
+(2026-12-25, 19:26 to 19:44 UTC). Source "extracted core" means transistors with the
 core simulated from its extracted netlist with wiring capacitance and the pass device,
 divider and output capacitor on the schematic; "model" means the behavioural model with
 its parameters fitted at the corner. Rows from pm_eco_rail_3n3 on are the project's own;
