@@ -1,4 +1,4 @@
-.subckt weyreg_comp VIN VSS MODE VREF VOUT VG NBIAS
+.subckt weyreg_comp VIN VSS MODE VREF VOUT VG NBIAS TAIL BOOST
 
 * mode inverters
 xinv_mb_p modeb MODE VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -39,31 +39,39 @@ xp_rz_switched x_switched rz_switched VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 
 * megaohms in series with the part, which leaves the full-mode loop alone and settles the plate
 * within 100 us of EN at every corner
 xp_plate x_switched modeb VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* hold it hard while the slew boost pulls VG down, as at start-up: the boost then moves the plate's
+* charge, and the plate stays at VOUT in place of following VG below VSS
+xn_plate_hold x_switched BOOST VOUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Rz gate switch: to the tracking diode in eco, to VIN in full
-* VIN and not VOUT, because the lvt device at VSG 0 leaks enough at 125 C to put the part back in the loop
-xp_rz_on rz_switched modei rz_gate VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_rz_on rz_switched modeb rz_gate VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* standard threshold on both sides: an lvt pmos at VSG 0 leaked up to 0.5 uA into rz_gate at
+* 125 C and set Rz in place of the replica; the gate passes no DC current, so a weak switch will do
+xp_rz_on rz_switched modei rz_gate VIN sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_rz_on rz_switched modeb rz_gate VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_rz_off rz_switched modeb VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* replica of the pass device at 1/1000 of its width and the same length
-* as one 0.8 um finger it carries 1.3 to 3.5 times its share beside the pass device's 5 um fingers
-* (narrow-width effect, make sizing); every phase-margin row is met with it
-xp_replica rep_drain VG VIN VIN sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 ad=0.23 as=0.23 pd=2.18 ps=2.18
-* cascode gate at VREF holds the replica drain a VSG above VREF, 47 to 547 mV below VOUT and up to
-* 103 mV above it at ss, -40 C; 4 um leaves the replica 71 mV above saturation there at 5 mA
-xp_rep_cascode rep_fold VREF rep_drain VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* replica: one finger of the pass device, 1/160 of its current
+* the same width and length as the pass fingers, so no narrow-width effect skews the count
+xp_replica rep_drain VG VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* cascode gate at VREF holds the replica drain a VSG above VREF, near VOUT; 8 um for 31 uA at 5 mA
+xp_rep_cascode rep_fold VREF rep_drain VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* fold the replica current into a sink under the tracking diode, 1:1 and long for matching
-xn_fold rep_fold rep_fold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_sink rz_gate rep_fold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* fold the replica current: 4/1 diode, 1:1 into the tracking diode, 5:8 into the amplifier tail
+xn_fold rep_fold rep_fold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_sink rz_gate rep_fold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* load/256 into the tail: the crossover then falls with the output pole gm/C, and 3.3 nF beside
+* VOUT keeps its margin while PSRR at 100 kHz keeps 24 dB at 5 mA
+xn_follow TAIL rep_fold VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=6.08 ps=6.08
 * a fifth of a bias unit caps Rz at light load, where the lvt diode runs at a lower inversion
-* level than the pass device at -40 C; it sinks 52 to 57 nA at ss, -40 C, 103 to 110 nA at tt
-* and up to 200 nA at ff, 125 C (full, 50 uA)
-xn_floor rz_gate NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
+* level than the pass device at -40 C
+xn_floor rz_gate NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.93 as=0.93 pd=7.18 ps=7.18
 
 * tracking diode, matched to the nulling resistor and fed from VOUT
-* Rz's device and length, so Rz copies the diode's inversion level
-xp_track rz_gate rz_gate VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* four fingers of Rz's device and length, so Rz copies the diode's inversion level and one
+* finger's mismatch does not set it
+xp_track1 rz_gate rz_gate VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_track2 rz_gate rz_gate VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_track3 rz_gate rz_gate VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_track4 rz_gate rz_gate VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends

@@ -1,4 +1,4 @@
-.subckt weyreg_ea VIN VSS EN MODE VREF FB VG NBIAS
+.subckt weyreg_ea VIN VSS EN MODE VREF FB VG NBIAS TAIL BOOST
 
 * enable and mode inverters
 xinv_en_p enb EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -14,10 +14,10 @@ xinv_mi_n modei modeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 * lvt and 80/4 a side: 53 mV of tail at ss, -40 C, 1.62 V in full mode, and 4 um so that the
 * output conductance moves little with VDS; the two halves differ in VDS by up to 0.3 V at
 * light load, and at 2 um that difference cost PSRR at DC at sf, -40 C (47 dB at 50 uA)
-xn_in1a mirror FB tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xn_in1b mirror FB tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xn_in2a VG VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xn_in2b VG VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xn_in1a mirror FB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xn_in1b mirror FB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xn_in2a VG VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xn_in2b VG VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * mirror load on VIN, so VG follows input ripple
 * 24/1 puts the diode side near the middle of VG's range over load, which balances the pair's two
@@ -25,12 +25,16 @@ xn_in2b VG VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=11.6 as=11
 xp_diode mirror mirror VIN VIN sky130_fd_pr__pfet_01v8 w=24 l=1 nf=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xp_out VG mirror VIN VIN sky130_fd_pr__pfet_01v8 w=24 l=1 nf=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* tail: 4 units of the bias give 2 uA, the mode leg 76 units more, each a 4/1 finger as drawn
-xn_tail tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* fixed tail: 2/4 gives 0.22 of a bias unit, 110 nA, and the mode leg one 4/1 unit more in full mode;
+* the rest of the tail follows the load on TAIL, so the crossover tracks the output pole
+* 2/4 holds its ratio to the 4/1 unit within 4 % over process and temperature, where a 1/1
+* device moved by 30 % and starved the eco tail at -40 C; a 2/1 finger falls in a bin whose ff
+* model card is invalid
+xn_tail TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the switch sits under the leg and turns on over about a microsecond: a fast tail step
 * couples through the pair's gates onto FB and VREF unequally and kicks VG
-xn_leg tail NBIAS leg VSS sky130_fd_pr__nfet_01v8 w=304 l=1 nf=76 ad=44.08 as=44.08 pd=346.4 ps=346.4
-* wide switch drops under 5 mV at 38 uA
+xn_leg TAIL NBIAS leg VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wide switch, so the leg keeps its saturation at ss, -40 C
 xn_leg_switch leg leg_enable VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * slow leg enable: long inverter into a gate capacitor
@@ -39,22 +43,46 @@ xn_ramp leg_enable modeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0
 xn_ramp_cap VSS leg_enable VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * disable
-* 2 um charges the pass gate and Cc to VIN well within a microsecond of EN falling
-xp_vg_off VG eni VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.5 um long: at 0.15 um it leaked 18 to 31 nA into VG at ff, 125 C, and with the tail following
+* the load that leak turns into a negative conductance at VG; 2 um still charges the pass gate
+* and Cc to VIN within a few microseconds of EN falling
+xp_vg_off VG eni VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* fixed sink on VG, about 2.3 nA, six 0.42/8 in series
+* with the tail following the load, the mirror's and the pair's output conductances are nearly
+* cancelled by the tail's own dependence on VG; without this sink 4 of 30 mismatch samples turned
+* the eco loop's gain at DC negative at 100 to 500 uA, and twice the current put 1 % of offset on
+* VOUT at eco's least load
+xn_vg_sink1 VG NBIAS vg_sink1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_vg_sink2 vg_sink1 NBIAS vg_sink2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_vg_sink3 vg_sink2 NBIAS vg_sink3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_vg_sink4 vg_sink3 NBIAS vg_sink4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_vg_sink5 vg_sink4 NBIAS vg_sink5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_vg_sink6 vg_sink5 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * slew boost
-* the sense pmos copies 1/8 of the diode current against a 1/16 unit sink,
-* so the pull-down on VG turns on only once the diode side carries under a quarter of its share
+* the sense pmos copies 1/8 of the diode current against a sink of about 2.3 nA, six 0.42/8 in
+* series, so the pull-down on VG turns on only once the diode side carries under a third of its
+* share of the 110 nA eco tail; two in series sat at the share itself at tt, -40 C over mismatch
+* and held the boost half on
 xp_sense boost_sense mirror VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn_sense_sink boost_sense NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xn_sense_sink1 boost_sense NBIAS sense1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_sense_sink2 sense1 NBIAS sense2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_sense_sink3 sense2 NBIAS sense3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_sense_sink4 sense3 NBIAS sense4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_sense_sink5 sense4 NBIAS sense5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_sense_sink6 sense5 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * long inverter keeps the crossing current small while boost_sense moves slowly
-xp_boost_inv boost_gate boost_sense VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn_boost_inv boost_gate boost_sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp_boost_inv BOOST boost_sense VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_boost_inv BOOST boost_sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * weak pull-down: 2/0.5 slammed VG and overshot VOUT to 1.4 V at eco start-up
-xn_boost VG boost_gate boost_ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_boost VG BOOST boost_ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * gate at VREF: with no reference both inputs are off, the diode side looks starved and the
-* pull-down alone would drag VOUT up to 0.5 to 0.9 V
-xn_boost_ref boost_ref VREF boost_en VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-down alone would drag VOUT up to 0.5 to 0.9 V; 3 um, so that it only switches
+xn_boost_ref boost_ref VREF boost_limit VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* six bias units cap the pull-down near 3 uA at every corner: the VREF gate alone gave 1.2 uA at
+* ss, -40 C (93 us eco start-up) and overshot VOUT by 110 mV at ff, 125 C once widened
+xn_boost_limit boost_limit NBIAS boost_en VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * the pull-down's enable is wide, so it adds no drop in series
 xn_boost_en boost_en eni VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

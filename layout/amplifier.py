@@ -7,23 +7,23 @@ from parts import Columns, LAYERS, by_x, centre, device, drop, extent, hook_up, 
 SIZES = {
     "xn_in": ("nfet_01v8_lvt", 40, 4, 4),
     "xp_mirror": ("pfet_01v8", 24, 1, 8),
-    "xn_tail": ("nfet_01v8", 16, 1, 4),
-    "xn_leg": ("nfet_01v8", 304, 1, 76),
+    "xn_tail": ("nfet_01v8", 2, 4, 1),
+    "xn_leg": ("nfet_01v8", 4, 1, 1),
     "xn_leg_switch": ("nfet_01v8", 10, 0.15, 2),
     "xp_ramp": ("pfet_01v8", 0.42, 8, 1),
     "xn_ramp": ("nfet_01v8", 0.42, 8, 1),
     "xn_ramp_cap": ("nfet_01v8", 10, 5, 2),
-    "xp_vg_off": ("pfet_01v8", 2, 0.15, 1),
-    "xn_sense_sink": ("nfet_01v8", 0.5, 2, 1),
+    "xp_vg_off": ("pfet_01v8", 2, 0.5, 1),
+    "xn_sense_sink": ("nfet_01v8", 0.42, 8, 1),
     "xp_boost_inv": ("pfet_01v8", 0.42, 2, 1),
     "xn_boost_inv": ("nfet_01v8", 0.42, 2, 1),
     "xn_boost": ("nfet_01v8", 0.42, 1, 1),
-    "xn_boost_ref": ("nfet_01v8_lvt", 1, 0.5, 1),
+    "xn_boost_ref": ("nfet_01v8_lvt", 3, 0.5, 1),
+    "xn_boost_limit": ("nfet_01v8", 24, 1, 4),
     "xn_boost_en": ("nfet_01v8", 2, 0.15, 1),
     "xp_inv": ("pfet_01v8", 0.42, 0.15, 1),
     "xn_inv": ("nfet_01v8", 0.42, 0.15, 1),
 }
-ARRAY_ROWS = 4
 
 # rows of device, size, drain, gate, source; the array, quad and mirror hold the rest
 NMOS = [
@@ -32,13 +32,20 @@ NMOS = [
      ("xinv_mb_n", "xn_inv", "modeb", "MODE", "VSS"),
      ("xinv_mi_n", "xn_inv", "modei", "modeb", "VSS"),
      ("xn_boost_en", "xn_boost_en", "boost_en", "eni", "VSS"),
-     ("xn_boost_ref", "xn_boost_ref", "boost_ref", "VREF", "boost_en"),
-     ("xn_boost", "xn_boost", "VG", "boost_gate", "boost_ref"),
-     ("xn_boost_inv", "xn_boost_inv", "boost_gate", "boost_sense", "VSS"),
-     ("xn_sense_sink", "xn_sense_sink", "boost_sense", "NBIAS", "VSS")],
-    [("xn_leg_switch", "xn_leg_switch", "leg", "leg_enable", "VSS"),
-     ("xn_ramp", "xn_ramp", "leg_enable", "modeb", "VSS"),
+     ("xn_boost_ref", "xn_boost_ref", "boost_ref", "VREF", "boost_limit"),
+     ("xn_boost", "xn_boost", "VG", "BOOST", "boost_ref"),
+     ("xn_boost_inv", "xn_boost_inv", "BOOST", "boost_sense", "VSS")],
+    [("xn_boost_limit", "xn_boost_limit", "boost_limit", "NBIAS", "boost_en"),
+     ("xn_tail", "xn_tail", "TAIL", "NBIAS", "VSS"),
+     ("xn_leg", "xn_leg", "TAIL", "NBIAS", "leg"),
+     ("xn_leg_switch", "xn_leg_switch", "leg", "leg_enable", "VSS"),
      ("xn_ramp_cap", "xn_ramp_cap", "VSS", "leg_enable", "VSS")],
+    [("xn_ramp", "xn_ramp", "leg_enable", "modeb", "VSS")],
+] + [
+    [(f"xn_{name}{k}", "xn_sense_sink", top if k == 1 else f"{net}{k - 1}", "NBIAS", "VSS" if k == 6 else f"{net}{k}")
+     for k in ks]
+    for name, top, net in (("sense_sink", "boost_sense", "sense"), ("vg_sink", "VG", "vg_sink"))
+    for ks in ((1, 2, 3), (4, 5, 6))
 ]
 PMOS = [
     [("xinv_en_p", "xp_inv", "enb", "EN", "VIN"),
@@ -46,13 +53,14 @@ PMOS = [
      ("xinv_mb_p", "xp_inv", "modeb", "MODE", "VIN"),
      ("xinv_mi_p", "xp_inv", "modei", "modeb", "VIN"),
      ("xp_vg_off", "xp_vg_off", "VG", "eni", "VIN"),
-     ("xp_boost_inv", "xp_boost_inv", "boost_gate", "boost_sense", "VIN"),
+     ("xp_boost_inv", "xp_boost_inv", "BOOST", "boost_sense", "VIN"),
      ("xp_ramp", "xp_ramp", "leg_enable", "modeb", "VIN")],
 ]
 
-PORTS = ["VIN", "VSS", "EN", "MODE", "VREF", "FB", "VG", "NBIAS"]
-COLUMNS = ["tail", "leg", "NBIAS", "FB", "VREF", "mirror", "VG", "boost_sense", "boost_gate",
-           "boost_ref", "boost_en", "eni", "enb", "EN", "leg_enable", "modei", "modeb", "MODE"]
+PORTS = ["VIN", "VSS", "EN", "MODE", "VREF", "FB", "VG", "NBIAS", "TAIL", "BOOST"]
+COLUMNS = ["TAIL", "leg", "NBIAS", "FB", "VREF", "mirror", "VG", "boost_sense", "BOOST",
+           "sense1", "sense2", "sense3", "sense4", "sense5", "vg_sink1", "vg_sink2", "vg_sink3", "vg_sink4", "vg_sink5",
+           "boost_ref", "boost_limit", "boost_en", "eni", "enb", "EN", "leg_enable", "modei", "modeb", "MODE"]
 SUPPLIES = ("VSS", "VIN")
 TAP = 0.41
 GAP = 0.6
@@ -80,17 +88,6 @@ def unit(name):
     return kind, snap(w / units), l, units
 
 
-def tail_slots(rows, pairs, count):
-    """Pair slots of the tail, taken nearest the centre and in point-symmetric couples."""
-    def key(slot):
-        r, p = slot
-        mirror = (rows - 1 - r, pairs - 1 - p)
-        return ((r - (rows - 1) / 2) ** 2 + (p - (pairs - 1) / 2) ** 2, min(slot, mirror), slot)
-    slots = sorted(((r, p) for r in range(rows) for p in range(pairs)), key=key)
-    return set(slots[:count])
-
-
-
 def with_dummies(cell, main, dummy, x, y, rotation=0):
     """Place a row and a one-finger dummy in its own diffusion at each end; fill the implants across."""
     d0, _, d1, _ = extent(main, LAYERS["diff"])
@@ -106,45 +103,6 @@ def with_dummies(cell, main, dummy, x, y, rotation=0):
                                      (snap(max(b[2] for b in boxes)), snap(max(b[3] for b in boxes))),
                                      layer=number, datatype=datatype))
     return placed
-
-
-def array(lib, cell, columns, width, y):
-    """Tail and mode leg as equal units in pairs about a source, drains on tail, one row a tap strip."""
-    kind, w, l, tail_units = unit("xn_tail")
-    leg_kind, leg_w, leg_l, leg_units = unit("xn_leg")
-    assert (kind, w, l) == (leg_kind, leg_w, leg_l), "tail and leg units differ"
-    per_row = (tail_units + leg_units) // ARRAY_ROWS
-    assert per_row * ARRAY_ROWS == tail_units + leg_units and per_row % 2 == 0 and tail_units % 2 == 0
-    assert w >= 1.6, "two tracks cross each unit"
-    main = device(lib, kind, w=w, l=l, nf=per_row, guard=0, topc=1, botc=0)
-    dummy = device(lib, kind, w=w, l=l, nf=1, guard=0, topc=1, botc=0)
-    tails = tail_slots(ARRAY_ROWS, per_row // 2, tail_units // 2)
-    levels = []
-    for r in range(ARRAY_ROWS):
-        levels.append(y)
-        cy = snap(y + TAP + GAP - main.box[1])
-        t, left, right = with_dummies(cell, main, dummy, snap(width / 2), cy)
-        stripes, pads = by_x(t["sd"]), by_x(t["gate_top"])
-        diff_y = middle(stripes[0])
-        track_y = {"tail": snap(diff_y + 0.6), "leg": snap(diff_y - 0.6)}
-        first = {}
-        for i, s in enumerate(stripes):
-            net = "tail" if i % 2 == 0 else "VSS" if (r, i // 2) in tails else "leg"
-            if net == "VSS":
-                drop(cell, s, y + TAP / 2)
-                continue
-            stub(cell, s, track_y[net])
-            first.setdefault(net, centre(s))
-        for net, x in first.items():
-            columns.track(net, track_y[net], x - 0.16)
-        for d, outer in ((left, 0), (right, -1)):
-            ends(cell, d, outer, y + TAP / 2)
-        rect(cell, "met1", pads[0][0], pads[0][1], pads[-1][2], pads[0][3])
-        pad = pads[-1]
-        via(cell, "met1", "met2", centre(pad) - 0.01, middle(pad) - 0.01, centre(pad) + 0.01, middle(pad) + 0.01)
-        columns.track("NBIAS", middle(pad), centre(pad) - 0.16)
-        y = snap(pad[3] + GAP)
-    return levels, y
 
 
 def ends(cell, dummy, outer, tap_y):
@@ -182,11 +140,11 @@ def quad(lib, cell, columns, width, y):
     for (t, left, right), order, tap_y, offset in ((row1, "AB", bottom + TAP / 2, 1), (row2, "BA", top + TAP / 2, 2)):
         stripes, pads = by_x(t["sd"]), by_x(t["gate_top"])
         diff_y = middle(stripes[0])
-        track_y = {"tail": snap(diff_y), halves[order[0]][0]: snap(diff_y - 1.2),
+        track_y = {"TAIL": snap(diff_y), halves[order[0]][0]: snap(diff_y - 1.2),
                    halves[order[1]][0]: snap(diff_y + 1.2)}
         row_first = {}
         for i, s in enumerate(stripes):
-            net = "tail" if i % 2 == 0 else halves[order[(i - 1) // fingers]][0]
+            net = "TAIL" if i % 2 == 0 else halves[order[(i - 1) // fingers]][0]
             stub(cell, s, track_y[net])
             row_first.setdefault(net, centre(s))
         for net, start in row_first.items():
@@ -264,9 +222,8 @@ def mirror(lib, cell, columns, width, y):
 
 def width(lib):
     """Widest of the matched rows with their dummies, between the side taps."""
-    per_row = (SIZES["xn_tail"][3] + SIZES["xn_leg"][3]) // ARRAY_ROWS
     span = 0
-    for name, fingers in (("xn_tail", per_row), ("xn_in", 2 * SIZES["xn_in"][3]),
+    for name, fingers in (("xn_in", 2 * SIZES["xn_in"][3]),
                           ("xp_mirror", 2 * SIZES["xp_mirror"][3] + 1)):
         kind, w, l, _ = unit(name)
         main = extent(device(lib, kind, w=w, l=l, nf=fingers, guard=0, topc=1, botc=0), LAYERS["diff"])
@@ -280,10 +237,8 @@ def draw(lib):
     size = width(lib)
     columns = Columns(cell, size + 1.0, COLUMNS, PORTS, COLUMN, TRACK)
 
-    # substrate: tail array, input pair, small nmos
-    levels, y = array(lib, cell, columns, size, 0.0)
-    quad_levels, y = quad(lib, cell, columns, size, y)
-    levels += quad_levels
+    # substrate: input pair, small nmos with the fixed tail
+    levels, y = quad(lib, cell, columns, size, 0.0)
     for entries in NMOS:
         y, right = small_row(lib, cell, columns, entries, y)
         assert right - SPACE <= size - MARGIN, f"nmos row runs to {right}"

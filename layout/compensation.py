@@ -16,24 +16,26 @@ PLATE = 29
 NMOS = (
     [("xinv_mb_n", "nfet_01v8", 0.42, 0.15, "modeb", "MODE", "VSS"),
      ("xinv_mi_n", "nfet_01v8", 0.42, 0.15, "modei", "modeb", "VSS"),
-     ("xn_rz_on", "nfet_01v8_lvt", 1, 0.15, "rz_switched", "modeb", "rz_gate")],
-    [("xn_fold", "nfet_01v8", 2, 1, "rep_fold", "rep_fold", "VSS"),
-     ("xn_sink", "nfet_01v8", 2, 1, "rz_gate", "rep_fold", "VSS"),
-     ("xn_floor", "nfet_01v8", 0.8, 1, "rz_gate", "NBIAS", "VSS")],
+     ("xn_rz_on", "nfet_01v8", 1, 0.15, "rz_switched", "modeb", "rz_gate"),
+     ("xn_plate_hold", "nfet_01v8", 1, 0.15, "x_switched", "BOOST", "VOUT")],
+    [("xn_follow", "nfet_01v8", 2.5, 1, "TAIL", "rep_fold", "VSS"),
+     ("xn_fold", "nfet_01v8", 4, 1, "rep_fold", "rep_fold", "VSS"),
+     ("xn_sink", "nfet_01v8", 4, 1, "rz_gate", "rep_fold", "VSS"),
+     ("xn_floor", "nfet_01v8", 3.2, 1, "rz_gate", "NBIAS", "VSS")],
 )
 PMOS = (
     [("xinv_mb_p", "pfet_01v8", 0.42, 0.15, "modeb", "MODE", "VIN"),
      ("xinv_mi_p", "pfet_01v8", 0.42, 0.15, "modei", "modeb", "VIN"),
      ("xp_rz_off", "pfet_01v8", 0.42, 0.15, "rz_switched", "modeb", "VIN"),
-     ("xp_rz_on", "pfet_01v8_lvt", 1, 0.35, "rz_switched", "modei", "rz_gate"),
+     ("xp_rz_on", "pfet_01v8", 1, 0.35, "rz_switched", "modei", "rz_gate"),
      ("xp_plate", "pfet_01v8_lvt", 0.42, 8, "x_switched", "modeb", "VOUT")],
-    [("xp_replica", "pfet_01v8", 0.8, 0.25, "rep_drain", "VG", "VIN"),
-     ("xp_rep_cascode", "pfet_01v8_lvt", 4, 0.35, "rep_fold", "VREF", "rep_drain")],
+    [("xp_replica", "pfet_01v8", 5, 0.25, "rep_drain", "VG", "VIN"),
+     ("xp_rep_cascode", "pfet_01v8_lvt", 8, 0.35, "rep_fold", "VREF", "rep_drain")],
 )
 
-PORTS = ["VIN", "VSS", "MODE", "VREF", "VOUT", "VG", "NBIAS"]
+PORTS = ["VIN", "VSS", "MODE", "VREF", "VOUT", "VG", "NBIAS", "TAIL", "BOOST"]
 COLUMNS = ["x", "x_switched", "VG", "VOUT", "rz_gate", "rz_switched", "rep_drain", "rep_fold",
-           "modei", "modeb", "MODE", "VREF", "NBIAS"]
+           "modei", "modeb", "MODE", "VREF", "NBIAS", "TAIL", "BOOST"]
 SUPPLIES = ("VSS", "VIN")
 TAP = 0.41
 MARGIN = TAP + 0.7
@@ -74,18 +76,18 @@ def fill(cell, places, y):
 
 
 def bank(lib):
-    """The resistor row as three diffusions: resistor, diode, switched resistor, each with a dummy finger at both ends."""
+    """The resistor row as three diffusions: resistor, four-finger diode, switched resistor, each with a dummy finger at both ends."""
     kind, w, l = DIODE
     fingers = round(TUNE["rz_width"] / w)
     assert abs(fingers * w - TUNE["rz_width"]) < 1e-6, "Rz width is no whole number of diode fingers"
     resistor = device(lib, kind, w=w, l=l, nf=fingers + 2, guard=0, topc=1, botc=0)
-    diode = device(lib, kind, w=w, l=l, nf=3, guard=0, topc=1, botc=0)
+    diode = device(lib, kind, w=w, l=l, nf=6, guard=0, topc=1, botc=0)
     stripes = ["VOUT" if k % 2 == 0 else "x" for k in range(fingers + 1)]
     stripes = stripes[:1] + stripes + stripes[-1:]
     switched = [{"x": "x_switched"}.get(net, net) for net in reversed(stripes)]
     islands = [
         (resistor, stripes, "rz_gate"),
-        (diode, ["VOUT", "VOUT", "rz_gate", "rz_gate"], "rz_gate"),
+        (diode, ["VOUT", "VOUT", "rz_gate", "VOUT", "rz_gate", "VOUT", "VOUT"], "rz_gate"),
         (resistor, switched, "rz_switched"),
     ]
     x, right = MARGIN, None
