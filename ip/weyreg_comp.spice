@@ -1,4 +1,4 @@
-.subckt weyreg_comp VIN VSS MODE VREF VOUT VG NBIAS TAIL BOOST
+.subckt weyreg_comp VIN VSS EN MODE VREF VOUT VG NBIAS TAIL
 
 * mode inverters
 xinv_mb_p modeb MODE VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -39,9 +39,18 @@ xp_rz_switched x_switched rz_switched VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 
 * megaohms in series with the part, which leaves the full-mode loop alone and settles the plate
 * within 100 us of EN at every corner
 xp_plate x_switched modeb VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* hold it hard while the slew boost pulls VG down, as at start-up: the boost then moves the plate's
-* charge, and the plate stays at VOUT in place of following VG below VSS
-xn_plate_hold x_switched BOOST VOUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tie it to VOUT for about 50 us from EN, so that a start-up moves the plate's charge with VOUT and
+* the plate never follows VG below VSS; a transmission gate, since VOUT reaches 1.2 V
+xn_plate_start x_switched late_b VOUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_plate_start x_switched late VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* start window: late_b sits at VIN while EN is low and falls on a bias-unit copy of about 14 nA
+* into a 0.85 pF gate once EN rises; a long inverter, since late_b moves slowly
+xp_start_reset late_b EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_start late_b NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_start_cap VSS late_b VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp_late_inv late late_b VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_late_inv late late_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Rz gate switch: to the tracking diode in eco, to VIN in full
 * standard threshold on both sides: an lvt pmos at VSG 0 leaked up to 0.5 uA into rz_gate at

@@ -1,4 +1,4 @@
-.subckt weyreg_ea VIN VSS EN MODE VREF FB VG NBIAS TAIL BOOST
+.subckt weyreg_ea VIN VSS EN MODE VREF FB VG NBIAS TAIL
 
 * enable and mode inverters
 xinv_en_p enb EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -72,14 +72,17 @@ xn_sense_sink3 sense2 NBIAS sense3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1
 xn_sense_sink4 sense3 NBIAS sense4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_sense_sink5 sense4 NBIAS sense5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_sense_sink6 sense5 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* hold boost_sense low while EN is low, so the boost starts with EN: the 2.3 nA sink alone took
+* 15 us to pull the node down; 4 um long, since a fast reset coupled the boost gate to -0.57 V
+xn_sense_reset boost_sense enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * long inverter keeps the crossing current small while boost_sense moves slowly
-xp_boost_inv BOOST boost_sense VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn_boost_inv BOOST boost_sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp_boost_inv boost_gate boost_sense VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_boost_inv boost_gate boost_sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * weak pull-down: 2/0.5 slammed VG and overshot VOUT to 1.4 V at eco start-up
-xn_boost VG BOOST boost_ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_boost VG boost_gate boost_ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * gate at VREF: with no reference both inputs are off, the diode side looks starved and the
 * pull-down alone would drag VOUT up to 0.5 to 0.9 V; 3 um, so that it only switches
-xn_boost_ref boost_ref VREF boost_limit VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn_boost_ref boost_ref VREF boost_limit VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * six bias units cap the pull-down near 3 uA at every corner: the VREF gate alone gave 1.2 uA at
 * ss, -40 C (93 us eco start-up) and overshot VOUT by 110 mV at ff, 125 C once widened
 xn_boost_limit boost_limit NBIAS boost_en VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58

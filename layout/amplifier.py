@@ -18,8 +18,9 @@ SIZES = {
     "xp_boost_inv": ("pfet_01v8", 0.42, 2, 1),
     "xn_boost_inv": ("nfet_01v8", 0.42, 2, 1),
     "xn_boost": ("nfet_01v8", 0.42, 1, 1),
-    "xn_boost_ref": ("nfet_01v8_lvt", 3, 0.5, 1),
+    "xn_boost_ref": ("nfet_01v8_lvt", 8, 0.5, 1),
     "xn_boost_limit": ("nfet_01v8", 24, 1, 4),
+    "xn_sense_reset": ("nfet_01v8", 0.42, 4, 1),
     "xn_boost_en": ("nfet_01v8", 2, 0.15, 1),
     "xp_inv": ("pfet_01v8", 0.42, 0.15, 1),
     "xn_inv": ("nfet_01v8", 0.42, 0.15, 1),
@@ -33,8 +34,9 @@ NMOS = [
      ("xinv_mi_n", "xn_inv", "modei", "modeb", "VSS"),
      ("xn_boost_en", "xn_boost_en", "boost_en", "eni", "VSS"),
      ("xn_boost_ref", "xn_boost_ref", "boost_ref", "VREF", "boost_limit"),
-     ("xn_boost", "xn_boost", "VG", "BOOST", "boost_ref"),
-     ("xn_boost_inv", "xn_boost_inv", "BOOST", "boost_sense", "VSS")],
+     ("xn_boost", "xn_boost", "VG", "boost_gate", "boost_ref"),
+     ("xn_boost_inv", "xn_boost_inv", "boost_gate", "boost_sense", "VSS"),
+     ("xn_sense_reset", "xn_sense_reset", "boost_sense", "enb", "VSS")],
     [("xn_boost_limit", "xn_boost_limit", "boost_limit", "NBIAS", "boost_en"),
      ("xn_tail", "xn_tail", "TAIL", "NBIAS", "VSS"),
      ("xn_leg", "xn_leg", "TAIL", "NBIAS", "leg"),
@@ -53,12 +55,12 @@ PMOS = [
      ("xinv_mb_p", "xp_inv", "modeb", "MODE", "VIN"),
      ("xinv_mi_p", "xp_inv", "modei", "modeb", "VIN"),
      ("xp_vg_off", "xp_vg_off", "VG", "eni", "VIN"),
-     ("xp_boost_inv", "xp_boost_inv", "BOOST", "boost_sense", "VIN"),
+     ("xp_boost_inv", "xp_boost_inv", "boost_gate", "boost_sense", "VIN"),
      ("xp_ramp", "xp_ramp", "leg_enable", "modeb", "VIN")],
 ]
 
-PORTS = ["VIN", "VSS", "EN", "MODE", "VREF", "FB", "VG", "NBIAS", "TAIL", "BOOST"]
-COLUMNS = ["TAIL", "leg", "NBIAS", "FB", "VREF", "mirror", "VG", "boost_sense", "BOOST",
+PORTS = ["VIN", "VSS", "EN", "MODE", "VREF", "FB", "VG", "NBIAS", "TAIL"]
+COLUMNS = ["TAIL", "leg", "NBIAS", "FB", "VREF", "mirror", "VG", "boost_sense", "boost_gate",
            "sense1", "sense2", "sense3", "sense4", "sense5", "vg_sink1", "vg_sink2", "vg_sink3", "vg_sink4", "vg_sink5",
            "boost_ref", "boost_limit", "boost_en", "eni", "enb", "EN", "leg_enable", "modei", "modeb", "MODE"]
 SUPPLIES = ("VSS", "VIN")

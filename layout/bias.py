@@ -1,6 +1,6 @@
 import gdstk
 
-from parts import centre, device, ladder, middle, port, rect, stub, via, write
+from parts import centre, device, ladder, middle, port, rect, snap, stub, via, write
 
 TAP = 0.41
 TRACK = 0.32
@@ -151,10 +151,10 @@ def draw(lib):
         via(cell, "met1", "met2", centre(g) - 0.01, pbias_p - 0.01, centre(g) + 0.01, pbias_p + 0.01)
     wiring.track("pbias", pbias_p, centre(g0))
 
-    # start-up pull-up, three long pmos in series
-    weak = device(lib, "pfet_01v8", w=0.42, l=8, nf=1, guard=0, topc=1, botc=0)
+    # start-up pull-up, one long pmos
+    weak = device(lib, "pfet_01v8", w=0.42, l=20, nf=1, guard=0, topc=1, botc=0)
     weak_y = mirror_y + 4.325 + 1.0 + 0.7
-    chain = [weak.place(cell, TAP + 0.8 + 4.47 + 9.3 * i, weak_y) for i in range(3)]
+    chain = [weak.place(cell, snap(TAP + 0.8 - weak.box[0]), weak_y)]
     first = chain[0]["sd"][0]
     rect(cell, "met1", TAP - 0.01, first[1], first[2], first[3])
     for a, b in zip(chain, chain[1:]):

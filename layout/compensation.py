@@ -17,7 +17,11 @@ NMOS = (
     [("xinv_mb_n", "nfet_01v8", 0.42, 0.15, "modeb", "MODE", "VSS"),
      ("xinv_mi_n", "nfet_01v8", 0.42, 0.15, "modei", "modeb", "VSS"),
      ("xn_rz_on", "nfet_01v8", 1, 0.15, "rz_switched", "modeb", "rz_gate"),
-     ("xn_plate_hold", "nfet_01v8", 1, 0.15, "x_switched", "BOOST", "VOUT")],
+     ("xn_plate_start", "nfet_01v8", 1, 0.15, "x_switched", "late_b", "VOUT"),
+     ("xn_late_inv", "nfet_01v8", 0.42, 2, "late", "late_b", "VSS"),
+     ("xn_start", "nfet_01v8", 0.42, 8, "late_b", "NBIAS", "VSS"),
+     ("xn_start_cap", "nfet_01v8", 5, 5, "VSS", "late_b", "VSS"),
+     ("xn_start_cap", "nfet_01v8", 5, 5, "VSS", "late_b", "VSS")],
     [("xn_follow", "nfet_01v8", 2.5, 1, "TAIL", "rep_fold", "VSS"),
      ("xn_fold", "nfet_01v8", 4, 1, "rep_fold", "rep_fold", "VSS"),
      ("xn_sink", "nfet_01v8", 4, 1, "rz_gate", "rep_fold", "VSS"),
@@ -28,14 +32,17 @@ PMOS = (
      ("xinv_mi_p", "pfet_01v8", 0.42, 0.15, "modei", "modeb", "VIN"),
      ("xp_rz_off", "pfet_01v8", 0.42, 0.15, "rz_switched", "modeb", "VIN"),
      ("xp_rz_on", "pfet_01v8", 1, 0.35, "rz_switched", "modei", "rz_gate"),
-     ("xp_plate", "pfet_01v8_lvt", 0.42, 8, "x_switched", "modeb", "VOUT")],
+     ("xp_plate", "pfet_01v8_lvt", 0.42, 8, "x_switched", "modeb", "VOUT"),
+     ("xp_plate_start", "pfet_01v8_lvt", 1, 0.35, "x_switched", "late", "VOUT"),
+     ("xp_start_reset", "pfet_01v8", 0.42, 0.15, "late_b", "EN", "VIN"),
+     ("xp_late_inv", "pfet_01v8", 0.42, 2, "late", "late_b", "VIN")],
     [("xp_replica", "pfet_01v8", 5, 0.25, "rep_drain", "VG", "VIN"),
      ("xp_rep_cascode", "pfet_01v8_lvt", 8, 0.35, "rep_fold", "VREF", "rep_drain")],
 )
 
-PORTS = ["VIN", "VSS", "MODE", "VREF", "VOUT", "VG", "NBIAS", "TAIL", "BOOST"]
+PORTS = ["VIN", "VSS", "EN", "MODE", "VREF", "VOUT", "VG", "NBIAS", "TAIL"]
 COLUMNS = ["x", "x_switched", "VG", "VOUT", "rz_gate", "rz_switched", "rep_drain", "rep_fold",
-           "modei", "modeb", "MODE", "VREF", "NBIAS", "TAIL", "BOOST"]
+           "modei", "modeb", "MODE", "VREF", "NBIAS", "TAIL", "EN", "late_b", "late"]
 SUPPLIES = ("VSS", "VIN")
 TAP = 0.41
 MARGIN = TAP + 0.7

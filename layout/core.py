@@ -14,7 +14,7 @@ SIGNAL = 0.6
 SPACE = 0.8
 CLEAR = 1.0
 # bottom to top; VG and NBIAS lowest, so their risers stay short
-STRAPS = ["VG", "NBIAS", "TAIL", "BOOST", "VSS", "MODE", "VREF", "EN", "VIN"]
+STRAPS = ["VG", "NBIAS", "TAIL", "VSS", "MODE", "VREF", "EN", "VIN"]
 # the riser that carries each core port on to the top edge: block, net
 EDGE = {"VSS": ("comp", "VSS"), "VIN": ("comp", "VIN"), "EN": ("ea", "EN"), "MODE": ("comp", "MODE"),
         "VREF": ("comp", "VREF"), "FB": ("ea", "FB"), "VOUT": ("comp", "VOUT"), "VG": ("ea", "VG")}

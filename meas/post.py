@@ -8,10 +8,12 @@ from pathlib import Path
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
+from scipy.ndimage import minimum_filter1d  # noqa: E402
 
 from meas import raw
 from meas.errors import MeasError
 from meas.logic import OUT_BITS, check_sequence, mean_current
+from meas.netlist import transistors
 from meas.loop import loop_gain, margins
 from meas.psrr import psrr_at, psrr_dc
 from meas.startup import TARGET, startup
@@ -120,7 +122,8 @@ def post_startup(plots):
 def post_powerup(plots):
     begin = condition("tstart", 0.0)
     reference = begin + condition("tramp")
-    results = []
+    floor = condition("vinmin", LOWEST_VIN)
+    results, from_floor = [], []
     for number, plot in enumerate(plots_of(plots, "tran"), 1):
         time, vin = plot.scale, plot["v(vin)"]
 
@@ -130,7 +133,15 @@ def post_powerup(plots):
         if value_at(time, vin, reference) < 0.9 * final or halfway > 0.75 * final:
             raise MeasError(f"plot {number}: v(vin) does not ramp from {begin:.4g} s to {reference:.4g} s")
         results.append(startup(time, plot["v(vout)"], reference))
-    return startup_figures(results, slewing=False)
+
+        # the same start-up timed from VIN entering its range; at the lowest corner that is the ramp's end
+        entered = crossing_times(time, vin, min(floor, 0.999 * final), 1)
+        if entered.size == 0:
+            raise MeasError(f"plot {number}: v(vin) never reaches {floor:.4g} V")
+        from_floor.append(startup(time, plot["v(vout)"], float(entered[0])).settle * 1e6)
+    figures = startup_figures(results, slewing=False)
+    figures["t_settle_vinmin_us"] = pick(from_floor, "max")
+    return figures
 
 
 def post_step(plots):
@@ -169,8 +180,10 @@ def post_toggle(plots):
     if not any(sense < 0 for _, sense in edges) or not any(sense > 0 for _, sense in edges):
         raise MeasError("MODE does not toggle both ways")
 
-    # each toggle is judged until the load next leaves its level, the next toggle or the end
+    # each toggle is judged until the load next leaves its level, the next toggle or the end;
+    # the last one follows a drop from the heavy load by 2 us and has a figure of its own
     figures = {"toggle_eco_mv": 0.0, "toggle_full_mv": 0.0}
+    last = len(edges) - 1
     for number, (edge, sense) in enumerate(edges):
         stop = edges[number + 1][0] if number + 1 < len(edges) else float(time[-1])
         level = value_at(time, load, edge)
@@ -179,8 +192,15 @@ def post_toggle(plots):
             raise MeasError(f"the load does not change between the toggles at {edge:.4g} and {stop:.4g} s")
         end = float(time[moved[0]]) if moved.size else stop
         result = step(time, vout, edge, end)
+        excursion = max(result.undershoot, result.overshoot) * 1e3
+        if number == last:
+            before = value_at(time, load, edge - DROP_LOOKBACK)
+            if sense > 0 or not before > 4 * level:
+                raise MeasError(f"the last MODE edge at {edge:.4g} s does not follow a drop from the heavy load")
+            figures["toggle_after_drop_mv"] = excursion
+            continue
         name = "toggle_full_mv" if sense > 0 else "toggle_eco_mv"
-        figures[name] = max(figures[name], max(result.undershoot, result.overshoot) * 1e3)
+        figures[name] = max(figures[name], excursion)
     figures["excursion_mv"] = max(figures["toggle_eco_mv"], figures["toggle_full_mv"])
     return figures
 
@@ -249,8 +269,20 @@ def post_dropout(plots):
     return {"dropout_mv": float(headroom[index - 1] + fraction * (headroom[index] - headroom[index - 1])) * 1e3}
 
 
+# the bottom of the input range, where the power-up's second timing starts
+LOWEST_VIN = 1.62
+
 # reset is released at 95 ns in the job deck
 RELEASE = 95e-9
+# one period of the 25 MHz switching ripple on VIN, and the distance that the tone's crest and
+# trough must keep from the record's ends
+TONE_SMOOTHING = 40e-9
+TONE_MARGIN = 50e-9
+# the toggle bench's heavy load ends 2 us before its last MODE edge
+DROP_LOOKBACK = 3e-6
+# an overstress counts as held once it lasts this long, judged on a grid of this step
+HOLD = 10e-9
+HOLD_STEP = 1e-9
 
 
 def post_job(plots):
@@ -260,20 +292,90 @@ def post_job(plots):
     if not active.any():
         raise MeasError("the record ends before reset is released")
 
+    # the input tone must reach its crest and its trough inside the record, away from its ends
+    smooth = moving_mean(time, np.real(plot["v(vin)"]), TONE_SMOOTHING)
+    inside = time[active]
+    for name, index in (("crest", np.argmax(smooth[active])), ("trough", np.argmin(smooth[active]))):
+        if inside[index] - inside[0] < TONE_MARGIN or inside[-1] - inside[index] < TONE_MARGIN:
+            raise MeasError(f"the input tone's {name} falls at {inside[index] * 1e6:.3g} us, at an end of the record")
+
     outputs = [np.real(plot[f"v(out{bit})"]) for bit in range(OUT_BITS)]
     result = check_sequence(time, np.real(plot["v(clk)"]), outputs, RELEASE, supply=vout)
     logic_current = abs(mean_current(time, np.real(plot["i(vlogic)"]), RELEASE, time[-1]))
+    charge_current = abs(mean_current(time, np.real(plot["i(vcharge)"]), RELEASE, time[-1]))
     return {
         "vout_dev_pct": float(np.max(np.abs(vout[active] / TARGET - 1)) * 100),
         "vout_min_v": float(np.min(vout[active])),
+        "vout_max_v": float(np.max(vout[active])),
+        "vin_swing_mv": float(np.ptp(smooth[active]) * 1e3),
         "logic_errors": result.errors,
         "logic_cycles": result.cycles,
         "logic_current_ua": logic_current * 1e6,
-        "load_current_ua": (logic_current + condition("iload")) * 1e6,
+        "load_current_ua": (logic_current + charge_current) * 1e6,
     }
 
 
+def moving_mean(time, signal, span):
+    """Mean of a signal over the span before each point, on a possibly uneven time grid."""
+    if time.size < 2:
+        raise MeasError("the record holds fewer than two points")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (signal[1:] + signal[:-1]) / 2)))
+    start = np.clip(time - span, time[0], None)
+    covered = time - start
+    mean = np.empty_like(signal)
+    ready = covered > 0
+    mean[ready] = (area[ready] - np.interp(start[ready], time, area)) / covered[ready]
+    mean[~ready] = signal[~ready]
+    return mean
+
+
+def post_rating(plots):
+    """Largest excess of any kit transistor's gate-to-terminal or junction voltage over the corner's VIN."""
+    deck = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.sp"
+    if not deck.is_file():
+        raise MeasError(f"{deck} is missing, so the transistors' terminals are unknown")
+    cells = deck.with_name("cells.spice")
+    text = deck.read_text() + ("\n" + cells.read_text() if cells.is_file() else "")
+    devices = transistors(text)
+    worst, held, where, held_where = -math.inf, -math.inf, "", ""
+    for number, plot in enumerate(plots_of(plots, "tran"), 1):
+        time = np.real(plot.scale)
+        # the corner's VIN is the highest the record reaches; a gate at VREF is no overstress while VIN ramps
+        vin = np.real(plot["v(vin)"])
+        rating = float(vin.max())
+        grid = np.arange(time[0], time[-1], HOLD_STEP)
+
+        def voltage(net):
+            return np.zeros_like(vin) if net == "0" else np.real(plot[f"v({net})"])
+
+        for device in devices:
+            drain, gate, source, body = (voltage(n) for n in (device.drain, device.gate, device.source, device.body))
+            for label, first, second in (("gate-source", gate, source), ("gate-drain", gate, drain),
+                                         ("gate-body", gate, body), ("drain-body", drain, body),
+                                         ("source-body", source, body)):
+                across = np.abs(first - second)
+                excess = float(across.max()) - rating
+                if excess > worst:
+                    worst, where = excess, f"plot {number}, {device.name} {label}"
+                if excess > held:
+                    sustained = float(held_level(grid, np.interp(grid, time, across))) - rating
+                    if sustained > held:
+                        held, held_where = sustained, f"plot {number}, {device.name} {label}"
+    print(f"rating: largest excess over the corner's VIN at {where}; held for {HOLD * 1e9:.0f} ns at {held_where}",
+          file=sys.stderr)
+    return {"overstress_mv": worst * 1e3, "overstress_held_mv": held * 1e3, "transistors": len(devices)}
+
+
+def held_level(grid, signal):
+    """The highest level that a signal on an even grid stays at or above for HOLD."""
+    span = max(1, int(round(HOLD / HOLD_STEP)))
+    if signal.size < span:
+        raise MeasError(f"the record is shorter than {HOLD * 1e9:.0f} ns")
+    return minimum_filter1d(signal, span, origin=-(span // 2), mode="nearest")[: signal.size - span + 1].max()
+
+
 BENCHES = {
+    "rating": post_rating,
     "psrr": post_psrr,
     "loop": post_loop,
     "startup": post_startup,

@@ -146,8 +146,9 @@ def test_powerup(tmp_path, start):
     raw.write(tmp_path / "powerup.raw", [powerup_plot(0.0 if start is None else 1e-4)])
     code, figures, error = post("powerup", tmp_path, **conditions)
     assert code == 0, error
-    assert figures == pytest.approx({"t_settle_us": 18.0, "vout_min_v": 0.0, "vout_max_v": 1.25, "overshoot_mv": 50.0},
-                                    rel=1e-9)
+    # VIN enters its range at 1.62 V, 0.9 ms into the ramp, 100 us before the ramp ends
+    assert figures == pytest.approx({"t_settle_us": 18.0, "vout_min_v": 0.0, "vout_max_v": 1.25, "overshoot_mv": 50.0,
+                                     "t_settle_vinmin_us": 118.0}, rel=1e-9)
 
 
 def test_powerup_conditions_must_match(tmp_path):
@@ -178,30 +179,41 @@ def test_step_needs_a_step(tmp_path):
     expect_failure("step", tmp_path)
 
 
-def toggle_plot(eco_dip, full_peak, load_change=True):
-    time = np.linspace(0, 230e-6, 23001)
-    mode = np.interp(time, [0, 80e-6, 80.01e-6, 190e-6, 190.01e-6, 230e-6], [1.8, 1.8, 0, 0, 1.8, 1.8])
+def toggle_plot(eco_dip, full_peak, drop_dip=0.0, load_change=True, drop=True):
+    time = np.linspace(0, 300e-6, 30001)
+    mode = np.interp(time, [0, 80e-6, 80.01e-6, 190e-6, 190.01e-6, 263e-6, 263.01e-6, 300e-6],
+                     [1.8, 1.8, 0, 0, 1.8, 1.8, 0, 0])
     low = 50e-6 if load_change else 300e-6
-    load = np.interp(time, [0, 120e-6, 121e-6, 150e-6, 151e-6, 230e-6], [300e-6, 300e-6, low, low, 300e-6, 300e-6])
-    # each toggle moves VOUT, and the load change between them moves it further, which must not count
-    vout = np.interp(time, np.array([0, 80.01, 82, 90, 121, 122, 130, 151, 152, 160, 190.01, 192, 200, 230]) * 1e-6,
-                     [1.2, 1.2, 1.2 - eco_dip, 1.2, 1.2, 1.35, 1.2, 1.2, 1.05, 1.2, 1.2, 1.2 + full_peak, 1.2, 1.2])
+    heavy = 5e-3 if drop else 1e-3
+    load = np.interp(time, [0, 120e-6, 121e-6, 150e-6, 151e-6, 240e-6, 241e-6, 260e-6, 261e-6, 300e-6],
+                     [300e-6, 300e-6, low, low, 300e-6, 300e-6, heavy, heavy, 300e-6, 300e-6])
+    # each toggle moves VOUT, and the load changes between them move it further, which must not count
+    vout = np.interp(time, np.array([0, 80.01, 82, 90, 121, 122, 130, 151, 152, 160, 190.01, 192, 200,
+                                     241, 242, 250, 261, 262, 263.01, 265, 275, 300]) * 1e-6,
+                     [1.2, 1.2, 1.2 - eco_dip, 1.2, 1.2, 1.35, 1.2, 1.2, 1.05, 1.2, 1.2, 1.2 + full_peak, 1.2,
+                      1.2, 1.1, 1.2, 1.2, 1.2, 1.2, 1.2 - drop_dip, 1.2, 1.2])
     return raw.new_plot("Transient Analysis", {"time": time, "v(mode)": mode, "v(vout)": vout, "i(vload)": load})
 
 
 @pytest.mark.parametrize("eco, full", [(0.02, 0.005), (0.005, 0.02)])
 def test_toggle(tmp_path, eco, full):
-    raw.write(tmp_path / "toggle.raw", [toggle_plot(eco, full)])
+    raw.write(tmp_path / "toggle.raw", [toggle_plot(eco, full, drop_dip=0.04)])
     code, figures, error = post("toggle", tmp_path)
     assert code == 0, error
     assert figures["toggle_eco_mv"] == pytest.approx(eco * 1e3, rel=1e-6)
     assert figures["toggle_full_mv"] == pytest.approx(full * 1e3, rel=1e-6)
     assert figures["excursion_mv"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["toggle_after_drop_mv"] == pytest.approx(40.0, rel=1e-6)
 
 
 def test_toggle_needs_a_load_change(tmp_path):
     raw.write(tmp_path / "toggle.raw", [toggle_plot(0.02, 0.005, load_change=False)])
     assert "load" in expect_failure("toggle", tmp_path)
+
+
+def test_toggle_needs_a_drop_before_the_last_edge(tmp_path):
+    raw.write(tmp_path / "toggle.raw", [toggle_plot(0.02, 0.005, drop=False)])
+    assert "drop" in expect_failure("toggle", tmp_path)
 
 
 def test_noref(tmp_path):
@@ -313,7 +325,7 @@ def test_missing_vector_fails(tmp_path):
     assert "v(top)" in expect_failure("loop", tmp_path)
 
 
-def job_plot(corrupt_cycle=None, dip=0.0):
+def job_plot(corrupt_cycle=None, dip=0.0, tone_crest=None):
     from meas.logic import load_model
 
     period, release, cycles = 20e-9, 95e-9, 40
@@ -331,6 +343,16 @@ def job_plot(corrupt_cycle=None, dip=0.0):
         signals[f"v(out{bit})"] = np.where((np.asarray(words)[index] >> bit) & 1, 1.2, 0.0)
     signals["v(vout)"] = np.full(time.shape, 1.2) - dip * (np.abs(time - 500e-9) < 10e-9)
     signals["i(vlogic)"] = np.full(time.shape, 20e-6)
+    # the clocked charge: 2 ns triangles of 80 mA at each rising edge, 4 mA on average
+    phase = time % period
+    signals["i(vcharge)"] = np.clip(80e-3 * (1 - np.abs(phase - 1.2e-9) / 1e-9), 0, None)
+    # a slow tone with its crest and trough inside the record, or its crest at an end, on 25 MHz ripple
+    if tone_crest is None:
+        tone = 30e-3 * np.cos(2 * np.pi * (time - 0.3e-6) / 0.8e-6)
+    else:
+        tone = 30e-3 * np.cos(2 * np.pi * (time - tone_crest) / 4e-6)
+    ripple = 20e-3 * ((time % 40e-9) < 20e-9)
+    signals["v(vin)"] = 1.8 + tone + ripple
     return raw.new_plot("Transient Analysis", signals)
 
 
@@ -340,7 +362,13 @@ def test_job(tmp_path):
     assert code == 0, error
     assert figures["logic_errors"] == 0
     assert figures["vout_dev_pct"] == pytest.approx(2.0, rel=1e-9)
-    assert figures["load_current_ua"] == pytest.approx(4020.0, rel=1e-9)
+    assert figures["load_current_ua"] == pytest.approx(4020.0, rel=1e-3)
+    assert figures["vin_swing_mv"] == pytest.approx(60.0, abs=1.0)
+
+
+def test_job_needs_the_tone_crest_inside(tmp_path):
+    raw.write(tmp_path / "job.raw", [job_plot(tone_crest=0.0)])
+    assert "crest" in expect_failure("job", tmp_path, iload="4m")
 
 
 def test_job_counts_a_wrong_cycle(tmp_path):
@@ -348,3 +376,49 @@ def test_job_counts_a_wrong_cycle(tmp_path):
     code, figures, error = post("job", tmp_path, iload="4m")
     assert code == 0, error
     assert figures["logic_errors"] == 1
+
+
+RATING_DECK = """rating case
+vsupply vin 0 1.8
+x1 drain gate 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+"""
+
+
+def rating_plot(spike, held):
+    # VIN at 1.8 V; the gate reaches VIN + spike for 2 ns and VIN + held for 40 ns
+    time = np.arange(0, 200e-9, 0.5e-9)
+    gate = np.full(time.shape, 1.0)
+    gate[(time >= 50e-9) & (time < 52e-9)] = 1.8 + spike
+    gate[(time >= 100e-9) & (time < 140e-9)] = 1.8 + held
+    return raw.new_plot("Transient Analysis", {"time": time, "v(vin)": np.full(time.shape, 1.8),
+                                               "v(gate)": gate, "v(drain)": np.full(time.shape, 0.9)})
+
+
+def test_rating(tmp_path):
+    (tmp_path / "run.sp").write_text(RATING_DECK)
+    raw.write(tmp_path / "rating.raw", [rating_plot(spike=0.6, held=0.25)])
+    code, figures, error = post("rating", tmp_path)
+    assert code == 0, error
+    assert figures["overstress_mv"] == pytest.approx(600.0, rel=1e-9)
+    assert figures["overstress_held_mv"] == pytest.approx(250.0, rel=1e-9)
+    assert figures["transistors"] == 1
+
+
+def test_rating_below_the_supply(tmp_path):
+    (tmp_path / "run.sp").write_text(RATING_DECK)
+    raw.write(tmp_path / "rating.raw", [rating_plot(spike=-0.3, held=-0.5)])
+    code, figures, error = post("rating", tmp_path)
+    assert code == 0, error
+    assert figures["overstress_mv"] == pytest.approx(-300.0, rel=1e-9)
+    assert figures["overstress_held_mv"] == pytest.approx(-500.0, rel=1e-9)
+
+
+def test_rating_needs_the_deck(tmp_path):
+    raw.write(tmp_path / "rating.raw", [rating_plot(spike=0.6, held=0.25)])
+    assert "run.sp" in expect_failure("rating", tmp_path)
+
+
+def test_rating_needs_every_terminal(tmp_path):
+    (tmp_path / "run.sp").write_text(RATING_DECK.replace("x1 drain gate", "x1 drain other"))
+    raw.write(tmp_path / "rating.raw", [rating_plot(spike=0.6, held=0.25)])
+    assert "v(other)" in expect_failure("rating", tmp_path)
