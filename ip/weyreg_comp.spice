@@ -62,15 +62,18 @@ xp_rz_off rz_switched modeb VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1
 * replica: one finger of the pass device, 1/160 of its current
 * the same width and length as the pass fingers, so no narrow-width effect skews the count
 xp_replica rep_drain VG VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* cascode gate at VREF holds the replica drain a VSG above VREF, near VOUT; 8 um for 31 uA at 5 mA
-xp_rep_cascode rep_fold VREF rep_drain VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* cascode gate at VREF holds the replica drain a VSG above VREF, near VOUT; 24 um, since at 8 um the
+* 29 uA of 5 mA at ss, -40 C left the replica only 45 mV above its saturation voltage
+xp_rep_cascode rep_fold VREF rep_drain VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* fold the replica current: 4/1 diode, 1:1 into the tracking diode, 5:8 into the amplifier tail
-xn_fold rep_fold rep_fold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn_sink rz_gate rep_fold VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* load/256 into the tail: the crossover then falls with the output pole gm/C, and 3.3 nF beside
-* VOUT keeps its margin while PSRR at 100 kHz keeps 24 dB at 5 mA
-xn_follow TAIL rep_fold VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=6.08 ps=6.08
+* fold the replica current: 16/1 diode, 1:1 into the tracking diode, 9:16 into the amplifier tail,
+* in 4 um fingers; wide, so the tail copy stays near saturation on the tail's 80 mV at ss, -40 C,
+* where 4/1 and 2.5/1 put it in triode and cut it to 56 % of its share at 5 mA
+xn_fold rep_fold rep_fold VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xn_sink rz_gate rep_fold VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* load/285 into the tail: the crossover then falls with the output pole gm/C, and 3.3 nF beside
+* VOUT keeps its margin while PSRR at 100 kHz keeps its limit at 5 mA
+xn_follow TAIL rep_fold VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=1 nf=3 ad=2.61 as=2.61 pd=20.58 ps=20.58
 * a fifth of a bias unit caps Rz at light load, where the lvt diode runs at a lower inversion
 * level than the pass device at -40 C
 xn_floor rz_gate NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.93 as=0.93 pd=7.18 ps=7.18

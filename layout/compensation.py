@@ -22,10 +22,11 @@ NMOS = (
      ("xn_start", "nfet_01v8", 0.42, 8, "late_b", "NBIAS", "VSS"),
      ("xn_start_cap", "nfet_01v8", 5, 5, "VSS", "late_b", "VSS"),
      ("xn_start_cap", "nfet_01v8", 5, 5, "VSS", "late_b", "VSS")],
-    [("xn_follow", "nfet_01v8", 2.5, 1, "TAIL", "rep_fold", "VSS"),
-     ("xn_fold", "nfet_01v8", 4, 1, "rep_fold", "rep_fold", "VSS"),
-     ("xn_sink", "nfet_01v8", 4, 1, "rz_gate", "rep_fold", "VSS"),
-     ("xn_floor", "nfet_01v8", 3.2, 1, "rz_gate", "NBIAS", "VSS")],
+    # the fold mirror's fingers interleaved: sink, fold and the tail copy
+    [(name, "nfet_01v8", w, 1, drain, "rep_fold", "VSS") for name, w, drain in
+     [("xn_sink", 4, "rz_gate"), ("xn_fold", 4, "rep_fold"), ("xn_follow", 3, "TAIL")] * 3
+     + [("xn_sink", 4, "rz_gate"), ("xn_fold", 4, "rep_fold")]]
+    + [("xn_floor", "nfet_01v8", 3.2, 1, "rz_gate", "NBIAS", "VSS")],
 )
 PMOS = (
     [("xinv_mb_p", "pfet_01v8", 0.42, 0.15, "modeb", "MODE", "VIN"),
@@ -36,8 +37,8 @@ PMOS = (
      ("xp_plate_start", "pfet_01v8_lvt", 1, 0.35, "x_switched", "late", "VOUT"),
      ("xp_start_reset", "pfet_01v8", 0.42, 0.15, "late_b", "EN", "VIN"),
      ("xp_late_inv", "pfet_01v8", 0.42, 2, "late", "late_b", "VIN")],
-    [("xp_replica", "pfet_01v8", 5, 0.25, "rep_drain", "VG", "VIN"),
-     ("xp_rep_cascode", "pfet_01v8_lvt", 8, 0.35, "rep_fold", "VREF", "rep_drain")],
+    [("xp_replica", "pfet_01v8", 5, 0.25, "rep_drain", "VG", "VIN")]
+    + [("xp_rep_cascode", "pfet_01v8_lvt", 6, 0.35, "rep_fold", "VREF", "rep_drain")] * 4,
 )
 
 PORTS = ["VIN", "VSS", "EN", "MODE", "VREF", "VOUT", "VG", "NBIAS", "TAIL"]
