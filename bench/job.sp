@@ -25,10 +25,12 @@ vlogic vout rail 0
 xlogic rail 0 clk reset_b out0 out1 out2 out3 out4 out5 out6 out7 logic_load
 
 * the rest of the load as the charge that logic draws at each clock edge, beside its rail capacitance;
-* it holds iload until the first triangle, so the operating point carries the mean; ngspice takes
-* r= on a voltage source alone, so the shape is a voltage that a 1 S transconductance turns into the sink
+* the shape is a voltage that a 1 S transconductance turns into the sink: a step that holds iload
+* until the first triangle, so the operating point carries the mean, in series with the triangles
+* (a repeating pwl gave a 1.2 A spike at one repeat in ngspice)
 vcharge vout charge 0
-vshape shape 0 pwl(0 {iload} 0.2n {iload} 1.2n {peak} 2.2n 0 20.2n 0 21.2n {peak} 22.2n 0 40.2n 0) r=20.2n
+vmean shape triangles pwl(0 {iload} 0.2n {iload} 0.21n 0)
+vtriangles triangles 0 pulse(0 {peak} 0.2n 1n 1n 1p {period})
 gload charge 0 shape 0 1
 cload vout 0 {crail}
 

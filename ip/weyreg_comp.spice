@@ -74,6 +74,10 @@ xn_sink rz_gate rep_fold VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 a
 * load/285 into the tail: the crossover then falls with the output pole gm/C, and 3.3 nF beside
 * VOUT keeps its margin while PSRR at 100 kHz keeps its limit at 5 mA
 xn_follow TAIL rep_fold VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=1 nf=3 ad=2.61 as=2.61 pd=20.58 ps=20.58
+* eco adds twice that again, load/95 in all: eco has twice the Miller capacitance, so it keeps its
+* margin with 3.3 nF, and the wider crossover rejects the input's 100 kHz ripple at mid load
+xn_follow_eco TAIL rep_fold follow_eco VSS sky130_fd_pr__nfet_01v8 w=18 l=1 nf=6 ad=5.22 as=5.22 pd=41.16 ps=41.16
+xn_follow_switch follow_eco modeb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * a fifth of a bias unit caps Rz at light load, where the lvt diode runs at a lower inversion
 * level than the pass device at -40 C
 xn_floor rz_gate NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.93 as=0.93 pd=7.18 ps=7.18

@@ -20,10 +20,12 @@ xn_in2a VG VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=11.6 as=11
 xn_in2b VG VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * mirror load on VIN, so VG follows input ripple
-* 24/1 puts the diode side near the middle of VG's range over load, which balances the pair's two
-* output conductances; PSRR at DC at sf, -40 C went from 47 dB (5/0.5) to 52 dB
-xp_diode mirror mirror VIN VIN sky130_fd_pr__pfet_01v8 w=24 l=1 nf=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xp_out VG mirror VIN VIN sky130_fd_pr__pfet_01v8 w=24 l=1 nf=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 24 um puts the diode side near the middle of VG's range over load, which balances the pair's two
+* output conductances (PSRR at DC at sf, -40 C went from 47 dB at 5/0.5 to 52 dB at 24/1); 2 um long,
+* since with the tail following the load a shorter mirror's output conductance let 1 to 3 of 30
+* mismatch samples turn the eco loop's gain at DC negative at ss, -40 C
+xp_diode mirror mirror VIN VIN sky130_fd_pr__pfet_01v8 w=24 l=2 nf=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xp_out VG mirror VIN VIN sky130_fd_pr__pfet_01v8 w=24 l=2 nf=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * fixed tail: 2/4 gives 0.22 of a bias unit, 110 nA, and the mode leg one 4/1 unit more in full mode;
 * the rest of the tail follows the load on TAIL, so the crossover tracks the output pole
@@ -48,24 +50,19 @@ xn_ramp_cap VSS leg_enable VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 nf=2 ad=2.9 
 * and Cc to VIN within a few microseconds of EN falling
 xp_vg_off VG eni VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* fixed sink on VG, about 2.3 nA, six 0.42/8 in series
+* fixed sink on VG, about 7 nA, two 0.42/8 in series
 * with the tail following the load, the mirror's and the pair's output conductances are nearly
-* cancelled by the tail's own dependence on VG; without this sink 4 of 30 mismatch samples turned
-* the eco loop's gain at DC negative at 100 to 500 uA, and twice the current put 1 % of offset on
-* VOUT at eco's least load
+* cancelled by the tail's own dependence on VG; with no sink 4 of 30 mismatch samples turned the eco
+* loop's gain at DC negative at 100 to 500 uA, and with 3.5 nA 3 of 30 still did at ss, -40 C
 xn_vg_sink1 VG NBIAS vg_sink1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn_vg_sink2 vg_sink1 NBIAS vg_sink2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn_vg_sink3 vg_sink2 NBIAS vg_sink3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn_vg_sink4 vg_sink3 NBIAS vg_sink4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn_vg_sink5 vg_sink4 NBIAS vg_sink5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn_vg_sink6 vg_sink5 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_vg_sink2 vg_sink1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * slew boost
 * the sense pmos copies 1/8 of the diode current against a sink of about 2.3 nA, six 0.42/8 in
 * series, so the pull-down on VG turns on only once the diode side carries under a third of its
 * share of the 110 nA eco tail; two in series sat at the share itself at tt, -40 C over mismatch
 * and held the boost half on
-xp_sense boost_sense mirror VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp_sense boost_sense mirror VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn_sense_sink1 boost_sense NBIAS sense1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_sense_sink2 sense1 NBIAS sense2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_sense_sink3 sense2 NBIAS sense3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -6,7 +6,7 @@ from parts import Columns, LAYERS, by_x, centre, device, drop, extent, hook_up, 
 # xn_in is each half of the quad, xp_mirror each of xp_diode and xp_out, and xp_sense is one of its units
 SIZES = {
     "xn_in": ("nfet_01v8_lvt", 40, 4, 4),
-    "xp_mirror": ("pfet_01v8", 24, 1, 8),
+    "xp_mirror": ("pfet_01v8", 24, 2, 8),
     "xn_tail": ("nfet_01v8", 2, 4, 1),
     "xn_leg": ("nfet_01v8", 4, 1, 1),
     "xn_leg_switch": ("nfet_01v8", 10, 0.15, 2),
@@ -46,9 +46,10 @@ NMOS = [
 ] + [
     [(f"xn_{name}{k}", "xn_sense_sink", top if k == 1 else f"{net}{k - 1}", "NBIAS", "VSS" if k == 6 else f"{net}{k}")
      for k in ks]
-    for name, top, net in (("sense_sink", "boost_sense", "sense"), ("vg_sink", "VG", "vg_sink"))
+    for name, top, net in (("sense_sink", "boost_sense", "sense"),)
     for ks in ((1, 2, 3), (4, 5, 6))
-]
+] + [[("xn_vg_sink1", "xn_sense_sink", "VG", "NBIAS", "vg_sink1"),
+       ("xn_vg_sink2", "xn_sense_sink", "vg_sink1", "NBIAS", "VSS")]]
 PMOS = [
     [("xinv_en_p", "xp_inv", "enb", "EN", "VIN"),
      ("xinv_eni_p", "xp_inv", "eni", "enb", "VIN"),
@@ -61,7 +62,7 @@ PMOS = [
 
 PORTS = ["VIN", "VSS", "EN", "MODE", "VREF", "FB", "VG", "NBIAS", "TAIL"]
 COLUMNS = ["TAIL", "leg", "NBIAS", "FB", "VREF", "mirror", "VG", "boost_sense", "boost_gate",
-           "sense1", "sense2", "sense3", "sense4", "sense5", "vg_sink1", "vg_sink2", "vg_sink3", "vg_sink4", "vg_sink5",
+           "sense1", "sense2", "sense3", "sense4", "sense5", "vg_sink1",
            "boost_ref", "boost_limit", "boost_en", "eni", "enb", "EN", "leg_enable", "modei", "modeb", "MODE"]
 SUPPLIES = ("VSS", "VIN")
 TAP = 0.41

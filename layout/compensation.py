@@ -18,14 +18,16 @@ NMOS = (
      ("xinv_mi_n", "nfet_01v8", 0.42, 0.15, "modei", "modeb", "VSS"),
      ("xn_rz_on", "nfet_01v8", 1, 0.15, "rz_switched", "modeb", "rz_gate"),
      ("xn_plate_start", "nfet_01v8", 1, 0.15, "x_switched", "late_b", "VOUT"),
+     ("xn_follow_switch", "nfet_01v8", 4, 0.15, "follow_eco", "modeb", "VSS"),
      ("xn_late_inv", "nfet_01v8", 0.42, 2, "late", "late_b", "VSS"),
      ("xn_start", "nfet_01v8", 0.42, 8, "late_b", "NBIAS", "VSS"),
      ("xn_start_cap", "nfet_01v8", 5, 5, "VSS", "late_b", "VSS"),
      ("xn_start_cap", "nfet_01v8", 5, 5, "VSS", "late_b", "VSS")],
     # the fold mirror's fingers interleaved: sink, fold and the tail copy
-    [(name, "nfet_01v8", w, 1, drain, "rep_fold", "VSS") for name, w, drain in
-     [("xn_sink", 4, "rz_gate"), ("xn_fold", 4, "rep_fold"), ("xn_follow", 3, "TAIL")] * 3
-     + [("xn_sink", 4, "rz_gate"), ("xn_fold", 4, "rep_fold")]]
+    [(name, "nfet_01v8", w, 1, drain, "rep_fold", source) for name, w, drain, source in
+     [("xn_follow_eco", 3, "TAIL", "follow_eco"), ("xn_sink", 4, "rz_gate", "VSS"), ("xn_follow_eco", 3, "TAIL", "follow_eco"),
+      ("xn_fold", 4, "rep_fold", "VSS"), ("xn_follow", 3, "TAIL", "VSS")] * 3
+     + [("xn_sink", 4, "rz_gate", "VSS"), ("xn_fold", 4, "rep_fold", "VSS")]]
     + [("xn_floor", "nfet_01v8", 3.2, 1, "rz_gate", "NBIAS", "VSS")],
 )
 PMOS = (
@@ -43,7 +45,7 @@ PMOS = (
 
 PORTS = ["VIN", "VSS", "EN", "MODE", "VREF", "VOUT", "VG", "NBIAS", "TAIL"]
 COLUMNS = ["x", "x_switched", "VG", "VOUT", "rz_gate", "rz_switched", "rep_drain", "rep_fold",
-           "modei", "modeb", "MODE", "VREF", "NBIAS", "TAIL", "EN", "late_b", "late"]
+           "modei", "modeb", "MODE", "VREF", "NBIAS", "TAIL", "EN", "late_b", "late", "follow_eco"]
 SUPPLIES = ("VSS", "VIN")
 TAP = 0.41
 MARGIN = TAP + 0.7

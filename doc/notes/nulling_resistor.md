@@ -67,3 +67,23 @@ with 62.2 degrees (sign-off run, core extracted). The margin shrinks as VIN fall
 at 1.50 V the replica is below its saturation voltage, yet its current falls only 5% and Rz
 rises 4% (operating-point deck of `make sizing` at ss_cold with VIN stepped down,
 schematic), so the tracking degrades softly, and only below the input range.
+
+## Gate switch, replica and diode after the load-following tail
+
+The sections above describe the design before the amplifier tail followed the load. Three
+things have changed since, each for a fault that they describe.
+
+The eco resistor's gate switch is now standard-threshold on both sides. Its lvt pmos at
+VSG 0 leaked up to 0.5 uA into rz_gate at 125 C, so leakage set Rz at full mode's least
+load, and over mismatch it lifted the gate 110 mV above VOUT and left 29.9 degrees. The
+gate passes no DC current, so a weak switch will do. At ff_hot, full, 50 uA the tracking
+diode's VSG is now +40 mV, against -31 mV before (loop bench, schematic).
+
+The replica is one of the pass device's own 5/0.25 um fingers, 1/160 of it, in place of
+the 0.8 um finger that carried 1.3 to 3.5 times its share. Its current is folded 1:1 into
+the tracking diode, which is four 1/0.35 fingers, so one finger's mismatch no longer sets
+Rz, and the floor is four times larger (3.2/1) to keep the same current per finger. At
+ss, -40 C, 1.62 V, 5 mA the replica carries 29 uA.
+
+The replica's cascode is 24 um, where 8 um left the replica 45 mV above its saturation
+voltage at ss, -40 C, 5 mA (operating point of the schematic).

@@ -19,7 +19,8 @@ the pass device's gate.
 |---|---|---|
 | 1 | first design: Cc and Rz sized for 200 pF | 3.3 nF: 24.0 deg eco, 30.5 deg full at ff_hot (sign-off run of the first landing) |
 | 2 | eco part floating in full mode, 11 pF feed-forward capacitor, Rz as 45 um | 0.3 nF: 47.1 deg full at ss, 125 C; 0.5 nF: 42.3 deg; 1 nF not run |
-| 3 | Rz as 28 fingers of 1 um with a 0.1 uA floor, eco plate held at VOUT (the drawn design) | 0.3 nF: 48.2 deg full at ff, 125 C, 1.62 V (crossings record); 0.5 nF: 43.7 deg; 1 nF: 38.0 deg; 3.3 nF: 29.5 deg full and 30.8 deg eco |
+| 3 | Rz as 28 fingers of 1 um with a 0.1 uA floor, eco plate held at VOUT | 0.3 nF: 48.2 deg full at ff, 125 C, 1.62 V (crossings record); 0.5 nF: 43.7 deg; 1 nF: 38.0 deg; 3.3 nF: 29.5 deg full and 30.8 deg eco |
+| 4 | amplifier tail that follows the load through the replica (note on the load-following tail; the drawn design) | 3.3 nF: at least 45 deg at every sign-off corner, over 30 mismatch samples and at the crossings (sign-off run, extracted core; crossings record, schematic) |
 
 Rz widths from 25 to 60 um and Miller capacitors of 7 to 9 plates moved the margin
 between the -40 C and 125 C corners but not past 45 degrees at 0.5 nF everywhere
@@ -27,9 +28,8 @@ between the -40 C and 125 C corners but not past 45 degrees at 0.5 nF everywhere
 
 ## Result
 
-The datasheet states 0.3 nF, at which every corner and crossing holds at least 45
-degrees, and the project's rows pm_eco_rail_0n3, pm_full_rail_0n3,
-startup_eco_rail_0n3, startup_full_rail_0n3 and undershoot_rail_0n3 keep that value.
-1 nF would need the full-mode crossover to fall with the load, for example a tail that
-follows the replica's current, which is a change of architecture not made here. The
-3.3 nF rows stay on signoff/pending with their figures.
+The fourth attempt is the change of architecture that the third one named: a tail that
+follows the replica's current, so that the crossover falls with the output pole. Both
+modes now hold 45 degrees from 0 to 3.3 nF beside VOUT, and the datasheet states that
+range with the rule for sizing rail capacitance against a clocked load. 4.7 nF, the
+project's aim beyond it, is printed as stretch rows pm_eco_rail_4n7 and pm_full_rail_4n7.
