@@ -57,9 +57,10 @@ signoff:
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
+# every bench runs and the record is written with its misses marked; a miss still fails the target
 crossings:
-	for bench in $(SHORT_BENCHES); do signoff sim $(CROSSINGS) $$bench > build/crossings_$$bench.log 2>&1 || exit 1; done
-	$(PYTHON) crossings/report.py doc/crossings.md Crossings $(SHORT_BENCHES)
+	status=0; for bench in $(SHORT_BENCHES); do signoff sim $(CROSSINGS) $$bench > build/crossings_$$bench.log 2>&1 || status=1; done; \
+	$(PYTHON) crossings/report.py doc/crossings.md Crossings $(SHORT_BENCHES) && exit $$status
 
 # long records on the behavioural model, outside CI: about 15 min on 3 cores
 records: logic layout model

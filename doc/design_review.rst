@@ -10,7 +10,12 @@ and held at VOUT, the slowed mode leg, the larger feed-forward capacitor, the bo
 gated by VREF, the nulling resistor in fingers with a floor current) was reviewed again
 by a pass that had only the specification and the changed plan, worked its cases by
 hand and with single-device runs of the kit, and ran no project circuit (rows 18 to 23).
-The table keeps each finding, the fix taken and the run that covers it now.
+A review of the landed design with the core drawn ran the project's decks, and short
+decks of its own, on the extracted core; its measurements are rows 24 to 28. The change
+that answers them (an amplifier tail that follows the load, a start window for the eco
+plate) has not had a fresh review of the changed plan, which is row 29 and stands on
+signoff/pending. The table keeps each finding, the fix taken and the run that covers it
+now.
 "Sign-off run" means ``signoff run signoff/weyreg.toml`` at tt, ss_cold and ff_hot with
 the core extracted; figures are in the spec table of that run. "Crossings" means
 ``make crossings`` on the schematic, recorded in the Crossings record.
@@ -120,7 +125,7 @@ the core extracted; figures are in the spec table of that run. "Crossings" means
        run, core extracted). Not fixed. The datasheet states at most 0.3 nF beside
        VOUT (row 13).
      - loop bench with cload = 3.3n, rows pm_eco_rail_3n3 and pm_full_rail_3n3 of the
-       project's own configuration, listed in signoff/pending.
+       project's own configuration. Fixed later by the load-following tail (row 24).
    * - 11
      - At sf, -40 C, 1.62 V, full mode, 50 uA, PSRR at DC is 46.9 dB; at fs, 125 C,
        1.98 V the full-mode margin is 48.3 degrees; at ss, -40 C with the passives low
@@ -156,8 +161,8 @@ the core extracted; figures are in the spec table of that run. "Crossings" means
      - rows pm_eco_rail_0n3, pm_full_rail_0n3, startup_eco_rail_0n3,
        startup_full_rail_0n3 and undershoot_rail_0n3 of the sign-off run (margin at
        least 51.5 degrees); loop bench in the crossings with ``--at cload=0.3n`` (at
-       least 48.2 degrees). Listed: 0.5 and 1 nF reach 43.7 and 38.0 degrees
-       (crossings).
+       least 48.2 degrees). 0.5 and 1 nF reached 43.7 and 38.0 degrees (crossings);
+       fixed later for 0 to 3.3 nF by the load-following tail (row 24).
    * - 14
      - With EN high and VREF at VSS the rail sits at 0.46 to 0.88 V: the slew boost
        pulls VG down once both inputs are off.
@@ -255,3 +260,69 @@ the core extracted; figures are in the spec table of that run. "Crossings" means
      - The datasheet states both modes.
      - psrr_dc_eco of the sign-off run: at least 62.6 dB (ff_hot). Stated.
 
+   * - 24
+     - Logic draws its charge at the clock edge: 3.6 mA as 2 ns triangles at 50 MHz,
+       full, tt, dips VOUT 21.6 % with the IP's 200 pF and 6.7 % with 0.3 nF; with 3.3 nF
+       it holds 0.92 %, but the loop then had 29.8 degrees (full) and 30.8 degrees (eco)
+       at ff_hot. The job bench drew its 4 mA as DC.
+     - blocks the first use case at full current
+     - The amplifier tail follows the load through a replica that is one pass finger, so
+       the crossover falls with the output pole (note on the load-following tail). The job
+       bench draws its load as per-cycle charge at the clock edges beside I/(f x 30 mV) of
+       rail capacitance, and the datasheet states 0 to 3.3 nF with that rule.
+     - rows pm_eco_rail_3n3, pm_full_rail_3n3, startup_eco_rail_3n3,
+       startup_full_rail_3n3 and undershoot_rail_3n3, function_full and function_eco on
+       the clocked job bench; figures in the datasheet's table. Fixed.
+   * - 25
+     - Ten mismatch samples of the loop bench, full, ff_hot: 29.9 to 61.8 degrees. In the
+       worst sample Rz's gate sits 110 mV above VOUT at 50 uA, lifted by the leakage of the
+       eco resistor's lvt gate switch at VSG 0; the tracking diode and replica are single
+       small devices.
+     - blocks stability in production
+     - Standard-threshold gate switch; a four-finger tracking diode and a replica of a
+       whole pass finger. The load-following tail brought a fault of its own over
+       mismatch (the loop's gain at DC could change sign in eco), mended with a 7 nA sink
+       on VG and a 2 um mirror (note on the load-following tail).
+     - rows pm_eco_mismatch and pm_full_mismatch, 30 samples at tt, ss_cold and ff_hot
+       with 3.3 nF beside VOUT, extracted core. Fixed.
+   * - 26
+     - A full-mode start-up drags the eco plate to -1.14 V (tt) and -1.27 V (ss_cold),
+       so the eco Rz sees 2.9 V across its oxide, and a MODE switch must wait 100 us.
+     - device overstress; costs the toggle
+     - A transmission gate ties the plate to VOUT for about 50 us from EN (note on the
+       start window). A rating bench now checks every transistor over power-up, EN and
+       MODE edges; it found the bias start-up's floating stack (mended) and nanosecond
+       kicks at EN edges (listed, note on device rating).
+     - rating bench, rows device_rating and device_rating_edges; row
+       mode_toggle_after_start (switch 20 us after EN). The plate stays within -0.012 and
+       1.39 V; both rating rows and the early toggle are listed with their figures.
+   * - 27
+     - ff at 1.98 V: the full-mode margin is lower at 60 and 85 C than at 125 C, and no
+       corner runs ff between 27 and 125 C; eco with 0.1 uA beside the divider has
+       40.7 degrees at ff_hot.
+     - costs margin
+     - Crossings ff_60 and ff_85 added to ``make crossings``. Eco holds 45 degrees down
+       to 0.1 uA with nothing beside VOUT, and with 3.3 nF down to about 3 uA (stated in
+       the datasheet).
+     - crossings record (schematic): full mode at ff, 60 and 85 C holds 88.4 degrees
+       with nothing beside VOUT and 49.7 and 49.8 degrees with 3.3 nF; loop bench at 0.1
+       to 10 uA, eco, 0 and 3.3 nF, 30 samples (extracted core, outside CI): 84.4 degrees
+       or more at 0 nF, 34.7 to 43.0 degrees at 0.1 uA with 3.3 nF. Stated.
+   * - 28
+     - bias_startup is timed from the end of a 1 ms ramp and reads 0 us; the job bench's
+       100 kHz tone covers a third of its period; the toggle bench never switches soon
+       after a load drop; the full-mode tail sits 13 mV above saturation at ss_cold.
+     - benches that cannot fail as meant
+     - The power-up bench also times from VIN crossing 1.62 V, with rows for a 10 us
+       ramp; the job record holds the tone's crest and trough, and its measurement fails
+       if either falls at an end; the toggle bench's last switch comes 2 us after a 5 mA
+       to 0.3 mA drop; the tail is now 0.1 to 20 uA and its devices are rechecked.
+     - rows bias_startup_fast_eco, bias_startup_fast_full and mode_toggle_after_drop;
+       tests in tests/test_post.py for the tone and the drop. The toggle after a drop is
+       listed with its figure.
+   * - 29
+     - The changed plan (load-following tail, start window, VG sink) has had no fresh
+       review from the specification and the plan alone.
+     - the plan's review is owed
+     - None in this change: no reviewer was available to this session.
+     - listed on signoff/pending (design_review_changed_plan).

@@ -47,17 +47,20 @@ def psrr():
 
 
 def margin():
-    figure, axis = plt.subplots(figsize=(6, 3.6))
-    for mode, folder, low, high in MODES:
-        for corner, style in zip(CORNERS, ("-", "--", ":")):
-            results = [margins(plot.scale, loop_gain(plot["v(top)"], plot["v(vout)"]))
-                       for plot in plots("loop", f"{corner}_{folder}")]
-            axis.semilogx(loads(low, high) * 1e3, [result.pm_deg for result in results], style, marker="o",
-                          markersize=3, color="C0" if mode == "eco" else "C1", label=f"{mode}, {corner}")
-    axis.axhline(45, color="k", linewidth=0.8)
-    axis.set(xlabel="load (mA)", ylabel="phase margin (deg)", title="phase margin against load, extracted core")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=7, ncol=2)
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
+    for axis, (beside, prefix) in zip(axes, (("nothing", ""), ("3.3 nF", "cload_3.3n_"))):
+        for mode, folder, low, high in MODES:
+            for corner, style in zip(CORNERS, ("-", "--", ":")):
+                results = [margins(plot.scale, loop_gain(plot["v(top)"], plot["v(vout)"]))
+                           for plot in plots("loop", f"{corner}_{prefix}{folder}")]
+                axis.semilogx(loads(low, high) * 1e3, [result.pm_deg for result in results], style, marker="o",
+                              markersize=3, color="C0" if mode == "eco" else "C1", label=f"{mode}, {corner}")
+        axis.axhline(45, color="k", linewidth=0.8)
+        axis.set(xlabel="load (mA)", title=f"{beside} beside VOUT")
+        axis.grid(True, which="both", alpha=0.3)
+    axes[0].set(ylabel="phase margin (deg)")
+    axes[1].legend(fontsize=7, ncol=2)
+    figure.suptitle("phase margin against load, extracted core", fontsize=9)
     figure.tight_layout()
     figure.savefig(HERE / "margin.png", dpi=90)
 

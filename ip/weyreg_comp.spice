@@ -36,8 +36,8 @@ xp_rz_switched x_switched rz_switched VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 
 
 * hold x_switched at VOUT in full mode, where it sits in eco, so switching to eco shares no charge
 * a start-up in full mode moves VG by a volt and drags the floating plate with it; lvt 0.42/8 puts
-* megaohms in series with the part, which leaves the full-mode loop alone and settles the plate
-* within 100 us of EN at every corner
+* megaohms in series with the part, which leaves the full-mode loop alone; the start window below
+* carries the plate through a start-up
 xp_plate x_switched modeb VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * tie it to VOUT for about 50 us from EN, so that a start-up moves the plate's charge with VOUT and
 * the plate never follows VG below VSS; a transmission gate, since VOUT reaches 1.2 V
@@ -78,8 +78,8 @@ xn_follow TAIL rep_fold VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=1 nf=3 ad=2.61 as=
 * margin with 3.3 nF, and the wider crossover rejects the input's 100 kHz ripple at mid load
 xn_follow_eco TAIL rep_fold follow_eco VSS sky130_fd_pr__nfet_01v8 w=18 l=1 nf=6 ad=5.22 as=5.22 pd=41.16 ps=41.16
 xn_follow_switch follow_eco modeb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* a fifth of a bias unit caps Rz at light load, where the lvt diode runs at a lower inversion
-* level than the pass device at -40 C
+* 0.8 of a bias unit, a fifth for each finger of the tracking diode, caps Rz at light load, where
+* the lvt diode runs at a lower inversion level than the pass device at -40 C
 xn_floor rz_gate NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.93 as=0.93 pd=7.18 ps=7.18
 
 * tracking diode, matched to the nulling resistor and fed from VOUT

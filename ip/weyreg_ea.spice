@@ -78,7 +78,7 @@ xn_boost_inv boost_gate boost_sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 a
 * weak pull-down: 2/0.5 slammed VG and overshot VOUT to 1.4 V at eco start-up
 xn_boost VG boost_gate boost_ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * gate at VREF: with no reference both inputs are off, the diode side looks starved and the
-* pull-down alone would drag VOUT up to 0.5 to 0.9 V; 3 um, so that it only switches
+* pull-down alone would drag VOUT up to 0.5 to 0.9 V; 8 um, so that it only switches
 xn_boost_ref boost_ref VREF boost_limit VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * six bias units cap the pull-down near 3 uA at every corner: the VREF gate alone gave 1.2 uA at
 * ss, -40 C (93 us eco start-up) and overshot VOUT by 110 mV at ff, 125 C once widened

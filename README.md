@@ -2,19 +2,19 @@
 
 weyreg is a capless low-dropout regulator IP for SKY130. It makes a 1.2 V rail for
 on-die logic from a 1.62 to 1.98 V input that is shared with switching digital, and
-it needs no external capacitor. The loop is a Miller-compensated two-stage amplifier
-whose second stage is the PMOS pass device. The nulling resistor in series with the
-Miller capacitor is a triode PMOS whose gate sits one diode drop below VOUT, and that
-diode carries a copy of the pass current taken from a 1/1000 replica of the pass
-device. Rz therefore follows 1/gm of the pass device over the load range, and the
-compensation zero stays near the output pole; at ff, 125 C, eco, 10 uA it moves into the
-right half-plane at 26 times the output pole, where the eco margin is still 68.4 degrees
-(design note on the nulling resistor). MODE selects eco
-(10 uA to 0.5 mA at about 6 uA of quiescent current) or full (50 uA to 5 mA at about
-40 uA) by switching the amplifier's tail current and the Miller capacitor: in full mode
-the eco part of the capacitor stays on VG but its own nulling resistor is off, so it
-carries no signal and switching shares no charge. These figures come from the sign-off
-run below, with the core extracted.
+it needs no external capacitor; the logic beside it may bring 0 to 3.3 nF of its own. The
+loop is a Miller-compensated two-stage amplifier whose second stage is the PMOS pass
+device. The nulling resistor in series with the Miller capacitor is a triode PMOS whose
+gate sits one diode drop below VOUT, and that diode carries a copy of the pass current
+taken from a replica that is one of the pass device's own 160 fingers. The same copy
+feeds the amplifier's tail, so the loop's crossover falls with the output pole gm/C as the
+load falls, which keeps the margin with nanofarads beside VOUT (design note on the
+load-following tail). MODE selects eco (10 uA to 0.5 mA at about 4.5 uA of quiescent
+current) or full (50 uA to 5 mA at about 5.7 uA, the amplifier's current then growing with
+the load) by switching the fixed part of the tail, the share of the load's copy and the
+Miller capacitor: in full mode the eco part of the capacitor stays on VG but its own
+nulling resistor is off, so it carries no signal and switching shares no charge. These
+figures come from the sign-off run below, with the core extracted.
 
 ```
  VIN ──────────┬─────────────────┬──────────────────────┬──────────
@@ -102,12 +102,12 @@ hold the runs outside CI.
 | `make model` | builds model/weyreg.va with OpenVAF into build/model/weyreg.osdi |
 | `make layout` | draws the core into build/layout/weyreg_core.gds with `layout/core.py` (devices from Magic's generators) |
 | `make test` | builds the logic load, the core's GDS and the model, runs the logic load's reset tests in Icarus and pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make sizing` | gm/ID sweeps of the kit's devices, then each drawn device's size from its rule against the netlist (non-zero exit where they differ), Rz and the compensation zero at each mode's least and greatest load, and the headroom at ss_cold, from operating points of the schematic at tt, ss_cold and ff_hot |
-| `make crossings` | every bench but job at the corners and the crossings of `crossings/weyreg_crossings.toml` on the schematic, outside CI; writes doc/crossings.md |
+| `make sizing` | gm/ID sweeps of the kit's devices, then each drawn device's size from its rule against the netlist (non-zero exit where they differ), Rz and the compensation zero at each mode's least and greatest load, and the headroom at ss_cold, from operating points of the schematic at tt, ss_cold and ff_hot; its rules are still those of the fixed-tail design (signoff/pending) |
+| `make crossings` | every bench but job and model at the corners and the crossings of `crossings/weyreg_crossings.toml` on the schematic, ff at 60 and 85 C included, outside CI; writes doc/crossings.md with its misses marked, and fails if a row misses |
 | `make records` | the model's long records outside CI: fits at every corner, rejection spectra, a duty-cycled eco profile and a full-mode profile that follows the logic load's current; writes doc/model_records.md |
 | `python3 doc/results.py` | the rows of the last `signoff run signoff/weyreg.toml` as minimum, typical and maximum over the corners (`--worst` for the table above) |
 | `python3 doc/plots.py` | the datasheet's curves from the raw files of the last sign-off run |
-| `make mode-toggle` | the MODE toggle bench at the same corners, with the first toggle 20, 50, 100 and 200 us after EN; writes doc/mode_toggle.md |
+| `make mode-toggle` | the MODE toggle bench at the same corners, with the first toggle at 20, 50, 100 and 200 us, EN rising at 5 us; writes doc/mode_toggle.md |
 
 `.ci/run` installs the Python packages and any missing Debian package, then runs
 `make test`.

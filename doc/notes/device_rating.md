@@ -33,6 +33,9 @@ Figures are from `signoff sim signoff/weyreg.toml rating` at tt, ss_cold and ff_
 What remains is the channel charge of the long pull-up, drawn from the bias sense node
 when EN switches its gate in about 100 ps. Smaller, sub-10 ns kicks come from the kit
 buffer's EN and MODE edges coupling through gate overlap onto the enable and mode
-inverters' outputs (0.2 to 0.3 V beyond the rails). Rows device_rating (held) and
-device_rating_edges (any instant, stretch) stay on signoff/pending with the figures of
+inverters' outputs (0.2 to 0.3 V beyond the rails). On the schematic the crossings
+give 358 to 476 mV held, and 2.3 V at sf, -40 C, 1.62 V, where the slew boost's stacked
+nodes between VG and VSS float once EN falls and VG is pulled to VIN (crossings record);
+that case was found after the three attempts and has had none. Rows device_rating (held)
+and device_rating_edges (any instant, stretch) stay on signoff/pending with the figures of
 the sign-off run.

@@ -15,7 +15,11 @@ capacitance only, so no Rz or Cc fixes the whole range (note on capacitance besi
 The tail is a small fixed part plus a copy of the load current. The replica of the pass
 device is one of its own 5/0.25 um fingers, 1/160 of it, so it needs no narrow-width
 correction. Its current is folded by a 16/1 nmos diode and mirrored 9:16 into the tail,
-which gives load/285, and 1:1 into the tracking diode of Rz. The fixed part is a 2/4 device
+which gives load/285, and 1:1 into the tracking diode of Rz. Eco switches in twice that
+copy again (load/95 in all): eco has twice the Miller capacitance, so it keeps its margin
+with 3.3 nF, and the wider crossover is what lets the rail reject the input's 100 kHz
+ripple at mid load (the job bench at 300 uA went from 3.2 % to 1.8 % with it, tt,
+schematic). The fixed part is a 2/4 device
 on the bias, 110 nA at tt in eco, and the mode leg adds one 4/1 unit (0.5 uA) in full.
 In weak inversion both gm of the pair and gm of the pass device scale with their
 currents, so the crossover now falls with the output pole. Sizes came from a sweep with an
@@ -35,9 +39,11 @@ Four side effects had to be dealt with.
    18 to 31 nA into VG at ff, 125 C and made the eco loop's gain negative at DC; it is
    0.5 um long now (0.2 pA). Over mismatch, 4 of 30 samples still turned the eco loop's
    gain at DC negative at 100 to 500 uA (phase of -119 degrees at 1 Hz, loop bench at tt,
-   schematic). A fixed sink of about 2.3 nA on VG (six 0.42/8 in series on the bias) makes
-   that conductance positive in every sample, with 63 dB or more of loop gain at DC. Twice
-   that current put 1 % of offset on VOUT at eco's least load.
+   schematic). A fixed sink on VG (0.42/8 devices in series on the bias) and a 2 um long
+   mirror make that conductance positive. With 2.3 nA and the 1 um mirror all 30 samples
+   held at tt; with the eco copy added, 3.5 nA still lost 3 of 30 at ss, -40 C and 7 nA
+   1 of 30. With 7 nA and the 2 um mirror every sample holds at tt, ss_cold and ff_hot,
+   with 54.8 dB or more of loop gain at DC (loop bench with 30 samples, schematic).
 3. The slew boost compared the mirror's diode current with a fixed sink. With the 110 nA
    tail that sink sat at the diode's share at tt, -40 C over mismatch and held the boost
    half on (VOUT 2.3 % high). The sink is now six 0.42/8 in series, about 2.3 nA, so the

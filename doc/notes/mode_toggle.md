@@ -34,3 +34,10 @@ above about 50 kHz and the kick no longer unbalances the pair. The worst excursi
 then found that a start-up in full mode leaves the floating plate far from VOUT; a long
 lvt pmos now holds it at VOUT through megaohms in full mode, and a switch to eco must wait
 100 us after such a start-up (MODE toggle record).
+
+The 100 us wait is gone: a transmission gate now ties the plate to VOUT for about 50 us
+after EN (note on the start window), so a switch during that time shares no charge. A
+switch 20 us after EN still moves VOUT when the start-up itself has not settled (row
+mode_toggle_after_start, on signoff/pending). With the tail that follows the load the
+MODE leg carries 0.5 uA, and the toggles of row mode_toggle move VOUT by 2.1 mV or less
+(sign-off run, extracted core).

@@ -14,3 +14,11 @@ tt, ss_cold and ff_hot: the pull-up draws at most 0.933 of the bias current, at 
 so the two units outweigh it 2.14 times there (copy row of `make sizing`, which prints the
 share as 0.93, from the operating points of the schematic at each mode's least and
 greatest load).
+
+## One device again
+
+The three devices in series left two nodes floating while EN was low, and EN's edges
+kicked them to -6.7 and +2.6 V (rating bench, extracted core; note on device rating). The
+pull-up is one 0.42 x 20 um device again. No run log of the sign-off run or of the
+crossings shows a fatal parameter check or a Pclm warning for it, at ss_cold among the
+others.

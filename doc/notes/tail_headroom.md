@@ -21,3 +21,13 @@ and 13 mV of margin for the leg, both flagged under its 100 mV. A 100 mV tail wo
 effect, from the ss_cold gm/ID table of nfet_01v8_lvt that `make sizing` sweeps, worked
 outside the sizing script) and the FB node's capacitance with it, so the shortfall stays
 listed. Every row is met at that corner.
+
+## With the tail that follows the load
+
+The tail now carries 0.1 to 20 uA in place of 2 and 40 uA, so the pair needs less VGS and
+the tail node sits at 76 mV at ss, -40 C, 1.62 V, full mode, 5 mA. The fixed devices there
+have 32 mV (2/4) and 37 mV (the mode leg) above their saturation voltages, and the copy of
+the replica current is 21 mV into triode, where it delivers 12.5 uA, 73 % of its 17.2 uA
+share (operating point of the psrr bench's circuit, schematic). The shortfall against the
+plan's 100 mV stays listed. It costs PSRR at 100 kHz at that corner, and every row is met
+there.
