@@ -42,57 +42,73 @@ subcircuit in `ip/`. The datasheet is `doc/datasheet.md`.
 The table gives the worst figure of each row over the corners tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), printed by `python3 doc/results.py --worst`
 from the values of `signoff run signoff/weyreg.toml` in the clean-clone run of `.ci/run`
-on this commit (2026-12-25, 19:26 to 19:44 UTC: 18 min 20 s on 8 cores for the whole of
-CI; the longest bench run is job at ss_cold, full, 372 s). Source "extracted core" means
+on commit 52ad14e (2026-12-26, 00:08 to 00:30 UTC: 21 min 11 s on 8 cores for the whole
+of CI; the longest bench run is job at ss_cold, eco, 672 s). Source "extracted core" means
 transistors with the core (bias, amplifier, compensation network) simulated from its
 extracted netlist and the pass device, divider and output capacitor on the schematic;
 "model" means the behavioural model with its parameters fitted from block simulations at
-the same corner. The rows after model_psrr_100k are the project's own. The verdict of
-that run is SIGNOFF OPEN, with every open item on `signoff/pending`; `signoff run
-signoff/weyreg_core.toml` (drawn core: zero DRC errors in both decks, LVS match, gain
-rows, layout fault caught) ends SIGNOFF PASS. The datasheet gives the minimum, typical
-and maximum of each row; the Crossings, MODE toggle and Model records documents in doc/
-hold the runs outside CI.
+the same corner. The rows after model_psrr_100k are the project's own; stretch rows gate
+nothing. The verdict of that run is SIGNOFF OPEN: the rows that miss
+(mode_toggle_after_start, mode_toggle_after_drop and device_rating) are on
+`signoff/pending` with their figures, and all four planted faults are caught. `signoff run
+signoff/weyreg_core.toml` (drawn core: zero DRC errors in both decks, LVS match, gain rows,
+layout fault caught) ends SIGNOFF PASS. The datasheet gives the minimum, typical and
+maximum of each row; the Crossings and MODE toggle records in doc/ hold the runs outside
+CI on the schematic, and the model records document describes the design before the tail
+followed the load.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| psrr_dc_eco | at least 50 dB | 62.6 dB | ff_hot | extracted core | met |
-| psrr_dc_full | at least 50 dB | 57.3 dB | ss_cold | extracted core | met |
-| psrr_100k | at least 20 dB | 26.4 dB | ss_cold | extracted core | met |
-| psrr_1m | at least 10 dB | 8.49 dB | ss_cold | extracted core | missed (stretch) |
-| pm_eco | at least 45 deg | 68.4 deg | ff_hot | extracted core | met |
-| pm_full | at least 45 deg | 61.1 deg | ff_hot | extracted core | met |
-| startup_eco | at most 100 us | 43.2 us | ss_cold | extracted core | met |
-| startup_full | at most 100 us | 12.8 us | ss_cold | extracted core | met |
-| bias_startup | at most 100 us | 0 us | tt | extracted core | met |
-| vout_accuracy_eco | at most 2.5 % | 0.377 % | tt | extracted core | met |
-| vout_accuracy_full | at most 2.5 % | 0.583 % | ff_hot | extracted core | met |
-| vout_mismatch_eco | at most 2.5 % | 0.805 % | tt | extracted core | met |
-| vout_mismatch_full | at most 2.5 % | 0.952 % | tt | extracted core | met |
-| function_typical | at most 2.5 % | 0.933 % | tt | extracted core | met |
-| function_eco | at most 2.5 % | 1.18 % | ff_hot | extracted core | met |
-| function_full | at most 2.5 % | 1.03 % | ss_cold | extracted core | met |
+| psrr_dc_eco | at least 50 dB | 63.5 dB | ff_hot | extracted core | met |
+| psrr_dc_full | at least 50 dB | 60.1 dB | ss_cold | extracted core | met |
+| psrr_100k | at least 20 dB | 22.4 dB | ss_cold | extracted core | met |
+| psrr_1m | at least 10 dB | 5.18 dB | ss_cold | extracted core | missed (stretch) |
+| pm_eco | at least 45 deg | 91.3 deg | ff_hot | extracted core | met |
+| pm_full | at least 45 deg | 88.1 deg | ff_hot | extracted core | met |
+| startup_eco | at most 100 us | 30.4 us | ss_cold | extracted core | met |
+| startup_full | at most 100 us | 36.7 us | ss_cold | extracted core | met |
+| bias_startup | at most 100 us | 2.59 us | ff_hot | extracted core | met |
+| vout_accuracy_eco | at most 2.5 % | 0.821 % | ff_hot | extracted core | met |
+| vout_accuracy_full | at most 2.5 % | 0.443 % | ff_hot | extracted core | met |
+| vout_mismatch_eco | at most 2.5 % | 0.898 % | tt | extracted core | met |
+| vout_mismatch_full | at most 2.5 % | 0.58 % | tt | extracted core | met |
+| function_typical | at most 2.5 % | 1.69 % | tt | extracted core | met |
+| function_eco | at most 2.5 % | 1.84 % | ss_cold | extracted core | met |
+| function_full | at most 2.5 % | 1.75 % | ss_cold | extracted core | met |
 | function_logic_eco | at most 0  | 0  | tt | extracted core | met |
 | function_logic_full | at most 0  | 0  | tt | extracted core | met |
-| undershoot | at most 150 mV | 19.8 mV | ff_hot | extracted core | met |
-| dropout | at most 300 mV | 190 mV | ss_cold | extracted core | met |
-| iq_eco | at most 24 uA | 5.72 uA | tt | extracted core | met |
-| iq_full | at most 120 uA | 38.1 uA | tt | extracted core | met |
-| iq_eco_stretch | at most 12 uA | 5.72 uA | tt | extracted core | met (stretch) |
-| model_psrr_100k | at most 3 dB | 0.412 dB | ff_hot | model against the extracted core | met |
-| pm_eco_rail_3n3 | at least 45 deg | 30.8 deg | ff_hot | extracted core | missed |
-| pm_full_rail_3n3 | at least 45 deg | 29.8 deg | ff_hot | extracted core | missed |
-| mode_toggle | at most 30 mV | 20.5 mV | ff_hot | extracted core | met |
-| vout_no_reference_eco | at most 100 mV | 2.87 mV | ff_hot | extracted core | met |
-| vout_no_reference_full | at most 100 mV | 18.5 mV | ff_hot | extracted core | met |
-| pm_eco_rail_0n3 | at least 45 deg | 54.3 deg | ff_hot | extracted core | met |
-| pm_full_rail_0n3 | at least 45 deg | 51.5 deg | tt | extracted core | met |
-| startup_eco_rail_0n3 | at most 100 us | 43.2 us | ss_cold | extracted core | met |
-| startup_full_rail_0n3 | at most 100 us | 12.8 us | ss_cold | extracted core | met |
-| undershoot_rail_0n3 | at most 150 mV | 23.2 mV | ff_hot | extracted core | met |
-| undershoot_eco | at most 150 mV | 186 mV | ff_hot | extracted core | missed (stretch) |
-| overshoot_eco | at most 150 mV | 159 mV | ff_hot | extracted core | missed (stretch) |
-| psrr_100k_model | at least 20 dB | 26.1 dB | ss_cold | model | met |
+| undershoot | at most 150 mV | 72.3 mV | ff_hot | extracted core | met |
+| dropout | at most 300 mV | 200 mV | ss_cold | extracted core | met |
+| iq_eco | at most 24 uA | 4.53 uA | tt | extracted core | met |
+| iq_full | at most 120 uA | 5.66 uA | tt | extracted core | met |
+| iq_eco_stretch | at most 12 uA | 4.53 uA | tt | extracted core | met (stretch) |
+| model_psrr_100k | at most 3 dB | 0.293 dB | ff_hot | model against the extracted core | met |
+| pm_eco_rail_3n3 | at least 45 deg | 52.2 deg | ff_hot | extracted core | met |
+| pm_full_rail_3n3 | at least 45 deg | 48 deg | ff_hot | extracted core | met |
+| mode_toggle | at most 30 mV | 2.08 mV | tt | extracted core | met |
+| vout_no_reference_eco | at most 100 mV | 4.16 mV | ff_hot | extracted core | met |
+| vout_no_reference_full | at most 100 mV | 6.18 mV | ff_hot | extracted core | met |
+| pm_eco_rail_0n3 | at least 45 deg | 84.8 deg | ff_hot | extracted core | met |
+| pm_full_rail_0n3 | at least 45 deg | 81.9 deg | ff_hot | extracted core | met |
+| startup_eco_rail_0n3 | at most 100 us | 32.8 us | ss_cold | extracted core | met |
+| startup_full_rail_0n3 | at most 100 us | 36.3 us | ss_cold | extracted core | met |
+| undershoot_rail_0n3 | at most 150 mV | 78.4 mV | ff_hot | extracted core | met |
+| undershoot_eco | at most 150 mV | 200 mV | ff_hot | extracted core | missed (stretch) |
+| overshoot_eco | at most 150 mV | 191 mV | ff_hot | extracted core | missed (stretch) |
+| psrr_100k_model | at least 20 dB | 22.2 dB | ss_cold | model | met |
+| pm_eco_mismatch | at least 45 deg | 49.2 deg | ff_hot | extracted core | met |
+| pm_full_mismatch | at least 45 deg | 45.5 deg | ff_hot | extracted core | met |
+| startup_eco_rail_3n3 | at most 100 us | 43.8 us | ff_hot | extracted core | met |
+| startup_full_rail_3n3 | at most 100 us | 34 us | ss_cold | extracted core | met |
+| undershoot_rail_3n3 | at most 150 mV | 90.1 mV | ff_hot | extracted core | met |
+| pm_eco_rail_4n7 | at least 45 deg | 46.4 deg | ff_hot | extracted core | met (stretch) |
+| pm_full_rail_4n7 | at least 45 deg | 41.6 deg | ff_hot | extracted core | missed (stretch) |
+| mode_toggle_after_start | at most 30 mV | 359 mV | ss_cold | extracted core | missed |
+| mode_toggle_after_drop | at most 30 mV | 52.7 mV | ff_hot | extracted core | missed |
+| bias_startup_fast_eco | at most 100 us | 43.8 us | ff_hot | extracted core | met |
+| bias_startup_fast_full | at most 100 us | 39.1 us | ss_cold | extracted core | met |
+| device_rating | at most 100 mV | 332 mV | ss_cold | extracted core | missed |
+| device_rating_edges | at most 100 mV | 423 mV | ss_cold | extracted core | missed (stretch) |
 
 ## Use
 

@@ -87,8 +87,8 @@ passives high) and ff_hot (1.98 V, 125 C, passives low); Typ is tt, and where a 
 sweeps load, line, temperature or mismatch at a corner, each column holds the worst of
 that sweep. Rows at one corner are those that the specification states at the typical
 corner. The table is printed by `python3 doc/results.py` from the values of the sign-off
-run `signoff run signoff/weyreg.toml` on this commit (2026-12-25, 23:19 to 23:39 UTC, the
-run before the clean-clone run of `.ci/run`, whose figures the README's table gives).
+run `signoff run signoff/weyreg.toml` in the clean-clone run of `.ci/run` on commit
+52ad14e (2026-12-26, 00:08 to 00:30 UTC).
 Source "extracted core" means transistors with the
 core simulated from its extracted netlist with wiring capacitance and the pass device,
 divider and output capacitor on the schematic; "model" means the behavioural model with
