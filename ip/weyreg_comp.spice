@@ -77,6 +77,8 @@ xn_follow TAIL rep_fold VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=1 nf=3 ad=2.61 as=
 * eco adds twice that again, load/95 in all: eco has twice the Miller capacitance, so it keeps its
 * margin with 3.3 nF, and the wider crossover rejects the input's 100 kHz ripple at mid load
 xn_follow_eco TAIL rep_fold follow_eco VSS sky130_fd_pr__nfet_01v8 w=18 l=1 nf=6 ad=5.22 as=5.22 pd=41.16 ps=41.16
+* its switch, on in eco with modeb high: 0.5 mV across it at 3 uA (eco, 0.5 mA, ss, -40 C), where
+* the copy itself has 108 mV against its 47 mV saturation voltage
 xn_follow_switch follow_eco modeb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 0.8 of a bias unit, a fifth for each finger of the tracking diode, caps Rz at light load, where
 * the lvt diode runs at a lower inversion level than the pass device at -40 C

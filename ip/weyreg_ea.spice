@@ -36,7 +36,7 @@ xn_tail TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 * the switch sits under the leg and turns on over about a microsecond: a fast tail step
 * couples through the pair's gates onto FB and VREF unequally and kicks VG
 xn_leg TAIL NBIAS leg VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* wide switch, so the leg keeps its saturation at ss, -40 C
+* wide switch: 20 uV across it at the leg's 0.3 uA at ss, -40 C, 5 mA, where the tail node has 76 mV
 xn_leg_switch leg leg_enable VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * slow leg enable: long inverter into a gate capacitor

@@ -180,7 +180,8 @@ the Miller charge while the mirror's diode side is starved (rows startup_full an
 startup_eco). In eco the regulator draws 4.5 uA at the least load, divider included, and
 in full 5.7 uA; the amplifier's current then grows with the load, by load/95 in eco and
 load/285 in full. The loop holds at least 88.1 degrees of phase margin with nothing
-beside VOUT, and at least 48.0 degrees (full) and 52.2 degrees (eco) with 3.3 nF. The rail
+beside VOUT, and at least 48.0 degrees (full) and 52.2 degrees (eco) with 3.3 nF (rows
+pm_full, pm_eco, pm_full_rail_3n3 and pm_eco_rail_3n3 of the sign-off run, extracted core). The rail
 rejects 22.4 dB or more of input ripple at 100 kHz in full at 5 mA; eco gives about
 3 dB at 100 kHz at 100 uA (model bench of the sign-off run, transistors).
 

@@ -51,7 +51,8 @@ Four side effects had to be dealt with.
    by six bias units in series: on the VREF-gated device alone it drew 1.2 uA at ss,
    -40 C (93 us eco start-up) and, widened, overshot VOUT by 110 mV at ff, 125 C.
 4. At ss, -40 C, 5 mA the tail node sits at 82 mV, and a 4/1 fold with a 2.5/1 copy put the
-   copy in triode at 56 % of its share; PSRR at 100 kHz fell to 21.1 dB. The fold is
+   copy in triode at 56 % of its share; PSRR at 100 kHz fell to 21.1 dB (signoff sim of the psrr
+   bench at ss_cold, core extracted, before the widening). The fold is
    16/1 in 4 um fingers and the copy 9/1, and the replica's cascode is 24 um, which also
    gives the replica more room above its saturation voltage.
 
@@ -59,8 +60,9 @@ Four side effects had to be dealt with.
 
 Rows of the sign-off run (extracted core) are in the datasheet's table: pm_eco_rail_3n3
 and pm_full_rail_3n3 are met, and so are pm_eco_mismatch and pm_full_mismatch with 30
-samples at each sign-off corner. Eco quiescent current fell from 5.7 to 4.3 uA and full
-from 38.1 to about 5.6 uA, since the full-mode tail is now only 0.6 uA at the least load.
-The bandwidth at light load is the price: the eco loop crosses over at 6 to 20 kHz at
+samples at each sign-off corner. Eco quiescent current fell from 5.7 to 4.53 uA and full
+from 38.1 to 5.66 uA (rows iq_eco and iq_full), since the full-mode tail is now only 0.6 uA
+at the least load. The bandwidth at light load is the price: with nothing beside VOUT the
+eco loop crosses over at 10.7 to 13.5 kHz at
 10 uA, which makes eco start-up and the eco load step slower (notes on the start window
 and on the eco step).

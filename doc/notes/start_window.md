@@ -28,7 +28,7 @@ not couple the boost gate below VSS).
 
 Through the rating bench's sequence x_switched stays between -0.012 and 1.39 V at every
 corner (rating bench at tt, ss_cold and ff_hot, extracted core), against -1.27 V before.
-Full-mode start-up settles in 18 to 26 us at tt and ff_hot and in up to 39 us at ss_cold
-(startup bench, schematic). The rest of the time is the feed-forward capacitor's charge
+Full-mode start-up settles in 16.6 us at ff_hot, 24.4 us at tt and 36.7 us at ss_cold
+(row startup_full of the sign-off run, extracted core). The rest of the time is the feed-forward capacitor's charge
 settling through the divider after the boost releases, with about 3.5 us of time constant.
 A switch to eco 20 us after EN is row mode_toggle_after_start.
