@@ -8,7 +8,7 @@ MODEL := build/model/weyreg.osdi
 .PHONY: all logic logic-test layout model records sizing test pytest signoff crossings mode-toggle clean
 
 CROSSINGS := crossings/weyreg_crossings.toml
-SHORT_BENCHES := psrr loop startup powerup accuracy dropout step iq toggle noref rating
+SHORT_BENCHES := psrr loop startup powerup accuracy dropout step iq toggle toggle_start toggle_drop noref rating
 
 all: logic layout model
 	signoff sim signoff/weyreg.toml job --corner tt

@@ -11,11 +11,17 @@ gated by VREF, the nulling resistor in fingers with a floor current) was reviewe
 by a pass that had only the specification and the changed plan, worked its cases by
 hand and with single-device runs of the kit, and ran no project circuit (rows 18 to 23).
 A review of the landed design with the core drawn ran the project's decks, and short
-decks of its own, on the extracted core; its measurements are rows 24 to 28. The change
-that answers them (an amplifier tail that follows the load, a start window for the eco
-plate) has not had a fresh review of the changed plan, which is row 29 and stands on
-signoff/pending. The table keeps each finding, the fix taken and the run that covers it
-now.
+decks of its own, on the extracted core; its measurements are rows 24 to 28. The changed
+plan that answers them and the eco load step (an amplifier tail that follows the load, a
+start window for the eco plate, a sink on VG, a fast boost in both directions in place
+of the slew boost, and a slow switch on the eco nulling resistor's gate) was reviewed by
+a fresh pass that had only the specification and the changed plan. It worked its cases
+by hand and with few-device runs of the kit, with stated stand-ins (an ideal ramp on VG,
+a fixed bias) where the plan leaves a node to the rest of the loop, and ran no project
+circuit; its findings are rows 29 to 37; rows 38 and 39 come from the sign-off run of
+this change. The plan it read gave both comparators half a bias unit and 2/1 inputs; the
+drawn design has one bias unit on the pull-down's comparator and 4/2 inputs (rows 31 and
+38). The table keeps each finding, the fix taken and the run that covers it now.
 "Sign-off run" means ``signoff run signoff/weyreg.toml`` at tt, ss_cold and ff_hot with
 the core extracted; figures are in the spec table of that run. "Crossings" means
 ``make crossings`` on the schematic, recorded in the Crossings record.
@@ -293,9 +299,10 @@ the core extracted; figures are in the spec table of that run. "Crossings" means
        start window). A rating bench now checks every transistor over power-up, EN and
        MODE edges; it found the bias start-up's floating stack (mended) and nanosecond
        kicks at EN edges (listed, note on device rating).
-     - rating bench, rows device_rating and device_rating_edges; row
-       mode_toggle_after_start (switch 20 us after EN). The plate stays within -0.012 and
-       1.39 V; both rating rows and the early toggle are listed with their figures.
+     - rating bench, rows device_rating and device_rating_edges; rows
+       mode_toggle_after_start and mode_toggle_after_start_settle (switch 20 us after EN,
+       judged as a start-up). The plate stays within -0.012 and 1.39 V; the early toggle
+       is met, and both rating rows are listed with their figures.
    * - 27
      - ff at 1.98 V: the full-mode margin is lower at 60 and 85 C than at 125 C, and no
        corner runs ff between 27 and 125 C; eco with 0.1 uA beside the divider has
@@ -316,13 +323,118 @@ the core extracted; figures are in the spec table of that run. "Crossings" means
      - The power-up bench also times from VIN crossing 1.62 V, with rows for a 10 us
        ramp; the job record holds the tone's crest and trough, and its measurement fails
        if either falls at an end; the toggle bench's last switch comes 2 us after a 5 mA
-       to 0.3 mA drop; the tail is now 0.1 to 20 uA and its devices are rechecked.
+       to 0.3 mA drop, judged against a copy held in full; the eco nulling resistor's gate
+       now turns on over a few microseconds, so the charge that the drop leaves on the eco
+       plate reaches VOUT slowly (note on the MODE toggle); the tail is now 0.1 to 20 uA
+       and its devices are rechecked.
      - rows bias_startup_fast_eco, bias_startup_fast_full and mode_toggle_after_drop;
        tests in tests/test_post.py for the tone and the drop. The toggle after a drop is
-       listed with its figure.
+       met.
    * - 29
-     - The changed plan (load-following tail, start window, VG sink) has had no fresh
-       review from the specification and the plan alone.
-     - the plan's review is owed
-     - None in this change: no reviewer was available to this session.
-     - listed on signoff/pending (design_review_changed_plan).
+     - A reference that arrives after the start window has closed, in full mode: the up
+       comparator holds VG high while VREF is absent, and once VREF comes the pull-down
+       moves VG by a volt while VOUT is near VSS and the long holder is off, so the eco
+       plate reaches -0.50 to -0.57 V and the eco nulling resistor's oxide sees 2.13 to
+       2.48 V against VIN + 0.1 V (review, few-device run with VG ramped at 0.3 V/us).
+     - device overstress with a late reference
+     - None in this change. The rating bench raises VREF with VIN, so no row sees this
+       case; the start window would have to stay open until the start-up is done, not
+       for a fixed time from EN.
+     - not run on the project's benches; listed on signoff/pending (reference_late).
+   * - 30
+     - The always-connected Miller plate X has no holder: at start-up, before the
+       tracking diode lifts Rz's gate off VOUT, X follows VG below VSS (review: -0.79 V at
+       tt and -1.01 V at ss_cold with the window open).
+     - costs margin
+     - None needed so far: X is a MIM bottom plate and the p+ drain of Rz in its n-well at
+       VOUT, so X below VOUT reverse-biases that junction. The closed loop gives the same
+       swing, -0.80 V (tt), -0.99 V (ss_cold) and -0.25 V (ff_hot) (toggle_start deck on
+       the schematic, outside CI), and the rating bench, which reads every terminal pair
+       of every transistor over the same start-up, finds its worst excess elsewhere.
+     - rating bench of the sign-off run, row device_rating (listed, at the bias
+       sense node).
+   * - 31
+     - Mismatch eats the pull-down comparator's dead band at ss, -40 C: its trip point
+       sits 20.8 mV below balance nominally, and over 60 fixed-seed samples (seed 7) the
+       mean less three sigma is 0.3 mV, so a 3-sigma part would hold its 8 uA sink on at
+       rest against a tail of a fraction of a microampere.
+     - stability at 3 sigma
+     - Inputs 4/2 in place of 2/1 (lvt), which also cut the drain-induced shift between
+       the diode and output sides. The same 60-sample run of the comparators as drawn
+       (one bias unit on the pull-down's, skewed inverter threshold): at 2/1 the mean is
+       15.4 mV with sigma 5.9 mV at ss, -40 C; at 4/2, 18.5 mV with 4.3 mV, so 3 sigma
+       keeps 5.5 mV of dead band. The pull-up's keeps 13.1 mV (few-device runs at the
+       tt, ss and ff mismatch corners, outside CI).
+     - mismatch rows pm_eco_mismatch and pm_full_mismatch (30 samples) of the sign-off
+       run; a transient rest run over mismatch was not made. Mended; the 3-sigma margin
+       is stated in the note on the fast boost.
+   * - 32
+     - FB follows VOUT at 0.91 to 0.93 above 1 MHz through the feed-forward capacitor, not
+       at 0.5, so a fast error trips the boost at about 23 to 32 mV on VOUT, not 50 to
+       60 mV (review, few-device run).
+     - cosmetic
+     - The note on the fast boost and the datasheet give the trip on VOUT as about 30 mV
+       for a fast error.
+     - stated.
+   * - 33
+     - The pull-up's 50/1 source, copying a 1/1 diode, gives 1.65 uA at tt and 0.70 uA at
+       ss, -40 C, a quarter of the stated 6 uA: the wide copy and the narrow diode differ
+       in threshold in weak inversion (review, few-device run).
+     - costs margin
+     - Confirmed with the bias block itself: 2.3 uA at tt, 1.1 uA at ss_cold, 4.5 uA at
+       ff_hot into VG at 1 V (operating point, schematic, outside CI). The comments, the
+       sizing rule and the note give these figures; the eco overshoot row holds with them.
+     - row overshoot_eco of the sign-off run. Stated.
+   * - 34
+     - The start window lasts 22.2 us at ff_hot in the review's deck, under the plan's
+       26 us, against a start-up of up to 25 us.
+     - costs margin
+     - In the closed loop the window closes 28.5 us (tt), 41.7 us (ss_cold) and 26.0 us
+       (ff_hot) after EN, when the full-mode start-up has settled in 17.0, 21.5 and 13.5 us
+       (toggle_start deck on the schematic, outside CI; row startup_full).
+     - rows mode_toggle_after_start and mode_toggle_after_start_settle of the sign-off
+       run, which switch 20 us after EN. Margin stated.
+   * - 35
+     - The start window's reset device is not sized: a 0.42/0.15 pmos leaks 20.8 nA at ff,
+       125 C, as much as the window's 21 nA ramp, and the window never closes (review,
+       few-device run).
+     - costs margin
+     - None needed: in the closed loop at ff_hot late_b falls to 45 mV by the end of the
+       record, since the drawn ramp is a bias-unit copy larger than the reset's leakage
+       there (toggle_start deck on the schematic, outside CI).
+     - rating and toggle_start benches of the sign-off run. Not a failure of the design.
+   * - 36
+     - The slow eco Rz switch hands its 3.2 pF gate charge to rz_gate when MODE goes to
+       eco: at 10 uA rz_gate rises from 0.96 to 1.37 V at tt for about 0.4 us, so the
+       fixed Rz goes from 28 kOhm to 1.8 MOhm (review, few-device run with ideal sinks);
+       a linear model says that moment is too short to grow.
+     - costs margin
+     - None in this change. The switches of row mode_toggle run at 0.3 mA, where the
+       review gives 7.0 to 10.4 kOhm.
+     - row mode_toggle of the sign-off run; a switch at 10 uA is not run.
+   * - 37
+     - The pass device's sizing figure is optimistic: at ss, -40 C with 200 mV across and
+       VG at 0.36 V it carries 3.81 mA, not 5 mA (review, single-device run).
+     - cosmetic
+     - The dropout row is what the specification binds, and it holds.
+     - row dropout of the sign-off run. Stated.
+   * - 38
+     - The fast boost drawn: the extracted core undershot the eco step by 139 to 177 mV
+       where the schematic gave 60 to 81 mV. The pull-down comparator's output carried
+       48 fF of wiring, 12 fF of it to its own mirror node, and moved on a quarter of a
+       microampere.
+     - costs the eco step row
+     - Rows of the amplifier drawn against the routing columns, the comparators' output
+       tracks kept off their mirror tracks, one bias unit on the pull-down's comparator
+       and its inverter skewed to trip about 0.6 V below VIN (note on the fast boost).
+     - rows undershoot_eco and overshoot_eco of the sign-off run. Met.
+   * - 39
+     - An eco start-up at 10 uA at ff_hot rings: the pull-down brings VOUT up, the
+       pull-up and pull-down then hand VG back and forth while the eco loop, on a
+       fraction of a microampere, catches up, and VOUT swings up to 88 mV above and 60 mV
+       below 1.2 V for about 40 us (startup bench of the sign-off run, extracted core).
+     - costs margin
+     - None in this change; the start-up rows hold (41.5 us, and 70.8 us with 3.3 nF
+       beside VOUT). No row limits start-up overshoot; the datasheet states it.
+     - rows startup_eco and startup_eco_rail_3n3 of the sign-off run; listed on
+       signoff/pending (eco_startup_ringing).

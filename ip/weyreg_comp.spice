@@ -39,13 +39,14 @@ xp_rz_switched x_switched rz_switched VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 
 * megaohms in series with the part, which leaves the full-mode loop alone; the start window below
 * carries the plate through a start-up
 xp_plate x_switched modeb VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* tie it to VOUT for about 50 us from EN, so that a start-up moves the plate's charge with VOUT and
+* tie it to VOUT for 26 to 42 us from EN, so that a start-up moves the plate's charge with VOUT and
 * the plate never follows VG below VSS; a transmission gate, since VOUT reaches 1.2 V
 xn_plate_start x_switched late_b VOUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_plate_start x_switched late VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start window: late_b sits at VIN while EN is low and falls on a bias-unit copy of about 14 nA
-* into a 0.85 pF gate once EN rises; a long inverter, since late_b moves slowly
+* into a 0.4 pF gate once EN rises, longer than the full-mode start-up; a long inverter, since late_b
+* moves slowly
 xp_start_reset late_b EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_start late_b NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_start_cap VSS late_b VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -55,8 +56,14 @@ xn_late_inv late late_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.
 * Rz gate switch: to the tracking diode in eco, to VIN in full
 * standard threshold on both sides: an lvt pmos at VSG 0 leaked up to 0.5 uA into rz_gate at
 * 125 C and set Rz in place of the replica; the gate passes no DC current, so a weak switch will do
-xp_rz_on rz_switched modei rz_gate VIN sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_rz_on rz_switched modeb rz_gate VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long, into a 3.2 pF gate capacitor, so that the eco Rz turns on over a few microseconds: a switch to
+* eco soon after a load drop, while the eco plate still carries part of VG's move, then hands that
+* charge to VOUT slowly; with a 1/0.15 switch a switch 2 us after a 5 mA to 0.3 mA drop moved VOUT by
+* 45 to 50 mV (toggle_drop bench, schematic); the nmos is 10 um, since at 20 um the ss, -40 C
+* transient stalled, and the pmos 15 um, since the 0.42/20 card is invalid at ss
+xp_rz_on rz_switched modei rz_gate VIN sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_rz_on rz_switched modeb rz_gate VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp_rz_hold VIN rz_switched VIN VIN sky130_fd_pr__pfet_01v8 w=40 l=10 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xp_rz_off rz_switched modeb VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * replica: one finger of the pass device, 1/160 of its current

@@ -57,33 +57,46 @@ xp_vg_off VG eni VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 xn_vg_sink1 VG NBIAS vg_sink1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_vg_sink2 vg_sink1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* slew boost
-* the sense pmos copies 1/8 of the diode current against a sink of about 2.3 nA, six 0.42/8 in
-* series, so the pull-down on VG turns on only once the diode side carries under a third of its
-* share of the 110 nA eco tail; two in series sat at the share itself at tt, -40 C over mismatch
-* and held the boost half on
-xp_sense boost_sense mirror VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn_sense_sink1 boost_sense NBIAS sense1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn_sense_sink2 sense1 NBIAS sense2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn_sense_sink3 sense2 NBIAS sense3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn_sense_sink4 sense3 NBIAS sense4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn_sense_sink5 sense4 NBIAS sense5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn_sense_sink6 sense5 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* hold boost_sense low while EN is low, so the boost starts with EN: the 2.3 nA sink alone took
-* 15 us to pull the node down; 4 um long, since a fast reset coupled the boost gate to -0.57 V
-xn_sense_reset boost_sense enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* long inverter keeps the crossing current small while boost_sense moves slowly
-xp_boost_inv boost_gate boost_sense VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn_boost_inv boost_gate boost_sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* weak pull-down: 2/0.5 slammed VG and overshot VOUT to 1.4 V at eco start-up
-xn_boost VG boost_gate boost_ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* gate at VREF: with no reference both inputs are off, the diode side looks starved and the
-* pull-down alone would drag VOUT up to 0.5 to 0.9 V; 8 um, so that it only switches
-xn_boost_ref boost_ref VREF boost_limit VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* six bias units cap the pull-down near 3 uA at every corner: the VREF gate alone gave 1.2 uA at
-* ss, -40 C (93 us eco start-up) and overshot VOUT by 110 mV at ff, 125 C once widened
-xn_boost_limit boost_limit NBIAS boost_en VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* the pull-down's enable is wide, so it adds no drop in series
-xn_boost_en boost_en eni VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* fast boost
+* two comparators on FB and VREF, each with its sides ratioed 2:1 so that it trips about
+* nVt ln 2 (25 to 30 mV) away from balance and sits firmly off at rest; FB follows VOUT above
+* about 50 kHz through the feed-forward capacitor, so a fast 30 mV error on VOUT trips one side
+* and a fixed current slews VG until FB is back inside the dead band
+* a bias unit for the pull-down's comparator and half one for the pull-up's: the drawn output node
+* carries about 30 fF of wiring, and at half a unit the eco step undershot by 139 to 143 mV
+xn_kick_down_tail kick_down_tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4/2 lvt, the wide side as two: at 2/1 the trip point's spread over 60 mismatch samples reached the
+* balance point at 3 sigma at ss, -40 C (sigma 5.9 mV against a 15.4 mV mean); at 4/2 sigma is
+* 4.3 mV against 18.5 mV; the gates load FB with about 0.4 pF beside the 11 pF feed-forward capacitor
+xn_kick_down_fb1 kick_down_mirror FB kick_down_tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_kick_down_fb2 kick_down_mirror FB kick_down_tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_kick_down_ref kick_down_b VREF kick_down_tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_kick_down_diode kick_down_mirror kick_down_mirror VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_kick_down_out kick_down_b kick_down_mirror VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the inverter puts the switch's gate at VSS at rest: at the comparator's low level of 0.27 V
+* a 0.15 um switch leaked 44 nA into VG at ff, 125 C; strong pmos and weak nmos, so it trips about
+* 0.6 V below VIN and the output node need not fall to mid-rail
+xp_kick_down_inv kick_down kick_down_b VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_kick_down_inv kick_down kick_down_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_kick_up_tail kick_up_tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_kick_up_fb kick_up_mirror FB kick_up_tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_kick_up_ref1 kick_up_b VREF kick_up_tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_kick_up_ref2 kick_up_b VREF kick_up_tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_kick_up_diode kick_up_mirror kick_up_mirror VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_kick_up_out kick_up_b kick_up_mirror VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_kick_up_inv kick_up kick_up_b VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_kick_up_inv kick_up kick_up_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* sixteen bias units, 8.9 uA at tt (6.6 to 12.6 uA over the corners): the eco step of 10 uA to
+* 0.5 mA moves VG by 0.23 V on 23.6 pF
+xn_kick_down VG kick_down kick_sink VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_kick_sink kick_sink NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=16 ad=9.28 as=9.28 pd=72.64 ps=72.64
+* fifty times a 1/1 diode on one 1/1 unit: 2.3 uA at tt, 1.1 uA at ss, -40 C and 4.5 uA at ff,
+* 125 C, since the wide copy sits at a higher threshold in weak inversion than the narrow diode;
+* 0.5 um long, since at 0.15 um it leaked 18 nA into VG at ff, 125 C
+xp_kick_up VG kick_up kick_source VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_kick_source kick_source kick_bias VIN VIN sky130_fd_pr__pfet_01v8 w=50 l=1 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
+xp_kick_bias kick_bias kick_bias VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_kick_bias kick_bias NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends

@@ -3,7 +3,7 @@ import gdstk
 from parts import Columns, LAYERS, by_x, centre, device, drop, extent, hook_up, ladder, middle, port, rect, snap, stub, tie_gate, via, write
 
 # name: kind, total width, length, units (parallel devices or fingers of width / units);
-# xn_in is each half of the quad, xp_mirror each of xp_diode and xp_out, and xp_sense is one of its units
+# xn_in is each half of the quad, xp_mirror each of xp_diode and xp_out
 SIZES = {
     "xn_in": ("nfet_01v8_lvt", 40, 4, 4),
     "xp_mirror": ("pfet_01v8", 24, 2, 8),
@@ -14,14 +14,21 @@ SIZES = {
     "xn_ramp": ("nfet_01v8", 0.42, 8, 1),
     "xn_ramp_cap": ("nfet_01v8", 10, 5, 2),
     "xp_vg_off": ("pfet_01v8", 2, 0.5, 1),
-    "xn_sense_sink": ("nfet_01v8", 0.42, 8, 1),
-    "xp_boost_inv": ("pfet_01v8", 0.42, 2, 1),
-    "xn_boost_inv": ("nfet_01v8", 0.42, 2, 1),
-    "xn_boost": ("nfet_01v8", 0.42, 1, 1),
-    "xn_boost_ref": ("nfet_01v8_lvt", 8, 0.5, 1),
-    "xn_boost_limit": ("nfet_01v8", 24, 1, 4),
-    "xn_sense_reset": ("nfet_01v8", 0.42, 4, 1),
-    "xn_boost_en": ("nfet_01v8", 2, 0.15, 1),
+    "xn_vg_sink": ("nfet_01v8", 0.42, 8, 1),
+    "xn_kick_tail": ("nfet_01v8", 4, 2, 1),
+    "xn_kick_down_tail": ("nfet_01v8", 4, 1, 1),
+    "xn_kick_in": ("nfet_01v8_lvt", 4, 2, 1),
+    "xp_kick_mirror": ("pfet_01v8", 2, 2, 1),
+    "xp_kick_inv": ("pfet_01v8", 0.42, 0.5, 1),
+    "xn_kick_inv": ("nfet_01v8", 0.42, 0.5, 1),
+    "xp_kick_down_inv": ("pfet_01v8", 2, 0.15, 1),
+    "xn_kick_down_inv": ("nfet_01v8", 0.42, 2, 1),
+    "xn_kick_switch": ("nfet_01v8", 2, 0.15, 1),
+    "xn_kick_sink": ("nfet_01v8", 64, 1, 16),
+    "xp_kick_switch": ("pfet_01v8", 2, 0.5, 1),
+    "xp_kick_source": ("pfet_01v8", 50, 1, 10),
+    "xp_kick_bias": ("pfet_01v8", 1, 1, 1),
+    "xn_kick_bias": ("nfet_01v8", 1, 1, 1),
     "xp_inv": ("pfet_01v8", 0.42, 0.15, 1),
     "xn_inv": ("nfet_01v8", 0.42, 0.15, 1),
 }
@@ -32,38 +39,52 @@ NMOS = [
      ("xinv_eni_n", "xn_inv", "eni", "enb", "VSS"),
      ("xinv_mb_n", "xn_inv", "modeb", "MODE", "VSS"),
      ("xinv_mi_n", "xn_inv", "modei", "modeb", "VSS"),
-     ("xn_boost_en", "xn_boost_en", "boost_en", "eni", "VSS"),
-     ("xn_boost_ref", "xn_boost_ref", "boost_ref", "VREF", "boost_limit"),
-     ("xn_boost", "xn_boost", "VG", "boost_gate", "boost_ref"),
-     ("xn_boost_inv", "xn_boost_inv", "boost_gate", "boost_sense", "VSS"),
-     ("xn_sense_reset", "xn_sense_reset", "boost_sense", "enb", "VSS")],
-    [("xn_boost_limit", "xn_boost_limit", "boost_limit", "NBIAS", "boost_en"),
-     ("xn_tail", "xn_tail", "TAIL", "NBIAS", "VSS"),
+     ("xn_kick_down_inv", "xn_kick_down_inv", "kick_down", "kick_down_b", "VSS"),
+     ("xn_kick_up_inv", "xn_kick_inv", "kick_up", "kick_up_b", "VSS"),
+     ("xn_kick_down", "xn_kick_switch", "VG", "kick_down", "kick_sink"),
+     ("xn_kick_bias", "xn_kick_bias", "kick_bias", "NBIAS", "VSS")],
+    # each comparator's tail beside its pair; the output tracks kept off the mirror tracks
+    [("xn_kick_down_ref", "xn_kick_in", "kick_down_b", "VREF", "kick_down_tail"),
+     ("xn_kick_down_tail", "xn_kick_down_tail", "kick_down_tail", "NBIAS", "VSS"),
+     ("xn_kick_down_fb1", "xn_kick_in", "kick_down_mirror", "FB", "kick_down_tail"),
+     ("xn_kick_down_fb2", "xn_kick_in", "kick_down_mirror", "FB", "kick_down_tail"),
+     ("xn_kick_up_fb", "xn_kick_in", "kick_up_mirror", "FB", "kick_up_tail"),
+     ("xn_kick_up_tail", "xn_kick_tail", "kick_up_tail", "NBIAS", "VSS"),
+     ("xn_kick_up_ref1", "xn_kick_in", "kick_up_b", "VREF", "kick_up_tail"),
+     ("xn_kick_up_ref2", "xn_kick_in", "kick_up_b", "VREF", "kick_up_tail")],
+    [("xn_kick_sink", "xn_kick_sink", "kick_sink", "NBIAS", "VSS")],
+    [("xn_tail", "xn_tail", "TAIL", "NBIAS", "VSS"),
      ("xn_leg", "xn_leg", "TAIL", "NBIAS", "leg"),
      ("xn_leg_switch", "xn_leg_switch", "leg", "leg_enable", "VSS"),
      ("xn_ramp_cap", "xn_ramp_cap", "VSS", "leg_enable", "VSS")],
-    [("xn_ramp", "xn_ramp", "leg_enable", "modeb", "VSS")],
-] + [
-    [(f"xn_{name}{k}", "xn_sense_sink", top if k == 1 else f"{net}{k - 1}", "NBIAS", "VSS" if k == 6 else f"{net}{k}")
-     for k in ks]
-    for name, top, net in (("sense_sink", "boost_sense", "sense"),)
-    for ks in ((1, 2, 3), (4, 5, 6))
-] + [[("xn_vg_sink1", "xn_sense_sink", "VG", "NBIAS", "vg_sink1"),
-       ("xn_vg_sink2", "xn_sense_sink", "vg_sink1", "NBIAS", "VSS")]]
+    [("xn_ramp", "xn_ramp", "leg_enable", "modeb", "VSS"),
+     ("xn_vg_sink1", "xn_vg_sink", "VG", "NBIAS", "vg_sink1"),
+     ("xn_vg_sink2", "xn_vg_sink", "vg_sink1", "NBIAS", "VSS")],
+]
 PMOS = [
     [("xinv_en_p", "xp_inv", "enb", "EN", "VIN"),
      ("xinv_eni_p", "xp_inv", "eni", "enb", "VIN"),
      ("xinv_mb_p", "xp_inv", "modeb", "MODE", "VIN"),
      ("xinv_mi_p", "xp_inv", "modei", "modeb", "VIN"),
      ("xp_vg_off", "xp_vg_off", "VG", "eni", "VIN"),
-     ("xp_boost_inv", "xp_boost_inv", "boost_gate", "boost_sense", "VIN"),
-     ("xp_ramp", "xp_ramp", "leg_enable", "modeb", "VIN")],
+     ("xp_ramp", "xp_ramp", "leg_enable", "modeb", "VIN"),
+     ("xp_kick_down_inv", "xp_kick_down_inv", "kick_down", "kick_down_b", "VIN"),
+     ("xp_kick_up_inv", "xp_kick_inv", "kick_up", "kick_up_b", "VIN"),
+     ("xp_kick_up", "xp_kick_switch", "VG", "kick_up", "kick_source")],
+    # the comparators' mirrors, the output tracks kept off the mirror tracks
+    [("xp_kick_down_diode", "xp_kick_mirror", "kick_down_mirror", "kick_down_mirror", "VIN"),
+     ("xp_kick_up_diode", "xp_kick_mirror", "kick_up_mirror", "kick_up_mirror", "VIN"),
+     ("xp_kick_bias", "xp_kick_bias", "kick_bias", "kick_bias", "VIN"),
+     ("xp_kick_down_out", "xp_kick_mirror", "kick_down_b", "kick_down_mirror", "VIN"),
+     ("xp_kick_up_out", "xp_kick_mirror", "kick_up_b", "kick_up_mirror", "VIN")],
+    [("xp_kick_source", "xp_kick_source", "kick_source", "kick_bias", "VIN")],
 ]
 
 PORTS = ["VIN", "VSS", "EN", "MODE", "VREF", "FB", "VG", "NBIAS", "TAIL"]
-COLUMNS = ["TAIL", "leg", "NBIAS", "FB", "VREF", "mirror", "VG", "boost_sense", "boost_gate",
-           "sense1", "sense2", "sense3", "sense4", "sense5", "vg_sink1",
-           "boost_ref", "boost_limit", "boost_en", "eni", "enb", "EN", "leg_enable", "modei", "modeb", "MODE"]
+COLUMNS = ["TAIL", "leg", "NBIAS", "FB", "VREF", "mirror", "VG", "vg_sink1",
+           "kick_down_tail", "kick_down_mirror", "kick_sink", "kick_down_b", "eni", "kick_down",
+           "kick_up_tail", "kick_up_mirror", "kick_source", "kick_up_b", "enb", "kick_up", "kick_bias",
+           "EN", "leg_enable", "modei", "modeb", "MODE"]
 SUPPLIES = ("VSS", "VIN")
 TAP = 0.41
 GAP = 0.6
@@ -166,8 +187,8 @@ def quad(lib, cell, columns, width, y):
     return [bottom, top], top
 
 
-def small_row(lib, cell, columns, entries, y):
-    """Gate tracks below, drain tracks above, supply sources up to the tap strip above."""
+def small_row(lib, cell, columns, entries, y, right_edge):
+    """Gate tracks below, drain tracks above, supply sources up to the tap strip above; devices to the right."""
     gates = list(dict.fromkeys(e[3] for e in entries))
     drains = list(dict.fromkeys(n for e in entries for n in (e[2], e[4]) if n not in SUPPLIES))
     parts = []
@@ -180,8 +201,10 @@ def small_row(lib, cell, columns, entries, y):
     row_y = snap(gate_y[gates[-1]] + 0.6)
     drain_y = {net: snap(row_y + height + 0.5 + PITCH * k) for k, net in enumerate(drains)}
     top = snap(drain_y[drains[-1]] + 0.6)
+    # right-aligned, so each track runs only from its first device to the columns
     first = {}
-    x = MARGIN
+    span = sum(p[0].box[2] - p[0].box[0] for p in parts) + SPACE * (len(parts) - 1)
+    x = snap(max(MARGIN, right_edge - MARGIN - span))
     for part, drain, gate, source in parts:
         x = snap(x - part.box[0])
         t = part.place(cell, x, snap(row_y - part.box[1]))
@@ -193,15 +216,15 @@ def small_row(lib, cell, columns, entries, y):
 
 
 def mirror(lib, cell, columns, width, y):
-    """Diode and output pairs as A B B A ..., the sense finger at the end, a dummy at each end."""
+    """Diode and output pairs as A B B A ..., a dummy at each end."""
     kind, w, l, fingers = unit("xp_mirror")
     assert fingers % 4 == 0, "pairs of each side in A B B A order"
     pairs = "".join("dood" for _ in range(fingers // 4))
-    main = device(lib, kind, w=w, l=l, nf=2 * fingers + 1, guard=0, topc=1, botc=0)
+    main = device(lib, kind, w=w, l=l, nf=2 * fingers, guard=0, topc=1, botc=0)
     dummy = device(lib, kind, w=w, l=l, nf=1, guard=0, topc=1, botc=0)
     nets = {"d": "mirror", "o": "VG"}
-    track_y = {net: snap(y + TAP + 0.6 + PITCH * k) for k, net in enumerate(("mirror", "VG", "boost_sense"))}
-    cy = snap(track_y["boost_sense"] + 0.6 - main.box[1])
+    track_y = {net: snap(y + TAP + 0.6 + PITCH * k) for k, net in enumerate(("mirror", "VG"))}
+    cy = snap(track_y["VG"] + 0.6 - main.box[1])
     t, left, right = with_dummies(cell, main, dummy, snap(width / 2), cy)
     stripes, pads = by_x(t["sd"]), by_x(t["gate_top"])
     first = {}
@@ -209,7 +232,7 @@ def mirror(lib, cell, columns, width, y):
         if i % 2 == 0:
             drop(cell, s, y + TAP / 2)
             continue
-        net = "boost_sense" if i == len(stripes) - 1 else nets[pairs[i // 2]]
+        net = nets[pairs[i // 2]]
         stub(cell, s, track_y[net])
         first.setdefault(net, centre(s))
     for net, start in first.items():
@@ -227,7 +250,7 @@ def width(lib):
     """Widest of the matched rows with their dummies, between the side taps."""
     span = 0
     for name, fingers in (("xn_in", 2 * SIZES["xn_in"][3]),
-                          ("xp_mirror", 2 * SIZES["xp_mirror"][3] + 1)):
+                          ("xp_mirror", 2 * SIZES["xp_mirror"][3])):
         kind, w, l, _ = unit(name)
         main = extent(device(lib, kind, w=w, l=l, nf=fingers, guard=0, topc=1, botc=0), LAYERS["diff"])
         dummy = extent(device(lib, kind, w=w, l=l, nf=1, guard=0, topc=1, botc=0), LAYERS["diff"])
@@ -243,7 +266,7 @@ def draw(lib):
     # substrate: input pair, small nmos with the fixed tail
     levels, y = quad(lib, cell, columns, size, 0.0)
     for entries in NMOS:
-        y, right = small_row(lib, cell, columns, entries, y)
+        y, right = small_row(lib, cell, columns, entries, y, size)
         assert right - SPACE <= size - MARGIN, f"nmos row runs to {right}"
         levels.append(y)
     ladder(cell, size, levels)
@@ -251,7 +274,7 @@ def draw(lib):
     # n-well: small pmos, mirror
     levels = [snap(y + TAP + 1.3)]
     for entries in PMOS:
-        y, right = small_row(lib, cell, columns, entries, levels[-1])
+        y, right = small_row(lib, cell, columns, entries, levels[-1], size)
         assert right - SPACE <= size - MARGIN, f"pmos row runs to {right}"
         levels.append(y)
     top = mirror(lib, cell, columns, size, y)

@@ -16,7 +16,7 @@ PLATE = 29
 NMOS = (
     [("xinv_mb_n", "nfet_01v8", 0.42, 0.15, "modeb", "MODE", "VSS"),
      ("xinv_mi_n", "nfet_01v8", 0.42, 0.15, "modei", "modeb", "VSS"),
-     ("xn_rz_on", "nfet_01v8", 1, 0.15, "rz_switched", "modeb", "rz_gate"),
+     ("xn_rz_on", "nfet_01v8", 0.42, 10, "rz_switched", "modeb", "rz_gate"),
      ("xn_plate_start", "nfet_01v8", 1, 0.15, "x_switched", "late_b", "VOUT"),
      ("xn_follow_switch", "nfet_01v8", 4, 0.15, "follow_eco", "modeb", "VSS"),
      ("xn_late_inv", "nfet_01v8", 0.42, 2, "late", "late_b", "VSS"),
@@ -34,7 +34,8 @@ PMOS = (
     [("xinv_mb_p", "pfet_01v8", 0.42, 0.15, "modeb", "MODE", "VIN"),
      ("xinv_mi_p", "pfet_01v8", 0.42, 0.15, "modei", "modeb", "VIN"),
      ("xp_rz_off", "pfet_01v8", 0.42, 0.15, "rz_switched", "modeb", "VIN"),
-     ("xp_rz_on", "pfet_01v8", 1, 0.35, "rz_switched", "modei", "rz_gate"),
+     ("xp_rz_on", "pfet_01v8", 0.42, 15, "rz_switched", "modei", "rz_gate"),
+     *[("xp_rz_hold", "pfet_01v8", 5, 10, "VIN", "rz_switched", "VIN")] * 8,
      ("xp_plate", "pfet_01v8_lvt", 0.42, 8, "x_switched", "modeb", "VOUT"),
      ("xp_plate_start", "pfet_01v8_lvt", 1, 0.35, "x_switched", "late", "VOUT"),
      ("xp_start_reset", "pfet_01v8", 0.42, 0.15, "late_b", "EN", "VIN"),

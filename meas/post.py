@@ -16,7 +16,7 @@ from meas.logic import OUT_BITS, check_sequence, mean_current
 from meas.netlist import transistors
 from meas.loop import loop_gain, margins
 from meas.psrr import psrr_at, psrr_dc
-from meas.startup import TARGET, startup
+from meas.startup import TARGET, TOLERANCE, startup
 from meas.step import edge_start, settle_time, step
 from meas.units import spice_value
 from meas.wave import crossing_times, first_crossing, time_mean, value_at, window
@@ -108,14 +108,17 @@ def startup_figures(results, slewing=True):
     return figures
 
 
+def enable_rise(plot):
+    enable = plot["v(en)"]
+    if enable[-1] <= 0:
+        raise MeasError(f"v(en) ends at {enable[-1]:.3g} V, so it never enables")
+    return first_crossing(plot.scale, enable, enable[-1] / 2, 1)
+
+
 def post_startup(plots):
     results = []
     for plot in plots_of(plots, "tran"):
-        time, enable = plot.scale, plot["v(en)"]
-        if enable[-1] <= 0:
-            raise MeasError(f"v(en) ends at {enable[-1]:.3g} V, so it never enables")
-        reference = first_crossing(time, enable, enable[-1] / 2, 1)
-        results.append(startup(time, plot["v(vout)"], reference))
+        results.append(startup(plot.scale, plot["v(vout)"], enable_rise(plot)))
     return startup_figures(results)
 
 
@@ -169,21 +172,23 @@ def post_step(plots):
     }
 
 
+def mode_edges(time, mode):
+    high = float(np.max(mode))
+    if not high > 2 * abs(float(np.min(mode))):
+        raise MeasError(f"v(mode) stays near {high:.3g} V")
+    return sorted([(moment, -1) for moment in crossing_times(time, mode, high / 2, -1)]
+                  + [(moment, 1) for moment in crossing_times(time, mode, high / 2, 1)])
+
+
 def post_toggle(plots):
     plot = plots_of(plots, "tran", single=True)[0]
-    time, mode, vout, load = plot.scale, plot["v(mode)"], plot["v(vout)"], np.abs(plot["i(vload)"])
-    high = float(mode.max())
-    if not high > 2 * abs(float(mode.min())):
-        raise MeasError(f"v(mode) stays near {high:.3g} V")
-    edges = sorted([(moment, -1) for moment in crossing_times(time, mode, high / 2, -1)]
-                   + [(moment, 1) for moment in crossing_times(time, mode, high / 2, 1)])
+    time, vout, load = plot.scale, plot["v(vout)"], np.abs(plot["i(vload)"])
+    edges = mode_edges(time, plot["v(mode)"])
     if not any(sense < 0 for _, sense in edges) or not any(sense > 0 for _, sense in edges):
         raise MeasError("MODE does not toggle both ways")
 
-    # each toggle is judged until the load next leaves its level, the next toggle or the end;
-    # the last one follows a drop from the heavy load by 2 us and has a figure of its own
+    # each toggle is judged until the load next leaves its level, the next toggle or the end
     figures = {"toggle_eco_mv": 0.0, "toggle_full_mv": 0.0}
-    last = len(edges) - 1
     for number, (edge, sense) in enumerate(edges):
         stop = edges[number + 1][0] if number + 1 < len(edges) else float(time[-1])
         level = value_at(time, load, edge)
@@ -192,25 +197,87 @@ def post_toggle(plots):
             raise MeasError(f"the load does not change between the toggles at {edge:.4g} and {stop:.4g} s")
         end = float(time[moved[0]]) if moved.size else stop
         result = step(time, vout, edge, end)
-        excursion = max(result.undershoot, result.overshoot) * 1e3
-        if number == last:
-            before = value_at(time, load, edge - DROP_LOOKBACK)
-            if sense > 0 or not before > 4 * level:
-                raise MeasError(f"the last MODE edge at {edge:.4g} s does not follow a drop from the heavy load")
-            figures["toggle_after_drop_mv"] = excursion
-            continue
         name = "toggle_full_mv" if sense > 0 else "toggle_eco_mv"
-        figures[name] = max(figures[name], excursion)
+        figures[name] = max(figures[name], max(result.undershoot, result.overshoot) * 1e3)
     figures["excursion_mv"] = max(figures["toggle_eco_mv"], figures["toggle_full_mv"])
     return figures
 
 
+def single_switch_to_eco(time, mode):
+    edges = mode_edges(time, mode)
+    if [sense for _, sense in edges] != [-1]:
+        raise MeasError(f"MODE must fall once, from full to eco, and has {len(edges)} edges")
+    return edges[0][0]
+
+
+def post_toggle_start(plots):
+    plot = plots_of(plots, "tran", single=True)[0]
+    time, vout = plot.scale, plot["v(vout)"]
+    reference = enable_rise(plot)
+    switch = single_switch_to_eco(time, plot["v(mode)"])
+    if switch <= reference:
+        raise MeasError(f"MODE falls at {switch:.4g} s, before EN rises at {reference:.4g} s")
+    result = startup(time, vout, reference)
+    return {
+        "t_settle_us": result.settle * 1e6,
+        "overshoot_mv": result.overshoot * 1e3,
+        "vout_min_v": result.lowest,
+        "vout_max_v": result.highest,
+        "switch_after_enable_us": (switch - reference) * 1e6,
+    }
+
+
+def post_toggle_drop(plots):
+    plot = plots_of(plots, "tran", single=True)[0]
+    time, vout, held = plot.scale, plot["v(vout)"], plot["v(vout_held)"]
+    load, held_load = np.abs(plot["i(vload)"]), np.abs(plot["i(vload_held)"])
+    mode, held_mode = plot["v(mode)"], plot["v(mode_held)"]
+
+    # the copies must see one stimulus, and only one of them may switch
+    switch = single_switch_to_eco(time, mode)
+    if float(np.min(held_mode)) < float(np.max(mode)) / 2:
+        raise MeasError(f"the held copy's v(mode_held) falls to {float(np.min(held_mode)):.3g} V, out of full mode")
+    high, low = float(load.max()), float(load.min())
+    if float(np.max(np.abs(load - held_load))) > 0.01 * high:
+        raise MeasError("the copies' load currents differ")
+
+    # the drop from the heavy load, from where the load leaves its level to where it reaches the light one
+    if not high > 4 * low:
+        raise MeasError(f"the load spans only {low:.4g} to {high:.4g} A, which is no drop from the heavy load")
+    tolerance = 0.01 * (high - low)
+    fall = first_crossing(time, load, (high + low) / 2, -1)
+    drop_start = edge_start(time, load, fall, high, tolerance)
+    drop_end = first_crossing(time, load, low + tolerance, -1, after=fall)
+    if switch <= drop_end:
+        raise MeasError(f"MODE falls at {switch:.4g} s, before the drop ends at {drop_end:.4g} s")
+    if np.any(np.abs(load[time >= drop_end] - low) > tolerance):
+        raise MeasError("the load leaves its light level after the drop")
+    for name, signal in (("v(vout)", vout), ("v(vout_held)", held)):
+        level = value_at(time, signal, drop_start)
+        if abs(level / TARGET - 1) > TOLERANCE:
+            raise MeasError(f"{name} is {level:.4g} V before the drop, so that copy does not regulate")
+
+    # the difference is what the switch adds; before the switch the copies must agree
+    difference = vout - held
+    _, before = window(time, difference, float(time[0]), switch)
+    if float(np.max(np.abs(before))) > AGREEMENT:
+        raise MeasError(f"the copies differ by {float(np.max(np.abs(before))) * 1e3:.3g} mV before the switch")
+    _, tail = window(time, difference, float(time[-1]) - SETTLED_SPAN, float(time[-1]))
+    if float(np.ptp(tail)) > SETTLED_SPREAD:
+        raise MeasError(f"the difference still moves by {float(np.ptp(tail)) * 1e3:.3g} mV at the end of the record")
+    added = step(time, difference, switch)
+    return {
+        "toggle_after_drop_mv": max(added.undershoot, added.overshoot) * 1e3,
+        "shift_after_drop_mv": (float(difference[-1]) - added.before) * 1e3,
+        "drop_overshoot_mv": step(time, held, drop_start).overshoot * 1e3,
+        "switch_after_drop_us": (switch - drop_end) * 1e6,
+    }
+
+
 def post_noref(plots):
     plot = plots_of(plots, "tran", single=True)[0]
-    time, enable, vout = plot.scale, plot["v(en)"], plot["v(vout)"]
-    if enable[-1] <= 0:
-        raise MeasError(f"v(en) ends at {enable[-1]:.3g} V, so it never enables")
-    rise = first_crossing(time, enable, enable[-1] / 2, 1)
+    time, vout = plot.scale, plot["v(vout)"]
+    rise = enable_rise(plot)
     _, after = window(time, vout, rise, float(time[-1]))
     return {"vout_peak_mv": float(after.max()) * 1e3, "vout_end_mv": float(vout[-1]) * 1e3}
 
@@ -278,8 +345,11 @@ RELEASE = 95e-9
 # trough must keep from the record's ends
 TONE_SMOOTHING = 40e-9
 TONE_MARGIN = 50e-9
-# the toggle bench's heavy load ends 2 us before its last MODE edge
-DROP_LOOKBACK = 3e-6
+# the toggle_drop copies agree to within AGREEMENT before the switch; after it their difference
+# must move by less than SETTLED_SPREAD over the record's last SETTLED_SPAN, or the record is too short
+AGREEMENT = 1e-3
+SETTLED_SPAN = 10e-6
+SETTLED_SPREAD = 1e-3
 # an overstress counts as held once it lasts this long, judged on a grid of this step
 HOLD = 10e-9
 HOLD_STEP = 1e-9
@@ -383,6 +453,8 @@ BENCHES = {
     "step": post_step,
     "iq": post_iq,
     "toggle": post_toggle,
+    "toggle_start": post_toggle_start,
+    "toggle_drop": post_toggle_drop,
     "noref": post_noref,
     "core_gain": post_core_gain,
     "accuracy": post_accuracy,

@@ -138,6 +138,7 @@ def fit_single_pole(frequency, transconductance, upper):
 
 
 def fit_limits(difference, current, gm, rest):
+    """The pair's tanh limit and the fast boost's pull-down below and pull-up above balance."""
     difference = np.asarray(difference, dtype=float)
     current = np.asarray(current, dtype=float) - rest
     finite("amplifier sweep", difference, current)
@@ -146,18 +147,125 @@ def fit_limits(difference, current, gm, rest):
     high = current[difference >= 0.1].max()
     if high <= 0:
         raise MeasError("the amplifier sources no current above balance")
+    low = -current[difference <= -0.1].min()
+    if low <= 0:
+        raise MeasError("the amplifier sinks no current below balance")
+
+    def step(values, sense):
+        return 0.5 * (1 + np.tanh((sense * difference - values[0]) / values[1]))
+
+    def unpack(values):
+        return (math.exp(values[0]), math.exp(values[1]), values[2], math.exp(values[3]), values[4],
+                math.exp(values[5]))
 
     def residual(values):
-        itail, boost, level, width = (math.exp(values[0]), math.exp(values[1]), values[2], math.exp(values[3]))
-        model = itail * np.tanh(gm * difference / itail) - boost * 0.5 * (1 + np.tanh((-difference - level) / width))
-        return (model - current) / high
+        itail, down, down_level, up, up_level, width = unpack(values)
+        model = (itail * np.tanh(gm * difference / itail) - down * step((down_level, width), -1)
+                 + up * step((up_level, width), 1))
+        return (model - current) / max(high, low)
 
-    start = [math.log(high), math.log(max(-current.min() - high, high * 1e-3)), 0.1, math.log(0.02)]
-    result = least_squares(residual, start, bounds=([-30, -30, 0.0, math.log(1e-3)], [0, 0, 0.5, math.log(0.2)]))
-    itail, boost, level, width = (math.exp(result.x[0]), math.exp(result.x[1]), float(result.x[2]),
-                                  math.exp(result.x[3]))
-    return {"itail": itail, "iboost": boost, "vboost": level, "sboost": width,
-            "error": float(np.max(np.abs(result.fun)))}
+    floor = 1e-3 * max(high, low)
+    start = [math.log(min(high, low)), math.log(max(low - high, floor)), 0.03, math.log(max(high - low, floor)),
+             0.03, math.log(0.005)]
+    result = least_squares(residual, start, bounds=([-30, -30, 0.0, -30, 0.0, math.log(1e-3)],
+                                                    [0, 0, 0.5, 0, 0.5, math.log(0.2)]))
+    itail, down, down_level, up, up_level, width = unpack(result.x)
+    return {"itail": itail, "iboost": down, "vboost": down_level, "iboost_up": up, "vboost_up": up_level,
+            "sboost": width, "error": float(np.max(np.abs(result.fun)))}
+
+
+def against(name, axis, values, label, positive_values=True):
+    """Points of a law against the pass current or the tail: two or more distinct, and positive."""
+    axis = np.asarray(axis, dtype=float)
+    values = np.asarray(values, dtype=float)
+    finite(name, axis, values)
+    if axis.shape != values.shape or np.unique(axis).size < 2:
+        raise MeasError(f"{name} needs two or more points at different {label}s")
+    if np.any(axis <= 0) or (positive_values and np.any(values <= 0)):
+        raise MeasError(f"{name} or the {label} is not positive at every point")
+    return axis, values
+
+
+# tail that follows the pass current
+def fit_copy(current, values, name):
+    """A fixed part and a share of the pass current, fitted in relative error."""
+    current, values = against(name, current, values, "pass current")
+    matrix = np.column_stack([1 / values, current / values])
+    (fixed, share), *_ = np.linalg.lstsq(matrix, np.ones(values.size), rcond=None)
+    if fixed <= 0 or share <= 0:
+        raise MeasError(f"{name} fits a fixed part of {fixed:.3g} A and a share of {share:.3g}, not both positive")
+    error = float(np.max(np.abs((fixed + share * current) / values - 1)))
+    return float(fixed), float(share), error
+
+
+def pair_gm(tail, slope, ispec, temp):
+    tail = np.asarray(tail, dtype=float)
+    return tail / (slope * thermal_voltage(temp) * (1 + np.sqrt(1 + 2 * tail / ispec)))
+
+
+def fit_tail(passes, gms, temp, slope, weight=None):
+    """Each mode's fixed tail and share of the pass current, and the pair's specific current, from gm alone.
+
+    The fast boost switches on wherever the pair is steered far enough to show its whole tail, so the tail is read
+    through the pair's gm; in weak inversion gm fixes only the tail over the slope factor, which is therefore given.
+    """
+    modes = sorted(passes)
+    if sorted(gms) != modes:
+        raise MeasError("the tail needs the pass currents and gm of the same modes")
+    arrays = {}
+    for mode in modes:
+        current, gm = np.asarray(passes[mode], dtype=float), np.asarray(gms[mode], dtype=float)
+        finite(f"mode {mode} tail", current, gm)
+        if current.shape != gm.shape or np.unique(current).size < 2:
+            raise MeasError(f"mode {mode}: the tail needs two or more points at different pass currents")
+        if np.any(current <= 0) or np.any(gm <= 0):
+            raise MeasError(f"mode {mode}: the pass current or gm is not positive at every point")
+        arrays[mode] = (current, gm)
+    count = sum(current.size for current, _ in arrays.values())
+    weight = np.ones(count) if weight is None else np.asarray(weight, dtype=float)
+    if weight.shape != (count,):
+        raise MeasError(f"the tail has {count} points and {weight.size} weights")
+
+    def tails(values):
+        return {mode: math.exp(values[2 * n]) + math.exp(values[2 * n + 1]) * arrays[mode][0]
+                for n, mode in enumerate(modes)}
+
+    def residual(values):
+        found = tails(values)
+        return weight * np.concatenate([np.log(pair_gm(found[mode], slope, math.exp(values[-1]), temp) / arrays[mode][1])
+                                        for mode in modes])
+
+    start = []
+    for mode in modes:
+        current, gm = arrays[mode]
+        weak = gm * 2 * slope * thermal_voltage(temp)
+        share = max((weak[-1] - weak[0]) / (current[-1] - current[0]), 1e-6)
+        start += [math.log(max(weak[0] - share * current[0], 1e-3 * weak[0])), math.log(share)]
+    start.append(math.log(10 * max(gm.max() for _, gm in arrays.values()) * thermal_voltage(temp)))
+    lower = [math.log(1e-12), math.log(1e-6)] * len(modes) + [math.log(1e-9)]
+    upper = [math.log(1e-3), 0.0] * len(modes) + [math.log(1e-2)]
+    start = np.clip(start, np.array(lower) + 1e-9, np.array(upper) - 1e-9)
+    result = least_squares(residual, start, bounds=(lower, upper))
+    found = {mode: (math.exp(result.x[2 * n]), math.exp(result.x[2 * n + 1])) for n, mode in enumerate(modes)}
+    return {"tails": found, "ispec": math.exp(result.x[-1]), "error": float(np.max(np.abs(result.fun / weight)))}
+
+
+def fit_power(tail, values, name, reference=1e-6):
+    """A value that follows the tail as a power of it, given at the reference tail."""
+    tail, values = against(name, tail, values, "tail")
+    power, level = np.polyfit(np.log(tail / reference), np.log(values), 1)
+    if not -1 <= power <= 2:
+        raise MeasError(f"{name} follows the tail to the power {power:.3g}, outside -1 to 2")
+    error = float(np.max(np.abs(level + power * np.log(tail / reference) - np.log(values))))
+    return math.exp(level), float(power), error
+
+
+def fit_log_line(tail, values, name, reference=1e-6):
+    """A value that moves with the logarithm of the tail, given at the reference tail."""
+    tail, values = against(name, tail, values, "tail", positive_values=False)
+    slope, level = np.polyfit(np.log(tail / reference), values, 1)
+    error = float(np.max(np.abs(level + slope * np.log(tail / reference) - values)))
+    return float(level), float(slope), error
 
 
 # miller branches against VOUT

@@ -40,8 +40,6 @@ LARGEST_PNG = 100_000
 
 SPECTRA = {"eco_10u": (0, 10e-6), "eco_100u": (0, 100e-6), "eco_500u": (0, 500e-6),
            "full_50u": (1, 50e-6), "full_5m": (1, 5e-3)}
-# the transistors' spectra in closed.raw, at the loads that the fit holds
-MEASURED = {"eco_100u": "eco", "full_5m": "full"}
 SPOTS = (10.0, 1e5, 1e6)
 
 TONE = 10e-6
@@ -340,8 +338,8 @@ def spectra_figures(plot, closed):
     measured_frequency = np.real(closed["frequency"])
     if measured_frequency.shape != frequency.shape or not np.allclose(measured_frequency, frequency):
         raise MeasError("closed.raw and the model's sweep hold different frequencies")
-    for tag, mode in MEASURED.items():
-        curve = psrr_curve(closed[f"v(vin_{mode})"], closed[f"v(vout_{mode})"])
+    for tag in SPECTRA:
+        curve = psrr_curve(closed[f"v(vin_{tag})"], closed[f"v(vout_{tag})"])
         difference = figures[tag]["curve"] - curve
         largest = int(np.argmax(np.abs(difference)))
         above = frequency >= 1e3
@@ -392,13 +390,15 @@ def pass_check(folder):
     card = dict((name, float(value)) for name, value in re.findall(r"^\+ (\w+)=(\S+)", (folder / "weyreg_fit.spice").read_text(), re.M))
     law = [card[name] for name in ("beta", "vth", "slope", "lambda")] + [temp, card["knee"], card["dibl"]]
     point = bench.operating_point(raw.read(folder / "op.raw"))
-    # blocks.raw holds the operating point, then one sweep for each group of EXCITATIONS
-    second = raw.read(folder / "blocks.raw")[1 + list(bench.EXCITATIONS).index("second")]
+    # blocks.raw holds the operating point, then one sweep for each of GROUPS
+    second = raw.read(folder / "blocks.raw")[1 + bench.GROUPS.index("second")]
+    _, main = bench.points(1, 5e-3)
     figures = {}
-    for mode, tag in bench.NAMES.items():
-        op = point[mode]
-        figures[tag] = (fit.conductance(np.real(second["frequency"]), -np.asarray(second[f"i(vpass_vout_{tag})"], complex)),
-                        fit.pass_gds(op["vin"] - op["vg"], op["vin"] - op["vout"], *law))
+    for mode, name in main.items():
+        op = point[name]
+        figures[bench.NAMES[mode]] = (
+            fit.conductance(np.real(second["frequency"]), -np.asarray(second[f"i(vpass_vout_{name})"], complex)),
+            fit.pass_gds(op["vin"] - op["vg"], op["vin"] - op["vout"], *law))
     return figures
 
 
@@ -534,13 +534,13 @@ def document(context):
                       for corner in CORNERS for tag, figures in spectra[corner].items()]
     agreement_rows = []
     for corner in CORNERS:
-        for tag in MEASURED:
+        for tag in SPECTRA:
             figures = spectra[corner][tag]
             agreement_rows.append([corner, label(tag), *(f"{model:.1f} / {measured:.1f}" for model, measured
                                                          in zip(figures["spots"], figures["measured_spots"])),
                                    f"{figures['largest']:+.2f} at {figures['largest_at']:.3g} Hz",
                                    f"{figures['above_1k']:.2f}"])
-    above = max(spectra[corner][tag]["above_1k"] for corner in CORNERS for tag in MEASURED)
+    above = max(spectra[corner][tag]["above_1k"] for corner in CORNERS for tag in SPECTRA)
     fitted = [spectra[corner]["full_5m"]["spots"][1] - spectra[corner]["full_5m"]["measured_spots"][1]
               for corner in CORNERS]
     eco_dc = [spectra[corner]["eco_100u"]["spots"][0] - spectra[corner]["eco_100u"]["measured_spots"][0]
@@ -635,13 +635,13 @@ PSRR, VIN to VOUT, in dB:
 
 {table(("Corner", "Load", "10 Hz", "100 kHz", "1 MHz", "Least"), rejection_rows)}
 
-At the loads that the fit holds, the transistors' spectra come from the fit's own closed-loop run
-(closed.raw, the same fixture and sweep). Cells give model / transistors in dB; the differences are
-model minus transistors.
+The transistors' spectra come from the fit's own closed-loop run (closed.raw, the same fixture and
+sweep), which holds every load above. Cells give model / transistors in dB; the differences are model
+minus transistors.
 
 {table(("Corner", "Load", "10 Hz", "100 kHz", "1 MHz", "Largest difference (dB)", "Largest above 1 kHz (dB)"), agreement_rows)}
 
-Above 1 kHz the model stays within {above:.2f} dB of the transistors at both loads and every corner.
+Above 1 kHz the model stays within {above:.2f} dB of the transistors at every load and corner.
 At 100 kHz in full mode at 5 mA, the point that the model_psrr_100k row holds, the difference is
 {span(fitted, "dB", 2, True)}, and at 10 Hz in eco at 100 uA {span(eco_dc, "dB", 2, True)}. The pass device's law
 is held to the transistors' gm and gds at both points, which its drain-induced barrier lowering term
@@ -649,8 +649,6 @@ makes possible; its gds against the transistors' in the fit's own block sweep (b
 giving transistors / law in uS:
 
 {table(("Corner", "Eco point, 100 uA", "Full point, 5 mA"), pass_rows)}
-
-The spectra at 10 and 500 uA in eco and at 50 uA in full have no transistor counterpart here.
 
 ![rejection spectra](model_spectra.png)
 
@@ -706,7 +704,7 @@ the 4 mA sink. The job bench runs at tt only, so ss_cold and ff_hot below draw t
 ## Not run
 
 The transistors' own eco and full profiles (milliseconds of the extracted core) are not run, nor the
-transistors' spectra at the load extremes or the job bench at ss_cold and ff_hot. The model meets the
+job bench at ss_cold and ff_hot. The model meets the
 transistors only in the fit's closed-loop spectra, the eco step bench and the job bench's 3.1 us.
 """)
 

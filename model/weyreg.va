@@ -6,30 +6,46 @@ module weyreg(VIN, VSS, VOUT, VREF, EN, MODE);
     electrical VIN, VSS, VOUT, VREF, EN, MODE;
     electrical vg, fb, x_fixed, x_switched, mirror;
 
-    // error amplifier, eco and full
-    parameter real gm_eco = 20u from (0:inf);
-    parameter real gm_full = 120u from (0:inf);
-    parameter real itail_eco = 1.4u from (0:inf);
-    parameter real itail_full = 15u from (0:inf);
+    // amplifier tail: a fixed part and a share of the pass current, taken from the replica
+    parameter real tail_eco = 0.11u from (0:inf);
+    parameter real tail_full = 0.61u from (0:inf);
+    parameter real copy_eco = 0.0105 from [0:1);
+    parameter real copy_full = 0.0035 from [0:1);
+
+    // input pair from weak to strong inversion, and what follows the tail, given at a 1 uA tail
+    parameter real pair_slope = 1.4 from (0:inf);
+    parameter real pair_ispec = 10u from (0:inf);
     parameter real go_eco = 0.1u from (0:inf);
-    parameter real go_full = 1u from (0:inf);
+    parameter real go_full = 0.1u from (0:inf);
+    parameter real go_power_eco = 0.5 from [-1:2];
+    parameter real go_power_full = 0.5 from [-1:2];
     parameter real pole_eco = 3M from (0:inf);
-    parameter real pole_full = 20M from (0:inf);
+    parameter real pole_full = 4M from (0:inf);
+    parameter real pole_power_eco = 0.5 from [-1:2];
+    parameter real pole_power_full = 0.5 from [-1:2];
+
+    // error amplifier, eco and full
     parameter real track_eco = 1 from [0:2];
     parameter real track_full = 1 from [0:2];
+    parameter real track_slope_eco = 0;
+    parameter real track_slope_full = 0;
     parameter real vg_eco = -0.9;
     parameter real vg_full = -0.9;
     parameter real offset_eco = 0;
     parameter real offset_full = 0;
     parameter real cvg_vin = 1p from [0:inf);
     parameter real cvg_vss = 0.1p from [0:inf);
-    parameter real iq_eco = 3u from [0:inf);
-    parameter real iq_full = 30u from [0:inf);
+    parameter real iq_eco = 2u from [0:inf);
+    parameter real iq_full = 2u from [0:inf);
+    parameter real iq_copy_eco = 0.017 from [0:1);
+    parameter real iq_copy_full = 0.0097 from [0:1);
 
-    // slew boost on VG, while FB sits well below VREF
+    // fast boost on VG: a pull-down while FB sits below VREF by vboost, a pull-up while above by vboost_up
     parameter real iboost = 0 from [0:inf);
-    parameter real vboost = 0.1;
-    parameter real sboost = 0.02 from (0:inf);
+    parameter real vboost = 0.03;
+    parameter real iboost_up = 0 from [0:inf);
+    parameter real vboost_up = 0.03;
+    parameter real sboost = 0.005 from (0:inf);
 
     // pass device
     parameter real beta = 0.05 from (0:inf);
@@ -59,34 +75,13 @@ module weyreg(VIN, VSS, VOUT, VREF, EN, MODE);
     parameter real c_out = 200p from [0:inf);
     parameter real g_out = 0 from [0:inf);
 
-    real on, full, go, gm, itail, pole, track, vg_zero, offset;
+    real on, full, go, gm, copied, tail, relative, pole, track, vg_zero, offset;
     real swing, share, overdrive, inversion, strong, sigmoid, saturation, vdsat, current, gm_pass, rz_conductance;
 
     analog begin
         // control pins, referred to VIN
         on = 0.5 * (1 + tanh((V(EN, VSS) - 0.5 * V(VIN, VSS)) / 0.05));
         full = 0.5 * (1 + tanh((V(MODE, VSS) - 0.5 * V(VIN, VSS)) / 0.05));
-
-        gm = gm_eco + full * (gm_full - gm_eco);
-        go = go_eco + full * (go_full - go_eco);
-        itail = itail_eco + full * (itail_full - itail_eco);
-        pole = pole_eco + full * (pole_full - pole_eco);
-        track = track_eco + full * (track_full - track_eco);
-        vg_zero = vg_eco + full * (vg_full - vg_eco);
-        offset = offset_eco + full * (offset_full - offset_eco);
-
-        // amplifier: tanh-limited transconductance behind the mirror pole, held in volts at 1 V per 10 uA
-        I(mirror, VSS) <+ V(mirror, VSS) - 1e5 * on * itail * tanh(gm * (V(fb, VSS) - V(VREF, VSS) - offset) / itail);
-        I(mirror, VSS) <+ ddt(V(mirror, VSS)) / (2 * `M_PI * pole);
-        I(vg, VSS) <+ -1e-5 * V(mirror, VSS);
-        I(vg, VSS) <+ go * (V(vg, VSS) - track * V(VIN, VSS) - vg_zero);
-        I(vg, VSS) <+ on * iboost * 0.5 * (1 + tanh((V(VREF, VSS) - V(fb, VSS) - vboost) / sboost));
-        I(vg, VIN) <+ ddt(cvg_vin * V(vg, VIN));
-        I(vg, VSS) <+ ddt(cvg_vss * V(vg, VSS));
-
-        // EN low holds VG at VIN
-        I(vg, VIN) <+ (1 - on) * 1m * V(vg, VIN);
-        I(VIN, VSS) <+ on * (iq_eco + full * (iq_full - iq_eco));
 
         // pass device, one smooth law from weak to strong inversion
         swing = 2 * slope * $vt;
@@ -106,6 +101,39 @@ module weyreg(VIN, VSS, VOUT, VREF, EN, MODE);
         // drain charge follows the gate: the channel's transcapacitance, far larger than the
         // gate's own share of it and not reciprocal
         I(VIN, VOUT) <+ (cdg_weak + (cdg_strong - cdg_weak) * strong) * ddt(V(vg, VIN));
+
+        // tail that follows the pass current, and the amplifier terms that follow the tail
+        // clip the copy at zero: a reverse pass current, VOUT above VIN, would drive the tail below zero
+        copied = max(current, 0);
+        tail = tail_eco + copy_eco * copied + full * (tail_full - tail_eco + (copy_full - copy_eco) * copied);
+        relative = tail / 1u;
+        gm = tail / (pair_slope * $vt * (1 + sqrt(1 + 2 * tail / pair_ispec)));
+        go = (1 - full) * go_eco * pow(relative, go_power_eco)
+            + full * go_full * pow(relative, go_power_full);
+        pole = (1 - full) * pole_eco * pow(relative, pole_power_eco)
+            + full * pole_full * pow(relative, pole_power_full);
+        track = (1 - full) * (track_eco + track_slope_eco * ln(relative))
+            + full * (track_full + track_slope_full * ln(relative));
+        vg_zero = vg_eco + full * (vg_full - vg_eco);
+        offset = offset_eco + full * (offset_full - offset_eco);
+
+        // amplifier: tanh-limited transconductance behind the mirror pole, held in volts at 1 V per 10 uA
+        // the mirror node's capacitance is fixed and its conductance scales with the pole: a capacitance
+        // that followed the tail stalled the first transient steps (timestep too small)
+        I(mirror, VSS) <+ (V(mirror, VSS) - 1e5 * on * tail * tanh(gm * (V(fb, VSS) - V(VREF, VSS) - offset) / tail))
+            * pole / 1M;
+        I(mirror, VSS) <+ ddt(V(mirror, VSS)) / (2 * `M_PI * 1M);
+        I(vg, VSS) <+ -1e-5 * V(mirror, VSS);
+        I(vg, VSS) <+ go * (V(vg, VSS) - track * V(VIN, VSS) - vg_zero);
+        I(vg, VSS) <+ on * iboost * 0.5 * (1 + tanh((V(VREF, VSS) - V(fb, VSS) - vboost) / sboost));
+        I(vg, VSS) <+ -on * iboost_up * 0.5 * (1 + tanh((V(fb, VSS) - V(VREF, VSS) - vboost_up) / sboost));
+        I(vg, VIN) <+ ddt(cvg_vin * V(vg, VIN));
+        I(vg, VSS) <+ ddt(cvg_vss * V(vg, VSS));
+
+        // EN low holds VG at VIN
+        I(vg, VIN) <+ (1 - on) * 1m * V(vg, VIN);
+        I(VIN, VSS) <+ on * (iq_eco + iq_copy_eco * copied
+            + full * (iq_full - iq_eco + (iq_copy_full - iq_copy_eco) * copied));
 
         // miller capacitors and nulling resistors
         rz_conductance = gm_pass / (rz_gm_weak + (rz_gm_strong - rz_gm_weak) * strong);

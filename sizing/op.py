@@ -34,10 +34,10 @@ PASS = "xpass.xp_pass"
 REPLICA = "xcore.xcomp.xp_replica"
 RZ = "xcore.xcomp.xp_rz"
 RZ_SWITCHED = "xcore.xcomp.xp_rz_switched"
-TRACK = "xcore.xcomp.xp_track"
+TRACKS = tuple(f"xcore.xcomp.xp_track{index}" for index in range(1, 5))
 PAIR_VG_SIDE = ("xcore.xea.xn_in2a", "xcore.xea.xn_in2b")
 BIAS_DIODE = "xcore.xbias.xn_ref"
-PULL_UP = "xcore.xbias.xp_weak3"
+PULL_UP = "xcore.xbias.xp_weak"
 CC_FIXED = "xcore.xcomp.xc_fixed"
 CC_SWITCHED = "xcore.xcomp.xc_switched"
 CFF = "xdiv.xc_ff"
@@ -48,14 +48,20 @@ BRANCHES = {
     "amplifier, FB side": ("xcore.xea.xp_diode", "xcore.xea.xn_in1a", "xcore.xea.xn_tail"),
     "amplifier, VG side": ("xcore.xea.xp_out", "xcore.xea.xn_in2a", "xcore.xea.xn_tail"),
     "amplifier, mode leg": ("xcore.xea.xn_leg",),
+    "amplifier, load copy": ("xcore.xcomp.xn_follow",),
+    "amplifier, eco load copy": ("xcore.xcomp.xn_follow_eco",),
     "pass device": (PASS,),
     "bias, diode side": ("xcore.xbias.xp_out", BIAS_DIODE),
     "bias, resistor side": ("xcore.xbias.xp_ref", "xcore.xbias.xn_k1"),
     "replica": (REPLICA, "xcore.xcomp.xp_rep_cascode", "xcore.xcomp.xn_fold"),
-    "tracking diode": (TRACK, "xcore.xcomp.xn_sink"),
+    "tracking diode": (TRACKS[0], "xcore.xcomp.xn_sink"),
+    "tracking floor": ("xcore.xcomp.xn_floor",),
 }
-# the leg's switch is open in eco, so the leg carries no current there
-BRANCH_MODES = {"amplifier, mode leg": ("full",)}
+# the mode leg carries current in full mode only and the eco copy in eco only; their switches are left out, so each
+# switch's drop shows as the node under the device above it
+BRANCH_MODES = {"amplifier, mode leg": ("full",), "amplifier, eco load copy": ("eco",)}
+CARD_FAILURE = re.compile(r"^Fatal: (.+?)\.?$", re.MULTILINE)
+CARD_INSTANCE = re.compile(r"of device instance m\.(\S+?)\.m" + re.escape(netlist.KIT_PREFIX))
 
 
 def design(path=NETLIST):
@@ -134,33 +140,53 @@ def saves(devices):
             item = device(devices, short)
             vectors += [f"v({net})" for net in ends(item) if net != "0"]
             vectors += [item.op("vdsat"), item.op("id")]
-    vectors += [device(devices, PASS).op("gm"), device(devices, RZ).op("gds"), device(devices, RZ_SWITCHED).op("gds"),
-                device(devices, TRACK).op("id"), device(devices, PULL_UP).op("id")]
+    vectors += [device(devices, PASS).op("gm"), device(devices, RZ).op("gds"), device(devices, RZ_SWITCHED).op("gds")]
     vectors += [device(devices, short).op("gm") for short in PAIR_VG_SIDE]
+    vectors += [item.op("id") for item in devices.values() if item.mos]
     for short in (CC_FIXED, CC_SWITCHED, CFF, COUT):
         vectors += [capacitance(item) for item in capacitors(devices, short)]
     return list(dict.fromkeys(vectors))
 
 
-def deck(corner, devices, library, path=NETLIST):
+def deck(corner, devices, library, path=NETLIST, cards=False):
     process, res, cap, temp, vin = CORNERS[corner]
     runs = []
     for index, (mode, load) in enumerate(POINTS):
         runs += [f"alter vmode dc = {vin if mode == 'full' else 0.0:g}", f"alter iload dc = {load:g}", "op",
                  f"write op_{index}.raw"]
+
+    # skip BSIM's parameter checks in the operating points, as signoff's own .spiceinit does, and run them in a
+    # deck of their own: the 0.42/20 start-up pull-up lies in an ss bin whose Pclm is negative, and the check
+    # stops the whole run there
     return Template(DECK.read_text()).substitute(
         kit=kit_section(library, process, res, cap), netlist=Path(path).resolve(), temp=f"{temp:g}", vin=f"{vin:g}",
-        saves="\n".join(f"save {vector}" for vector in saves(devices)), runs="\n".join(runs))
+        checks="" if cards else "set ng_nomodcheck",
+        saves="" if cards else "\n".join(f"save {vector}" for vector in saves(devices)),
+        runs="op" if cards else "\n".join(runs))
+
+
+def ngspice(folder, name, text):
+    (folder / name).write_text(text)
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=RUN_TIMEOUT)
+    return result.returncode, result.stdout + result.stderr
+
+
+def card_faults(corner, log):
+    # ngspice names only the first device whose card fails, then stops the analysis
+    faults = CARD_FAILURE.findall(log)
+    if not faults:
+        return []
+    instance = CARD_INSTANCE.search(log)
+    if not instance:
+        raise RuntimeError(f"model card check at {corner} failed on no named device:\n{log[-2000:]}")
+    return [(corner, short_name(instance.group(1)), "; ".join(faults))]
 
 
 def run_corner(corner, devices, library, folder, path=NETLIST):
     folder = Path(folder) / corner
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "op.sp").write_text(deck(corner, devices, library, path))
-    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=RUN_TIMEOUT)
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or FAILURE.search(log):
+    code, log = ngspice(folder, "op.sp", deck(corner, devices, library, path))
+    if code != 0 or FAILURE.search(log):
         raise RuntimeError(f"operating points at {corner} failed:\n{log[-2000:]}")
 
     points = {}
@@ -169,7 +195,12 @@ def run_corner(corner, devices, library, folder, path=NETLIST):
         values = {name: float(vector[0]) for name, vector in raw.items()}
         check(corner, point, values, devices)
         points[point] = values
-    return corner, points
+
+    code, log = ngspice(folder, "cards.sp", deck(corner, devices, library, path, cards=True))
+    faults = card_faults(corner, log)
+    if not faults and (code != 0 or FAILURE.search(log)):
+        raise RuntimeError(f"model card check at {corner} failed:\n{log[-2000:]}")
+    return corner, points, faults
 
 
 def check(corner, point, values, devices):
@@ -194,8 +225,9 @@ def run(corners=tuple(CORNERS), jobs=2, kit="sky130A", keep=None, path=NETLIST):
         folder = Path(keep or scratch)
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             futures = [pool.submit(run_corner, corner, devices, library, folder, path) for corner in corners]
-            results = dict(future.result() for future in futures)
-    return devices, results
+            results = [future.result() for future in futures]
+    points = {corner: values for corner, values, _ in results}
+    return devices, points, [fault for _, _, faults in results for fault in faults]
 
 
 def zero_and_pole(gm, rz, cc, cout):
@@ -230,7 +262,8 @@ def compensation(devices, values, mode):
     vsg = values["v(vout)"] - values["v(xdut.xcore.xcomp.rz_gate)"]
     return {"gm": gm, "rz": rz, "product": rz * gm, "cc": cc, "cout": cout, "zero": zero, "pole": pole,
             "ratio": zero / pole, "vsg": vsg, "spread": spread,
-            "share": diode_share(values[device(devices, TRACK).op("id")], vsg, values[pass_device.op("id")], ratio),
+            "share": diode_share(sum(values[device(devices, short).op("id")] for short in TRACKS), vsg,
+                                 values[pass_device.op("id")], ratio),
             "replica_vsd": values["v(xdut.xcore.xcomp.rep_drain)"] - values["v(vout)"]}
 
 

@@ -11,6 +11,7 @@ xdut vin 0 vout vref vin mode weyreg
 
 .control
 set num_threads=1
+$checks
 set filetype=binary
 $saves
 $runs

@@ -2,6 +2,8 @@ import argparse
 import functools
 import math
 import sys
+from dataclasses import dataclass
+from fnmatch import fnmatchcase
 from pathlib import Path
 
 import numpy as np
@@ -20,27 +22,100 @@ LOAD_MAX = 5e-3
 LEAST_LOAD = 10e-6
 LEAKAGE_SHARE = 0.1
 HEADROOM = 0.1
-FEEDBACK = 0.5
 BIAS_CURRENT = 0.5e-6
 BIAS_RATIO = 4
-TAIL_CURRENT = {"eco": 2e-6, "full": 40e-6}
-PAIR_CURRENT = 20e-6
+PAIR_CURRENT = 20e-6  # a side of the fixed tail's 40 uA, which sized the pair and the mirror
 COUT = 200e-12
-COPY_MARGIN = 2.0
-BOOST_SENSE_SHARE = 1 / 8
-BOOST_SINK_SHARE = 1 / 16
+COPY_MARGIN = 1.5
 PASS_MULTIPLE = 2
+KIT_LEAST_WIDTH = 0.42
 
 # targets that simulation moved
 PASS_VG = 0.355  # 160 fingers meet dropout with 190 mV at ss_cold (sign-off run, core extracted); the plan's 0.36 V needs 830 um
 PAIR_GMID = 16.5  # skewed-process PSRR fix, 80/4 a side; a 100 mV tail at ss_cold needs 646 um (tail_headroom, pending)
 MIRROR_GMID = 11.0  # skewed-process PSRR fix, 24/1 puts the diode node inside VG's range over load; was 6
-FULL_CROSSOVER = 2.2e6  # Cc split: full keeps half of eco's Cc, and PSRR at 100 kHz gets the bandwidth back; was 2 MHz
+MIRROR_GMID_LENGTH = 1.0  # gm/ID set the width at this length; the mirror grew to 2 um with its width kept
 ECO_SHARE = 1.0  # Cc split: an equal part with its own Rz, one Rz Cc; on VG, Rz off in full since the MODE-toggle fix
 FEEDFORWARD_CORNER = 50e3  # Cff now serves the MODE toggle: FB follows VOUT above it, so the tail's kick is common
-FLOOR_CURRENT = 0.1e-6  # Rz in fingers: caps Rz at light load, where the lvt diode runs weaker than the pass device
-REPLICA_RATIO = 1000  # set from the simulated phase margin
+FLOOR_CURRENT = 0.1e-6  # per tracking finger; caps Rz at light load, where the lvt diode runs weaker than the pass
 DIVIDER_RESISTANCE = 594e3  # ten 125 um segments since the first circuit, 1% under the plan's 600 kOhm, signed off
+REPLICA_FINGERS = 1  # one of the pass device's own fingers needs no narrow-width correction; was 1/1000 of its width
+CC_FIXED_PLATES = 7  # 0.5 gm1 / (2 pi 2.2 MHz) at the fixed tail; kept when the tail began to follow the load
+# fixed tail plus load/250 held 47.6 deg with 3.3 nF in full and 24.3 dB of PSRR at 100 kHz at 5 mA (sweep with an
+# ideal tail, schematic, three corners)
+FOLLOW_DIVISOR = 250
+ECO_FOLLOW_MULTIPLE = 2  # eco adds twice the copy again: job bench at 300 uA from 3.2 % to 1.8 % (tt, schematic)
+LEG_UNITS = 1  # full mode's leg once the tail followed the load; the fixed tail's leg was 76 units
+# all 30 mismatch samples keep the eco loop's gain at DC at tt, ss_cold and ff_hot, where 3.5 nA lost 3 (loop bench,
+# schematic)
+VG_SINK_CURRENT = 7e-9
+# each comparator's sides, so that it trips nVt ln 2 from balance and stays off at rest over mismatch (note on the
+# fast boost)
+KICK_RATIO = 2
+# of a bias unit a comparator: the pull-down's output node carries about 30 fF of wiring, and at half a unit the eco
+# step undershot by 139 to 143 mV (step bench, extracted core)
+KICK_TAIL_SHARE = {"down": 1.0, "up": 0.5}
+# the eco step of 10 uA to 0.5 mA moves VG by 0.23 V on the eco Miller capacitance (step bench, schematic)
+KICK_SWING = 0.23
+KICK_CAPACITANCE = 23.6e-12
+KICK_SINK_CURRENT = 8e-6
+# the wide copy gives a quarter of its count in weak inversion: 2.3 uA at tt, 1.1 uA at ss_cold, 4.5 uA at ff_hot
+# (operating point of the pull-up on the bias block); a smaller copy left the eco overshoot at 137 mV at ff_hot
+KICK_SOURCE_RATIO = 50
+# the eco plate stays tied to VOUT through a full-mode start-up, which settles within 22 us at ss_cold with the fast
+# boost (startup bench, schematic; note on the start window)
+START_WINDOW = 30e-6
+RZ_FINGERS = 28  # balances the light-load margin between -40 and 125 C (loop bench and crossings, schematic)
+TRACK_FINGERS = 4  # so that one finger's mismatch does not set Rz (note on the nulling resistor)
+
+# sizes that simulation, the layout or the kit set
+BIAS_UNIT = (4.0, 1.0)  # the plan's unit nmos, near weak inversion at 0.5 uA, so its VGS tracks the tails
+BIAS_MIRROR = (8.0, 2.0)  # the plan's wide pmos mirror keeps VSG low at 1.62 V and -40 C
+PAIR_LENGTH = 4.0  # at 2 um the halves' output conductances cost PSRR at DC at sf, -40 C (psrr bench, schematic)
+# at 1 um, 1 to 3 of 30 mismatch samples turned the eco loop's gain at DC negative at ss_cold (loop bench, schematic)
+MIRROR_LENGTH = 2.0
+# holds its ratio to the 4/1 unit within 4 % over process and temperature, where 1/1 moved 30 % (single-device runs)
+FIXED_TAIL = (2.0, 4.0)
+LEG_SWITCH_WIDTH = 10.0  # chosen wide, so that its drop is negligible
+FOLLOW_SWITCH_WIDTH = 4.0  # chosen wide, so that its drop is negligible
+RAMP_LENGTH = 8.0  # the leg's enable turns on over about a microsecond, so that a tail step does not kick VG
+RAMP_CAPACITOR = (10.0, 5.0)
+# at 0.15 um its leakage into VG at ff_hot turned the eco loop's gain at DC negative (note on the load-following tail)
+VG_OFF = (2.0, 0.5)
+SINK_LENGTH = 8.0
+SLOW_INVERTER_LENGTH = 2.0  # keeps the crossing current small while a slow node crosses
+# lvt; at 2/1 the trip point's spread over 60 mismatch samples reached balance at 3 sigma at ss_cold (sigma 5.9 mV,
+# mean 15.4 mV); at 4/2 sigma is 4.3 mV against 18.5 mV (comparator pair with its mirror, mismatch corners)
+KICK_INPUT = (4.0, 2.0)
+KICK_MIRROR = (2.0, 2.0)
+KICK_INVERTER_LENGTH = 0.5
+# strong pmos, weak nmos: trips about 0.6 V below VIN, so the comparator's output need not fall to mid-rail
+KICK_DOWN_INVERTER = ((2.0, 0.15), (KIT_LEAST_WIDTH, 2.0))
+KICK_BIAS = (1.0, 1.0)
+# 0.15 um is the fastest; the pmos is 0.5 um, since at 0.15 um it leaked 18 nA into VG at ff_hot (step bench, schematic)
+KICK_SWITCH_N = (2.0, 0.15)
+KICK_SWITCH_P = (2.0, 0.5)
+# one device, since three in series left nodes floating at EN's edges (rating bench, extracted core); 24 um has no card
+PULL_UP_LENGTH = 20.0
+KICK_LENGTH = 1.0  # the kick needs only to pull pbias below its running level
+PLATE_HOLD = (0.42, 8.0)  # lvt, megaohms in series with the eco plate, which leaves the full-mode loop alone
+PLATE_SWITCH_WIDTH = 1.0
+START_CAPACITOR_LENGTH = 5.0
+# the lvt switch's size, kept when its leakage at 125 C made it standard-threshold (note on the nulling resistor)
+# long, into a gate capacitor, so that the eco Rz turns on over a few microseconds and a switch soon after a load
+# drop hands the eco plate's charge to VOUT slowly (toggle_drop bench, schematic; note on the MODE toggle); 20 um
+# stalled the ss transient and the pmos card at 0.42/20 is invalid at ss
+RZ_SWITCH_P = (0.42, 15.0)
+RZ_SWITCH_N = (0.42, 10.0)
+RZ_HOLD = (40.0, 10.0)
+# one finger for Rz and the tracking diode, since narrow and wide lvt devices differ (note on the nulling resistor in
+# fingers)
+RZ_FINGER_WIDTH = 1.0
+# lvt; at 8 um the replica kept only 45 mV above its saturation voltage at ss_cold, 5 mA (operating point, schematic)
+CASCODE = (24.0, 0.35)
+# at 4/1 the copy went into triode at 56 % of its share and PSRR at 100 kHz fell to 21.1 dB at ss_cold (psrr bench, core
+# extracted)
+FOLD = (16.0, 1.0)
 
 
 @functools.lru_cache(maxsize=None)
@@ -84,46 +159,73 @@ def diode_vgs(curves, current, width, l):
     return vgs
 
 
-# drawn devices
-
-# no rule gives these, simulation alone set them, so they come from the netlist: every L, finger width, plate size
-# and segment count, the bias unit, the fold, and Rz's 28 fingers (loop bench, note on the nulling resistor in fingers)
-GROUPS = {
-    "pass": ("xpass.xp_pass",),
-    "pair": ("xcore.xea.xn_in1a", "xcore.xea.xn_in1b", "xcore.xea.xn_in2a", "xcore.xea.xn_in2b"),
-    "mirror": ("xcore.xea.xp_diode", "xcore.xea.xp_out"),
-    "tail": ("xcore.xea.xn_tail",),
-    "leg": ("xcore.xea.xn_leg",),
-    "boost_sense": ("xcore.xea.xp_sense",),
-    "boost_sink": ("xcore.xea.xn_sense_sink",),
-    "bias_unit": (op.BIAS_DIODE,),
-    "bias_k": ("xcore.xbias.xn_k1", "xcore.xbias.xn_k2", "xcore.xbias.xn_k3", "xcore.xbias.xn_k4"),
-    "bias_r": tuple(f"xcore.xbias.xr_bias{index}" for index in range(1, 11)),
-    "copy": ("xcore.xbias.xn_copy",),
-    "rz": (op.RZ,),
-    "rz_switched": (op.RZ_SWITCHED,),
-    "track": (op.TRACK,),
-    "replica": (op.REPLICA,),
-    "fold": ("xcore.xcomp.xn_fold",),
-    "sink": ("xcore.xcomp.xn_sink",),
-    "floor": ("xcore.xcomp.xn_floor",),
-    "divider": tuple(f"xdiv.xr_{half}{index}" for half in ("up", "dn") for index in range(1, 6)),
-}
-PLATES = {"cc_fixed": op.CC_FIXED, "cc_switched": op.CC_SWITCHED, "cff": op.CFF, "cout": op.COUT}
+def shortest(model):
+    return float(table(model, "tt").l.min())
 
 
-def drawn(devices):
-    groups = {name: [op.device(devices, short) for short in members] for name, members in GROUPS.items()}
-    groups.update({name: op.capacitors(devices, short) for name, short in PLATES.items()})
-    return groups
+def sink_current(unit, corner="tt"):
+    # the tables stop at 4 um, so a longer sink scales as 1/L from the longest swept length, as in weak inversion
+    curves = table("nfet_01v8", corner)
+    longest = float(curves.l.max())
+    vgs = diode_vgs(curves, BIAS_CURRENT, unit.width, unit.length)
+    return curves.at("id", vgs, longest, 0.4) * KIT_LEAST_WIDTH * longest / SINK_LENGTH
 
 
-def total_width(members):
-    return sum(item.width * item.multiplier for item in members)
+def inverter_threshold(vin, l, corner="tt"):
+    nmos, pmos = table("nfet_01v8", corner), table("pfet_01v8", corner)
+    low, high = 0.2, vin - 0.2
+    for _ in range(40):
+        middle = (low + high) / 2
+        if nmos.at("id", middle, l, vin / 2) > pmos.at("id", vin - middle, l, vin / 2):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
 
 
-def finger_width(item):
-    return item.width / item.fingers
+def gate_capacitance(vgs, corner="tt"):
+    # per um2, from the longest swept length
+    curves = table("nfet_01v8", corner)
+    longest = float(curves.l.max())
+    return curves.at("cgg", vgs, longest, curves.vds_grid[0]) / longest
+
+
+# sizes and their comparison
+
+@dataclass(frozen=True)
+class Size:
+    models: tuple
+    width: float
+    length: float
+    count: int = None
+
+    def text(self, model=None):
+        model = model or self.models[0]
+        passive = model.startswith(("res", "cap"))
+        text = f"{self.width:g} x {self.length:g}" if passive else f"{self.width:g}/{self.length:g}"
+        return f"{self.count} x {text}" if self.count and self.count > 1 else text
+
+
+def kit(models, width, length, count=None):
+    return Size((models,) if isinstance(models, str) else tuple(models), round(width, 4), round(length, 4), count)
+
+
+def drawn_size(members):
+    shapes = {(item.width, item.length) for item in members}
+    if len(shapes) != 1:
+        return None
+    width, length = shapes.pop()
+    return Size(tuple(dict.fromkeys(item.model for item in members)), width, length,
+                sum(item.multiplier for item in members))
+
+
+def agrees(size, drawn):
+    if drawn is None or not set(drawn.models) <= set(size.models):
+        return False
+    if not all(math.isclose(rule_value, drawn_value, abs_tol=1e-6) for rule_value, drawn_value in
+               ((size.width, drawn.width), (size.length, drawn.length))):
+        return False
+    return size.count is None or size.count == drawn.count
 
 
 def shape(members):
@@ -146,7 +248,133 @@ def models(members):
     return ", ".join(dict.fromkeys(item.model for item in members))
 
 
+def size_row(block, name, members, size, basis):
+    drawn = drawn_size(members)
+    return {"block": block, "name": name, "type": models(members), "shape": shape(members),
+            "size": size.text(drawn.models[0] if drawn else None), "drawn": shape(members), "basis": basis,
+            "agrees": agrees(size, drawn)}
+
+
 # rules
+
+@dataclass
+class Rule:
+    block: str
+    name: str
+    patterns: tuple
+    function: object
+
+
+RULES = {}
+
+
+def rule(block, *patterns):
+    def register(function):
+        if function.__name__ in RULES:
+            raise ValueError(f"rule {function.__name__} given twice")
+        RULES[function.__name__] = Rule(block, function.__name__, patterns, function)
+        return function
+    return register
+
+
+def constant(block, name, patterns, size, basis):
+    def function(design):
+        return size, basis
+    function.__name__ = name
+    rule(block, *patterns)(function)
+
+
+def relative(path):
+    return path[len(op.INSTANCE) + 1:]
+
+
+def inverters(block, *names):
+    return tuple(f"xcore.{block}.xinv_{name}_{side}" for name in names for side in ("p", "n"))
+
+
+class Design:
+    def __init__(self, devices, points, cards=()):
+        self.devices = devices
+        self.points = points
+        self.cards = list(cards)
+        self.claims = {}
+        self.owner = {}
+        self.results = {}
+        for name, entry in RULES.items():
+            found = dict.fromkeys(path for pattern in entry.patterns for path in devices
+                                  if fnmatchcase(relative(path), pattern))
+            self.claims[name] = [devices[path] for path in found]
+            for path in found:
+                self.owner.setdefault(path, []).append(name)
+
+    def members(self, name):
+        found = self.claims[name]
+        if not found:
+            raise KeyError(f"rule {name}: no device of the netlist matches {', '.join(RULES[name].patterns)}")
+        return found
+
+    def rule(self, name):
+        if name not in self.results:
+            self.results[name] = RULES[name].function(self)
+        return self.results[name]
+
+    def size(self, name):
+        return self.rule(name)[0]
+
+    def value(self, corner, point, key):
+        return self.points[corner][point][key]
+
+    def current(self, short, corner, point):
+        return abs(self.value(corner, point, op.device(self.devices, short).op("id")))
+
+    def first_current(self, name, corner, point):
+        return self.current(relative(self.members(name)[0].path), corner, point)
+
+    def node(self, net, corner, point):
+        return self.value(corner, point, f"v({op.INSTANCE}.{net})")
+
+    def margin(self, short, corner, point):
+        mode = point[0]
+        rows = op.margins(self.devices, self.points[corner][point], mode)
+        return next(row for row in rows if row["device"] == op.short_name(f"{op.INSTANCE}.{short}"))
+
+    @property
+    def unit(self):
+        return self.size("bias_unit")
+
+    def faults(self, name):
+        shorts = {op.short_name(item.path) for item in self.claims[name]}
+        return [f"{message} at {corner}" for corner, short, message in self.cards if short in shorts]
+
+
+def rows(design):
+    result = []
+    for name, entry in RULES.items():
+        members = design.claims[name]
+        if not members:
+            result.append({"block": entry.block, "name": name, "type": "", "shape": "missing", "size": "",
+                           "drawn": "missing", "basis": f"no device matches {', '.join(entry.patterns)}",
+                           "agrees": False})
+            continue
+        try:
+            size, basis = design.rule(name)
+        except (KeyError, ValueError) as error:
+            result.append({"block": entry.block, "name": name, "type": models(members), "shape": shape(members),
+                           "size": "", "drawn": shape(members), "basis": f"rule failed: {error}", "agrees": False})
+            continue
+        result.append(size_row(entry.block, name, members, size, basis))
+    for path, item in design.devices.items():
+        owners = design.owner.get(path, [])
+        if len(owners) == 1:
+            continue
+        short = relative(path)
+        basis = f"claimed by {', '.join(owners)}" if owners else "no rule"
+        result.append({"block": "", "name": short, "type": item.model, "shape": shape([item]), "size": "none",
+                       "drawn": shape([item]), "basis": basis, "agrees": False})
+    return result
+
+
+# pass device
 
 def pass_need(device, l):
     return max(LOAD_MAX / table(device, corner).at("id", VIN_MIN - PASS_VG, l, DROPOUT)
@@ -169,137 +397,424 @@ def choose_pass():
     raise ValueError("no pass device leaks under the limit")
 
 
+@rule("pass", "xpass.xp_pass")
+def pass_device(design):
+    chosen = choose_pass()
+    finger = design.members("pass_device")[0].width
+    count = finger_count(chosen["need"], finger, PASS_MULTIPLE)
+    rejected = ", ".join(f"{device} {l:g} um leaks {engineering(leakage, 'A')}"
+                         for device, l, leakage in chosen["rejected"])
+    return kit(chosen["device"], finger, chosen["l"], count), (
+        f"shortest L leaking under {engineering(LEAKAGE_SHARE * LEAST_LOAD, 'A')} at ff_hot "
+        f"({engineering(chosen['leakage'], 'A')}; {rejected}); {chosen['need']:.0f} um for 5 mA at ss, VSD "
+        f"{DROPOUT:g} V, VG {PASS_VG:g} V at VIN {VIN_MIN:g} V, in pairs of {finger:g} um fingers")
+
+
+# error amplifier
+
+@rule("amplifier", "xcore.xea.xn_in1a", "xcore.xea.xn_in1b", "xcore.xea.xn_in2a", "xcore.xea.xn_in2b")
+def pair(design):
+    members = design.members("pair")
+    halves = len(members) // 2
+    finger = members[0].width / members[0].fingers
+    need = PAIR_CURRENT / table("nfet_01v8_lvt", "tt").id_w(PAIR_GMID, PAIR_LENGTH, 0.4)
+    side = finger_count(need, finger, halves) * finger
+    return kit("nfet_01v8_lvt", side / halves, PAIR_LENGTH, 2 * halves), (
+        f"gm/ID {PAIR_GMID:g} at tt, {engineering(PAIR_CURRENT, 'A')} a side: {need:.1f} um, in {finger:g} um "
+        f"fingers by halves, {side:g} um a side")
+
+
+@rule("amplifier", "xcore.xea.xp_diode", "xcore.xea.xp_out")
+def mirror(design):
+    item = design.members("mirror")[0]
+    finger = item.width / item.fingers
+    need = PAIR_CURRENT / table("pfet_01v8", "tt").id_w(MIRROR_GMID, MIRROR_GMID_LENGTH, 1.0)
+    return kit("pfet_01v8", finger_count(need, finger) * finger, MIRROR_LENGTH, 2), (
+        f"gm/ID {MIRROR_GMID:g} at tt, {engineering(PAIR_CURRENT, 'A')}, {MIRROR_GMID_LENGTH:g} um: {need:.1f} um, in "
+        f"{finger:g} um fingers, then {MIRROR_LENGTH:g} um long with its width kept")
+
+
+@rule("amplifier", "xcore.xea.xn_tail")
+def tail(design):
+    point = ("eco", LEAST_LOAD)
+    shares = {corner: design.current("xcore.xea.xn_tail", corner, point) /
+              design.current(op.BIAS_DIODE, corner, point) for corner in design.points}
+    text = ", ".join(f"{share:.3f} at {corner}" for corner, share in shares.items())
+    return kit("nfet_01v8", *FIXED_TAIL), (
+        f"fixed part, set by its ratio's spread over process and temperature: {text} of the bias unit "
+        f"({engineering(design.current('xcore.xea.xn_tail', 'tt', point), 'A')} at tt)")
+
+
+@rule("amplifier", "xcore.xea.xn_leg")
+def leg(design):
+    unit = design.unit
+    return kit("nfet_01v8", LEG_UNITS * unit.width, unit.length), (
+        f"MODE leg, {LEG_UNITS} bias unit for {engineering(LEG_UNITS * BIAS_CURRENT, 'A')} more in full")
+
+
+def switch_basis(design, net, corner, point, short):
+    drop = design.node(net, corner, point)
+    current = design.current(short, corner, point)
+    mode, load = point
+    return (f"{engineering(drop, 'V')} across it at {engineering(current, 'A')} ({corner}, {mode}, "
+            f"{engineering(load, 'A')})")
+
+
+@rule("amplifier", "xcore.xea.xn_leg_switch")
+def leg_switch(design):
+    return kit("nfet_01v8", LEG_SWITCH_WIDTH, shortest("nfet_01v8")), (
+        "switch at the shortest L: " + switch_basis(design, "xcore.xea.leg", "ss_cold", ("full", LOAD_MAX),
+                                                     "xcore.xea.xn_leg_switch"))
+
+
+constant("amplifier", "leg_ramp", ("xcore.xea.xp_ramp", "xcore.xea.xn_ramp"),
+         kit(("pfet_01v8", "nfet_01v8"), KIT_LEAST_WIDTH, RAMP_LENGTH, 2),
+         "slow inverter for the leg's enable, least width")
+constant("amplifier", "leg_ramp_capacitor", ("xcore.xea.xn_ramp_cap",), kit("nfet_01v8", *RAMP_CAPACITOR),
+         "gate capacitor of the leg's enable")
+constant("amplifier", "vg_off", ("xcore.xea.xp_vg_off",), kit("pfet_01v8", *VG_OFF),
+         "disable pull-up on VG, long against leakage, wide enough to charge the pass gate in microseconds")
+
+
+def sink_stack(design, target):
+    unit = sink_current(design.unit)
+    return max(1, round(unit / target)), unit
+
+
+@rule("amplifier", "xcore.xea.xn_vg_sink[0-9]*")
+def vg_sink(design):
+    count, unit = sink_stack(design, VG_SINK_CURRENT)
+    simulated = design.first_current("vg_sink", "tt", ("eco", LEAST_LOAD))
+    return kit("nfet_01v8", KIT_LEAST_WIDTH, SINK_LENGTH, count), (
+        f"{engineering(VG_SINK_CURRENT, 'A')} from {engineering(unit, 'A')} sink units at tt (tables) in series; "
+        f"{engineering(simulated, 'A')} simulated at tt")
+
+
+# fast boost
+
+@rule("fast boost", "xcore.xea.xn_kick_down_tail")
+def kick_down_tail(design):
+    unit, share = design.unit, KICK_TAIL_SHARE["down"]
+    return kit("nfet_01v8", unit.width, unit.length / share), f"{share:g} of a bias unit, the pull-down's comparator"
+
+
+@rule("fast boost", "xcore.xea.xn_kick_up_tail")
+def kick_up_tail(design):
+    unit, share = design.unit, KICK_TAIL_SHARE["up"]
+    return kit("nfet_01v8", unit.width, unit.length / share), f"{share:g} of a bias unit, the pull-up's comparator"
+
+
+@rule("fast boost", "xcore.xea.xn_kick_down_ref", "xcore.xea.xn_kick_up_fb")
+def kick_input(design):
+    return kit("nfet_01v8_lvt", *KICK_INPUT), "the narrow side of each comparator"
+
+
+@rule("fast boost", "xcore.xea.xn_kick_down_fb[0-9]", "xcore.xea.xn_kick_up_ref[0-9]")
+def kick_input_wide(design):
+    size = design.size("kick_input")
+    return kit(size.models, size.width, size.length, 2 * KICK_RATIO), (
+        f"{KICK_RATIO:g} narrow devices a comparator: it trips nVt ln {KICK_RATIO:g} from balance")
+
+
+constant("fast boost", "kick_mirror", ("xcore.xea.xp_kick_*_diode", "xcore.xea.xp_kick_*_out"),
+         kit("pfet_01v8", *KICK_MIRROR, 4), "each comparator's mirror load")
+constant("fast boost", "kick_up_inverter", ("xcore.xea.x?_kick_up_inv",),
+         kit(("pfet_01v8", "nfet_01v8"), KIT_LEAST_WIDTH, KICK_INVERTER_LENGTH, 2),
+         "puts the pull-up switch's gate at VIN at rest")
+constant("fast boost", "kick_down_inverter_p", ("xcore.xea.xp_kick_down_inv",),
+         kit("pfet_01v8", *KICK_DOWN_INVERTER[0]), "trips about 0.6 V below VIN")
+constant("fast boost", "kick_down_inverter_n", ("xcore.xea.xn_kick_down_inv",),
+         kit("nfet_01v8", *KICK_DOWN_INVERTER[1]), "puts the pull-down switch's gate at VSS at rest")
+constant("fast boost", "kick_down", ("xcore.xea.xn_kick_down",), kit("nfet_01v8", *KICK_SWITCH_N), "pull-down switch")
+constant("fast boost", "kick_up", ("xcore.xea.xp_kick_up",), kit("pfet_01v8", *KICK_SWITCH_P), "pull-up switch")
+
+
+@rule("fast boost", "xcore.xea.xn_kick_sink")
+def kick_sink(design):
+    unit = design.unit
+    units = round(KICK_SINK_CURRENT / BIAS_CURRENT)
+    return kit("nfet_01v8", units * unit.width, unit.length), (
+        f"{units} bias units, {engineering(KICK_SINK_CURRENT, 'A')}: {KICK_SWING:g} V on "
+        f"{engineering(KICK_CAPACITANCE, 'F')} in {engineering(KICK_SWING * KICK_CAPACITANCE / KICK_SINK_CURRENT, 's')}")
+
+
+constant("fast boost", "kick_bias", ("xcore.xea.xp_kick_bias", "xcore.xea.xn_kick_bias"),
+         kit(("pfet_01v8", "nfet_01v8"), *KICK_BIAS, 2), "a 1/1 unit on NBIAS into the pull-up's 1/1 diode")
+
+
+@rule("fast boost", "xcore.xea.xp_kick_source")
+def kick_source(design):
+    bias = design.size("kick_bias")
+    return kit("pfet_01v8", bias.width * KICK_SOURCE_RATIO, bias.length), f"{KICK_SOURCE_RATIO} times the 1/1 diode"
+
+
+# bias and start-up
+
+constant("bias", "bias_unit", (op.BIAS_DIODE,), kit("nfet_01v8", *BIAS_UNIT), "the unit of every bias copy")
+
+
+@rule("bias", "xcore.xbias.xn_k[0-9]*")
+def bias_k(design):
+    unit = design.unit
+    return kit("nfet_01v8", unit.width, unit.length, BIAS_RATIO), f"beta multiplier, K = {BIAS_RATIO} units"
+
+
 def bias_resistance(unit):
     tt = table("nfet_01v8", "tt")
-    vgs1 = diode_vgs(tt, BIAS_CURRENT, unit.width, unit.length)
-    vgs2 = tt.vgs_at_density(BIAS_CURRENT / (BIAS_RATIO * unit.width), unit.length, 0.4)
-    return (vgs1 - vgs2) / (1 + eta(tt, vgs2, unit.length, 0.4)) / BIAS_CURRENT
+    width, length = unit.width, unit.length
+    vgs1 = diode_vgs(tt, BIAS_CURRENT, width, length)
+    vgs2 = tt.vgs_at_density(BIAS_CURRENT / (BIAS_RATIO * width), length, 0.4)
+    return (vgs1 - vgs2) / (1 + eta(tt, vgs2, length, 0.4)) / BIAS_CURRENT
+
+
+def segments(model, ohms, members, basis):
+    width = resistor_fit()[2]
+    if any(item.width != width for item in members):
+        return kit(model, width, math.nan), f"{basis}; drawn width is not the swept {width:g} um"
+    return kit(model, width, segment_length(ohms / len(members)), len(members)), basis
+
+
+@rule("bias", "xcore.xbias.xr_bias[0-9]*")
+def bias_r(design):
+    unit = design.unit
+    members = design.members("bias_r")
+    ohms = bias_resistance(unit)
+    return segments("res_high_po_0p69", ohms, members,
+                    f"dVGS/(1 + gmbs/gm) of the {unit.width:g}/{unit.length:g} unit at tt gives "
+                    f"{engineering(ohms, 'Ohm')} for {engineering(BIAS_CURRENT, 'A')}, in {len(members)} segments "
+                    f"with a head each")
+
+
+constant("bias", "bias_mirror", ("xcore.xbias.xp_ref", "xcore.xbias.xp_out"), kit("pfet_01v8", *BIAS_MIRROR, 2),
+         "pmos mirror of the beta multiplier")
+
+
+@rule("start-up", "xcore.xbias.xp_weak")
+def pull_up(design):
+    faults = design.faults("pull_up")
+    basis = "one long pull-up at the least width"
+    if faults:
+        basis += f"; its card fails BSIM's parameter check ({'; '.join(faults)})"
+    return kit("pfet_01v8", KIT_LEAST_WIDTH, PULL_UP_LENGTH), basis
+
+
+@rule("start-up", "xcore.xbias.xn_copy")
+def copy(design):
+    unit = design.unit
+    share, where = max((design.current(op.PULL_UP, corner, point) / design.current(op.BIAS_DIODE, corner, point),
+                        corner) for corner, by_point in design.points.items() for point in by_point)
+    copies = math.ceil(COPY_MARGIN * share - 1e-9)
+    return kit("nfet_01v8", copies * unit.width, unit.length), (
+        f"{copies} units outweigh the pull-up {COPY_MARGIN:g}-fold: it draws up to {share:.2f} of the bias current "
+        f"({where}) over the operating points")
+
+
+constant("start-up", "kick", ("xcore.xbias.xn_kick",), kit("nfet_01v8", KIT_LEAST_WIDTH, KICK_LENGTH),
+         "pulls pbias below its running level")
+
+
+@rule("logic", *inverters("xbias", "en", "eni"), *inverters("xea", "en", "eni", "mb", "mi"),
+      *inverters("xcomp", "mb", "mi"), "xcore.xbias.xn_sense_off", "xcore.xbias.xn_off", "xcore.xbias.xp_off",
+      "xcore.xcomp.xp_start_reset", "xcore.xcomp.xp_rz_off")
+def logic(design):
+    length = max(shortest("nfet_01v8"), shortest("pfet_01v8"))
+    return kit(("pfet_01v8", "nfet_01v8"), KIT_LEAST_WIDTH, length), (
+        "EN and MODE inverters and switches that pass no DC current, at the kit's least size")
+
+
+# compensation
+
+@rule("compensation", op.RZ)
+def rz(design):
+    model = "pfet_01v8_lvt"
+    return kit(model, RZ_FINGER_WIDTH, shortest(model), RZ_FINGERS), (
+        f"{RZ_FINGERS} fingers of {RZ_FINGER_WIDTH:g} um, the tracking diode's own, at the shortest L")
+
+
+@rule("compensation", "xcore.xcomp.xp_track[0-9]*")
+def track(design):
+    size = design.size("rz")
+    return kit(size.models, size.width, size.length, TRACK_FINGERS), f"{TRACK_FINGERS} fingers of Rz's device"
 
 
 def plate(values, members):
     return np.mean([values[op.capacitance(item)] for item in members])
 
 
-def size_row(block, name, members, size, drawn_size, basis, unit_text=""):
-    return {"block": block, "name": name, "type": models(members), "shape": shape(members),
-            "size": f"{size:g} {unit_text}".rstrip(), "drawn": f"{drawn_size:g} {unit_text}".rstrip(), "basis": basis,
-            "agrees": math.isclose(size, drawn_size, rel_tol=1e-9, abs_tol=1e-9)}
+@rule("compensation", "xcore.xcomp.xc_fixed[0-9]*")
+def cc_fixed(design):
+    members = design.members("cc_fixed")
+    values = design.points["tt"][("full", LOAD_MAX)]
+    gm1 = sum(values[op.device(design.devices, short).op("gm")] for short in op.PAIR_VG_SIDE)
+    cc = CC_FIXED_PLATES * plate(values, members)
+    return kit("cap_mim_m3_1", members[0].width, members[0].length, CC_FIXED_PLATES), (
+        f"{engineering(cc, 'F')}; gm1/(2 pi Cc) is {engineering(gm1 / (2 * math.pi * cc), 'Hz')} with gm1 "
+        f"{engineering(gm1, 'S')} at tt, full, 5 mA")
 
 
-def rules(devices, groups, points):
-    tt_full = points["tt"][("full", LOAD_MAX)]
-    unit = groups["bias_unit"][0]
-    rz = groups["rz"][0]
-    rows = []
+@rule("compensation", "xcore.xcomp.xc_switched[0-9]*")
+def cc_switched(design):
+    members = design.members("cc_switched")
+    return kit("cap_mim_m3_1", members[0].width, members[0].length, round(ECO_SHARE * CC_FIXED_PLATES)), (
+        f"{ECO_SHARE:g} times cc_fixed, switched in for eco")
 
-    def rule(block, name, size, drawn_size, basis, unit_text=""):
-        rows.append(size_row(block, name, groups[name], size, drawn_size, basis, unit_text))
 
-    def width_rule(block, name, width, basis, unit_text=""):
-        members = groups[name]
-        drawn_width = total_width(members) if unit_text else members[0].width * members[0].multiplier
-        rule(block, name, round(width, 2), drawn_width, basis, unit_text)
+@rule("compensation", op.RZ_SWITCHED)
+def rz_switched(design):
+    values = design.points["tt"][("full", LOAD_MAX)]
+    ratio = (plate(values, design.members("cc_switched")) * design.size("cc_switched").count
+             / (plate(values, design.members("cc_fixed")) * design.size("cc_fixed").count))
+    size = design.size("rz")
+    return kit(size.models, size.width, size.length, round(size.count * ratio)), (
+        f"Rz's fingers times the capacitors' ratio {ratio:.2f}: equal time constants")
 
-    def device_rule(block, name, model, l, width, basis):
-        item = groups[name][0]
-        same = item.model == model and item.length == l
-        width_rule(block, name, width if same else math.nan, basis if same else f"{basis}; rule gives {model} at {l:g}")
 
-    def segment_rule(block, name, ohms, basis):
-        members = groups[name]
-        swept = all(item.width == resistor_fit()[2] for item in members)
-        rule(block, name, segment_length(ohms / len(members)) if swept else math.nan, members[0].length,
-             basis if swept else f"{basis}; drawn width is not the swept {resistor_fit()[2]:g} um", "um a segment")
+constant("compensation", "plate_hold", ("xcore.xcomp.xp_plate",), kit("pfet_01v8_lvt", *PLATE_HOLD),
+         "holds the eco plate at VOUT in full mode")
 
-    # pass device
-    chosen = choose_pass()
-    pass_finger = groups["pass"][0]
-    count = finger_count(chosen["need"], pass_finger.width, PASS_MULTIPLE)
-    rejected = ", ".join(f"{device} {l:g} um leaks {engineering(leakage, 'A')}"
-                         for device, l, leakage in chosen["rejected"])
-    device_rule("pass", "pass", chosen["device"], chosen["l"], count * pass_finger.width,
-                f"shortest L leaking under {engineering(LEAKAGE_SHARE * LEAST_LOAD, 'A')} at ff_hot "
-                f"({engineering(chosen['leakage'], 'A')}; {rejected}); {chosen['need']:.0f} um for 5 mA at ss, VSD "
-                f"{DROPOUT:g} V, VG {PASS_VG:g} V at VIN {VIN_MIN:g} V, in pairs of {pass_finger.width:g} um fingers")
 
-    # error amplifier
-    half = groups["pair"][0]
-    halves = len(groups["pair"]) // 2
-    need = PAIR_CURRENT / table("nfet_01v8_lvt", "tt").id_w(PAIR_GMID, half.length, 0.4)
-    rule("amplifier", "pair", finger_count(need, finger_width(half), halves) * finger_width(half),
-         total_width(groups["pair"]) / 2, f"gm/ID {PAIR_GMID:g} at tt, {engineering(PAIR_CURRENT, 'A')} a side: "
-         f"{need:.1f} um, in {finger_width(half):g} um fingers by halves", "a side")
-    mirror = groups["mirror"][0]
-    need = PAIR_CURRENT / table("pfet_01v8", "tt").id_w(MIRROR_GMID, mirror.length, 1.0)
-    width_rule("amplifier", "mirror", finger_count(need, finger_width(mirror)) * finger_width(mirror),
-               f"gm/ID {MIRROR_GMID:g} at tt, {engineering(PAIR_CURRENT, 'A')}: {need:.1f} um, in "
-               f"{finger_width(mirror):g} um fingers")
-    units = round(TAIL_CURRENT["eco"] / BIAS_CURRENT)
-    width_rule("amplifier", "tail", units * unit.width,
-               f"{units} bias units for {engineering(TAIL_CURRENT['eco'], 'A')}")
-    legs = round(TAIL_CURRENT["full"] / BIAS_CURRENT) - units
-    width_rule("amplifier", "leg", legs * unit.width,
-               f"MODE leg, {legs} units more for {engineering(TAIL_CURRENT['full'], 'A')} in full")
-    sense = groups["boost_sense"][0]
-    width_rule("slew boost", "boost_sense", mirror.width * BOOST_SENSE_SHARE * sense.length / mirror.length,
-               "1/8 of the mirror diode's current")
-    sink = groups["boost_sink"][0]
-    width_rule("slew boost", "boost_sink", unit.width * BOOST_SINK_SHARE * sink.length / unit.length,
-               "1/16 of a bias unit: the pull-down turns on below a quarter of the diode's share")
+@rule("compensation", "xcore.xcomp.xn_plate_start")
+def plate_start_n(design):
+    model = "nfet_01v8"
+    return kit(model, PLATE_SWITCH_WIDTH, shortest(model)), "start window's transmission gate at the shortest L"
 
-    # bias and start-up
-    width_rule("bias", "bias_k", BIAS_RATIO * unit.width, f"beta multiplier, K = {BIAS_RATIO}", "in all")
-    ohms = bias_resistance(unit)
-    segment_rule("bias", "bias_r", ohms, f"dVGS/(1 + gmbs/gm) of the {unit.width:g}/{unit.length:g} unit at tt gives "
-                 f"{engineering(ohms, 'Ohm')} for {engineering(BIAS_CURRENT, 'A')}, in {len(groups['bias_r'])} "
-                 f"segments with a head each")
-    bias_id = op.device(devices, op.BIAS_DIODE).op("id")
-    pull_up = op.device(devices, op.PULL_UP).op("id")
-    share = max(abs(values[pull_up]) / abs(values[bias_id]) for corner in points.values() for values in corner.values())
-    copies = math.ceil(COPY_MARGIN * share - 1e-9)
-    width_rule("start-up", "copy", copies * unit.width,
-               f"{copies} units outweigh the pull-up {COPY_MARGIN:g}-fold: it draws up to {share:.2f} of the bias "
-               f"current over the operating points")
 
-    # compensation
-    track = groups["track"][0]
-    rule("compensation", "track", 1 if (track.model, track.length, track.width) == (rz.model, rz.length, rz.width)
-         else math.nan, 1, "one finger of Rz's device, W and L", "finger")
-    fixed_plate = plate(tt_full, groups["cc_fixed"])
-    gm1 = sum(tt_full[op.device(devices, short).op("gm")] for short in op.PAIR_VG_SIDE)
-    exact = FEEDBACK * gm1 / (2 * math.pi * FULL_CROSSOVER)
-    fixed = math.ceil(exact / fixed_plate - 1e-9)
-    rule("compensation", "cc_fixed", fixed, len(groups["cc_fixed"]),
-         f"{FEEDBACK:g} gm1 / (2 pi {engineering(FULL_CROSSOVER, 'Hz')}) with gm1 {engineering(gm1, 'S')} at tt, full, "
-         f"5 mA: {engineering(exact, 'F')} in {engineering(fixed_plate, 'F')} plates", "plates")
-    rule("compensation", "cc_switched", round(ECO_SHARE * fixed), len(groups["cc_switched"]),
-         f"{ECO_SHARE:g} times cc_fixed, switched in for eco", "plates")
-    ratio = plate(tt_full, groups["cc_switched"]) * len(groups["cc_switched"]) / (fixed_plate * len(groups["cc_fixed"]))
-    width_rule("compensation", "rz_switched", total_width(groups["rz"]) * ratio,
-               f"Rz's W times the capacitors' ratio {ratio:.2f}: equal time constants", "in all")
-    pass_width = total_width(groups["pass"])
-    device_rule("compensation", "replica", pass_finger.model, pass_finger.length, pass_width / REPLICA_RATIO,
-                f"1/{REPLICA_RATIO} of the pass device, its device and L")
-    fold = groups["fold"][0]
-    device_rule("compensation", "sink", fold.model, fold.length, fold.width, "the fold's copy, 1:1")
-    floor = groups["floor"][0]
-    width_rule("compensation", "floor", unit.width * FLOOR_CURRENT / BIAS_CURRENT * floor.length / unit.length,
-               f"{engineering(FLOOR_CURRENT, 'A')} of the bias on the tracking diode")
+@rule("compensation", "xcore.xcomp.xp_plate_start")
+def plate_start_p(design):
+    model = "pfet_01v8_lvt"
+    return kit(model, PLATE_SWITCH_WIDTH, shortest(model)), "start window's transmission gate at the shortest L"
 
-    # divider and output
-    segments = len(groups["divider"])
-    segment_rule("divider", "divider", DIVIDER_RESISTANCE, f"{engineering(DIVIDER_RESISTANCE, 'Ohm')} in {segments} "
-                 f"segments, {engineering(VOUT / DIVIDER_RESISTANCE, 'A')} at {VOUT:g} V")
-    upper = segments // 2 * resistance(groups["divider"][0].length)
-    ff_plate = plate(tt_full, groups["cff"])
+
+@rule("compensation", "xcore.xcomp.xn_start")
+def start(design):
+    return kit("nfet_01v8", KIT_LEAST_WIDTH, SINK_LENGTH, 1), (
+        f"one sink unit, {engineering(sink_current(design.unit), 'A')} at tt (tables)")
+
+
+def design_window(area, per_area, swing, current):
+    return area * per_area * swing / current
+
+
+@rule("compensation", "xcore.xcomp.xn_start_cap")
+def start_capacitor(design):
+    vin = op.CORNERS["tt"][4]
+    current = sink_current(design.unit)
+    swing = vin - inverter_threshold(vin, SLOW_INVERTER_LENGTH)
+    capacitance = current * START_WINDOW / swing
+    per_area = gate_capacitance(vin)
+    width = math.ceil(capacitance / (per_area * START_CAPACITOR_LENGTH) - 1e-9)
+    drawn = design.members("start_capacitor")[0]
+    window = design_window(drawn.width * drawn.length, per_area, swing, current)
+    return kit("nfet_01v8", width, START_CAPACITOR_LENGTH), (
+        f"{engineering(current, 'A')} for {engineering(START_WINDOW, 's')} over {swing:.2f} V to the late "
+        f"inverter's threshold at tt: {engineering(capacitance, 'F')} of gate at "
+        f"{per_area * 1e15:.2f} fF/um2; the drawn gate gives {engineering(window, 's')}")
+
+
+constant("compensation", "late_inverter", ("xcore.xcomp.xp_late_inv", "xcore.xcomp.xn_late_inv"),
+         kit(("pfet_01v8", "nfet_01v8"), KIT_LEAST_WIDTH, SLOW_INVERTER_LENGTH, 2), "long inverter on the slow late_b")
+constant("compensation", "rz_switch_p", ("xcore.xcomp.xp_rz_on",), kit("pfet_01v8", *RZ_SWITCH_P),
+         "eco Rz's gate switch, long and standard-threshold")
+constant("compensation", "rz_switch_n", ("xcore.xcomp.xn_rz_on",), kit("nfet_01v8", *RZ_SWITCH_N),
+         "eco Rz's gate switch, long")
+constant("compensation", "rz_hold", ("xcore.xcomp.xp_rz_hold",), kit("pfet_01v8", *RZ_HOLD),
+         "gate capacitor on the eco Rz's gate line, about 3.2 pF")
+
+
+@rule("compensation", op.REPLICA)
+def replica(design):
+    size = design.size("pass_device")
+    return kit(size.models, size.width, size.length, REPLICA_FINGERS), (
+        f"{REPLICA_FINGERS} of the pass device's {size.count} fingers")
+
+
+@rule("compensation", "xcore.xcomp.xp_rep_cascode")
+def cascode(design):
+    row = design.margin(op.REPLICA, "ss_cold", ("full", LOAD_MAX))
+    return kit("pfet_01v8_lvt", *CASCODE), (
+        f"gate at VREF; the replica keeps {row['margin'] * 1e3:.0f} mV above its saturation voltage at ss_cold, "
+        f"full, 5 mA")
+
+
+@rule("compensation", "xcore.xcomp.xn_fold")
+def fold(design):
+    row = design.margin("xcore.xcomp.xn_follow", "ss_cold", ("full", LOAD_MAX))
+    return kit("nfet_01v8", *FOLD), (
+        f"the tail copy's saturation voltage {row['vdsat'] * 1e3:.0f} mV on a {row['drop'] * 1e3:.0f} mV tail node "
+        f"at ss_cold, full, 5 mA")
+
+
+@rule("compensation", "xcore.xcomp.xn_sink")
+def sink(design):
+    return design.size("fold"), "the fold's copy, 1:1"
+
+
+def nearest_fingers(width, finger):
+    return max(1, round(width / finger)) * finger
+
+
+@rule("amplifier", "xcore.xcomp.xn_follow")
+def follow(design):
+    size = design.size("fold")
+    ratio = design.size("pass_device").count / REPLICA_FINGERS
+    item = design.members("follow")[0]
+    finger = item.width / item.fingers
+    exact = size.width * ratio / FOLLOW_DIVISOR
+    width = nearest_fingers(exact, finger)
+    return kit(size.models, width, size.length), (
+        f"load/{FOLLOW_DIVISOR:g} into the tail: {exact:.2f} um of the fold's {size.width:g} um, in the nearest "
+        f"{finger:g} um fingers, load/{size.width * ratio / width:.0f}")
+
+
+@rule("amplifier", "xcore.xcomp.xn_follow_eco")
+def follow_eco(design):
+    size = design.size("follow")
+    return kit(size.models, ECO_FOLLOW_MULTIPLE * size.width, size.length), (
+        f"{ECO_FOLLOW_MULTIPLE:g} times the copy again in eco")
+
+
+@rule("amplifier", "xcore.xcomp.xn_follow_switch")
+def follow_switch(design):
+    return kit("nfet_01v8", FOLLOW_SWITCH_WIDTH, shortest("nfet_01v8")), (
+        "switch at the shortest L: " + switch_basis(design, "xcore.xcomp.follow_eco", "ss_cold", ("eco", 500e-6),
+                                                     "xcore.xcomp.xn_follow_switch"))
+
+
+@rule("compensation", "xcore.xcomp.xn_floor")
+def floor(design):
+    unit = design.unit
+    share = FLOOR_CURRENT * TRACK_FINGERS / BIAS_CURRENT
+    return kit("nfet_01v8", share * unit.width, unit.length), (
+        f"{engineering(FLOOR_CURRENT, 'A')} for each of {TRACK_FINGERS} tracking fingers, {share:g} of a bias unit")
+
+
+# divider and output
+
+@rule("divider", "xdiv.xr_up[0-9]*", "xdiv.xr_dn[0-9]*")
+def divider(design):
+    members = design.members("divider")
+    return segments("res_high_po", DIVIDER_RESISTANCE, members,
+                    f"{engineering(DIVIDER_RESISTANCE, 'Ohm')} in {len(members)} segments, "
+                    f"{engineering(VOUT / DIVIDER_RESISTANCE, 'A')} at {VOUT:g} V")
+
+
+@rule("divider", "xdiv.xc_ff[0-9]*")
+def cff(design):
+    members = design.members("cff")
+    upper = len(design.members("divider")) // 2 * resistance(design.size("divider").length)
+    ff_plate = plate(design.points["tt"][("full", LOAD_MAX)], members)
     exact = 1 / (2 * math.pi * upper * FEEDFORWARD_CORNER)
-    rule("divider", "cff", math.ceil(exact / ff_plate - 1e-9), len(groups["cff"]),
-         f"1 / (2 pi {engineering(FEEDFORWARD_CORNER, 'Hz')} x {engineering(upper, 'Ohm')} upper half): "
-         f"{engineering(exact, 'F')} in {engineering(ff_plate, 'F')} plates", "plates")
-    cout_plate = plate(tt_full, groups["cout"])
-    rule("output", "cout", math.ceil(COUT / cout_plate - 1e-9), len(groups["cout"]),
-         f"{engineering(COUT, 'F')} in {engineering(cout_plate, 'F')} units", "units")
-    return rows
+    return kit("cap_mim_m3_1", members[0].width, members[0].length, math.ceil(exact / ff_plate - 1e-9)), (
+        f"1 / (2 pi {engineering(FEEDFORWARD_CORNER, 'Hz')} x {engineering(upper, 'Ohm')} upper half): "
+        f"{engineering(exact, 'F')} in {engineering(ff_plate, 'F')} plates")
+
+
+@rule("output", "xcout.xc[0-9]*")
+def cout(design):
+    members = design.members("cout")
+    unit = plate(design.points["tt"][("full", LOAD_MAX)], members)
+    return kit("cap_mim_m3_1", members[0].width, members[0].length, math.ceil(COUT / unit - 1e-9)), (
+        f"{engineering(COUT, 'F')} in {engineering(unit, 'F')} units")
 
 
 # printing
@@ -313,11 +828,11 @@ def print_table(title, header, rows):
 
 
 def print_rules(rows, source):
-    print_table(f"sizes that the rules set, against {source} (W/L in um, resistors and capacitors W x L; the rule's "
-                f"size is the W of one device unless marked)",
-                ("block", "device", "type", "drawn", "size", "rule"),
+    print_table(f"sizes that the rules set, against {source} (W/L in um, W of one device with all its fingers; "
+                f"resistors and capacitors W x L)",
+                ("block", "device", "type", "drawn", "rule", "basis"),
                 [(row["block"], row["name"], row["type"], row["shape"], row["size"] if row["agrees"] else
-                  f"{row['size']} (netlist {row['drawn']})", row["basis"]) for row in rows])
+                  f"{row['size']} (differs)", row["basis"]) for row in rows])
 
 
 def print_zero(devices, points, source):
@@ -362,14 +877,14 @@ def main(argv=None):
     parser.add_argument("--netlist", default=str(op.NETLIST), help="top netlist (default ip/weyreg.spice)")
     args = parser.parse_args(argv)
 
-    devices, points = op.run(jobs=args.jobs, keep=args.keep, path=args.netlist)
-    groups = drawn(devices)
+    devices, points, cards = op.run(jobs=args.jobs, keep=args.keep, path=args.netlist)
+    design = Design(devices, points, cards)
     source = Path(args.netlist).resolve()
     if source.is_relative_to(op.ROOT):
         source = source.relative_to(op.ROOT)
 
-    rows = rules(devices, groups, points)
-    print_rules(rows, source)
+    table_rows = rows(design)
+    print_rules(table_rows, source)
     print_zero(devices, points, source)
     below = print_headroom(devices, points, source)
 
@@ -382,11 +897,14 @@ def main(argv=None):
                                 f"{result['product']:.2f}, {engineering(-result['zero'], 'Hz')}")
     if below:
         findings.append(f"under {HEADROOM * 1e3:.0f} mV of headroom at ss_cold: {', '.join(dict.fromkeys(below))}")
+    findings += [f"model card of {short} fails BSIM's parameter check at {corner}: {message} (the operating points "
+                 f"and signoff's benches run without the check)" for corner, short, message in cards]
     print("findings:" + ("".join(f"\n  {finding}" for finding in findings) if findings else " none"))
 
-    mismatches = [row for row in rows if not row["agrees"]]
+    mismatches = [row for row in table_rows if not row["agrees"]]
     for row in mismatches:
-        print(f"rule and netlist disagree: {row['name']} rule {row['size']}, netlist {row['drawn']}", file=sys.stderr)
+        print(f"rule and netlist disagree: {row['name']} rule {row['size'] or 'none'}, netlist {row['drawn']}"
+              f"{'' if row['size'] not in ('', 'none') else ' (' + row['basis'] + ')'}", file=sys.stderr)
     return 1 if mismatches else 0
 
 

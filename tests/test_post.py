@@ -179,31 +179,27 @@ def test_step_needs_a_step(tmp_path):
     expect_failure("step", tmp_path)
 
 
-def toggle_plot(eco_dip, full_peak, drop_dip=0.0, load_change=True, drop=True):
-    time = np.linspace(0, 300e-6, 30001)
-    mode = np.interp(time, [0, 80e-6, 80.01e-6, 190e-6, 190.01e-6, 263e-6, 263.01e-6, 300e-6],
-                     [1.8, 1.8, 0, 0, 1.8, 1.8, 0, 0])
+def toggle_plot(eco_dip, full_peak, load_change=True):
+    time = np.linspace(0, 270e-6, 27001)
+    mode = np.interp(time, [0, 80e-6, 80.01e-6, 190e-6, 190.01e-6, 270e-6], [1.8, 1.8, 0, 0, 1.8, 1.8])
     low = 50e-6 if load_change else 300e-6
-    heavy = 5e-3 if drop else 1e-3
-    load = np.interp(time, [0, 120e-6, 121e-6, 150e-6, 151e-6, 240e-6, 241e-6, 260e-6, 261e-6, 300e-6],
-                     [300e-6, 300e-6, low, low, 300e-6, 300e-6, heavy, heavy, 300e-6, 300e-6])
+    load = np.interp(time, [0, 120e-6, 121e-6, 150e-6, 151e-6, 240e-6, 241e-6, 260e-6, 261e-6, 270e-6],
+                     [300e-6, 300e-6, low, low, 300e-6, 300e-6, 5e-3, 5e-3, 300e-6, 300e-6])
     # each toggle moves VOUT, and the load changes between them move it further, which must not count
     vout = np.interp(time, np.array([0, 80.01, 82, 90, 121, 122, 130, 151, 152, 160, 190.01, 192, 200,
-                                     241, 242, 250, 261, 262, 263.01, 265, 275, 300]) * 1e-6,
+                                     241, 242, 250, 270]) * 1e-6,
                      [1.2, 1.2, 1.2 - eco_dip, 1.2, 1.2, 1.35, 1.2, 1.2, 1.05, 1.2, 1.2, 1.2 + full_peak, 1.2,
-                      1.2, 1.1, 1.2, 1.2, 1.2, 1.2, 1.2 - drop_dip, 1.2, 1.2])
+                      1.2, 1.1, 1.2, 1.2])
     return raw.new_plot("Transient Analysis", {"time": time, "v(mode)": mode, "v(vout)": vout, "i(vload)": load})
 
 
 @pytest.mark.parametrize("eco, full", [(0.02, 0.005), (0.005, 0.02)])
 def test_toggle(tmp_path, eco, full):
-    raw.write(tmp_path / "toggle.raw", [toggle_plot(eco, full, drop_dip=0.04)])
+    raw.write(tmp_path / "toggle.raw", [toggle_plot(eco, full)])
     code, figures, error = post("toggle", tmp_path)
     assert code == 0, error
-    assert figures["toggle_eco_mv"] == pytest.approx(eco * 1e3, rel=1e-6)
-    assert figures["toggle_full_mv"] == pytest.approx(full * 1e3, rel=1e-6)
-    assert figures["excursion_mv"] == pytest.approx(20.0, rel=1e-6)
-    assert figures["toggle_after_drop_mv"] == pytest.approx(40.0, rel=1e-6)
+    assert figures == pytest.approx({"toggle_eco_mv": eco * 1e3, "toggle_full_mv": full * 1e3, "excursion_mv": 20.0},
+                                    rel=1e-6)
 
 
 def test_toggle_needs_a_load_change(tmp_path):
@@ -211,9 +207,107 @@ def test_toggle_needs_a_load_change(tmp_path):
     assert "load" in expect_failure("toggle", tmp_path)
 
 
-def test_toggle_needs_a_drop_before_the_last_edge(tmp_path):
-    raw.write(tmp_path / "toggle.raw", [toggle_plot(0.02, 0.005, drop=False)])
-    assert "drop" in expect_failure("toggle", tmp_path)
+def truncated(path):
+    path.write_bytes(path.read_bytes()[:-40])
+
+
+def toggle_start_plot(vout_corners, switch=25e-6):
+    time = np.linspace(0, 150e-6, 15001)
+    enable = np.interp(time, [0, 5e-6, 5.01e-6, 150e-6], [0, 0, 1.8, 1.8])
+    mode = np.interp(time, [0, switch, switch + 10e-9, 150e-6], [1.8, 1.8, 0, 0])
+    moments, levels = zip(*vout_corners)
+    vout = np.interp(time, np.array(moments) * 1e-6, levels)
+    return raw.new_plot("Transient Analysis", {"time": time, "v(en)": enable, "v(mode)": mode, "v(vout)": vout})
+
+
+def test_toggle_start_settles_late(tmp_path):
+    # the switch stalls the ramp below the band until 110 us; the band's lower edge is 1.17 V
+    corners = [(0, 0), (5, 0), (20, 1.0), (25, 1.1), (110, 1.15), (130, 1.2), (150, 1.2)]
+    raw.write(tmp_path / "toggle_start.raw", [toggle_start_plot(corners)])
+    code, figures, error = post("toggle_start", tmp_path)
+    assert code == 0, error
+    assert figures["t_settle_us"] == pytest.approx(110 + 20 * 0.02 / 0.05 - 5.005, rel=1e-6)
+    assert figures["overshoot_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["switch_after_enable_us"] == pytest.approx(20.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(1.25, 1.24), (1.24, 1.25)])
+def test_toggle_start_overshoot_over_the_settled_level(tmp_path, first, second):
+    # the settled level is 1.21 V, so the higher bump is 40 mV over it and 50 mV over 1.2 V
+    corners = [(0, 0), (5, 0), (20, 1.2), (25, first), (30, 1.21), (40, second), (50, 1.21), (150, 1.21)]
+    raw.write(tmp_path / "toggle_start.raw", [toggle_start_plot(corners)])
+    code, figures, error = post("toggle_start", tmp_path)
+    assert code == 0, error
+    assert figures["overshoot_mv"] == pytest.approx(40.0, rel=1e-6)
+    assert figures["vout_max_v"] == pytest.approx(1.25, rel=1e-9)
+    assert figures["t_settle_us"] == pytest.approx(40 + 10 * (second - 1.23) / (second - 1.21) - 5.005, rel=1e-6)
+
+
+def test_toggle_start_fails_on_a_bad_record(tmp_path):
+    corners = [(0, 0), (5, 0), (20, 1.2), (150, 1.2)]
+    raw.write(tmp_path / "toggle_start.raw", [toggle_start_plot(corners, switch=3e-6)])
+    assert "before EN" in expect_failure("toggle_start", tmp_path)
+    raw.write(tmp_path / "toggle_start.raw", [toggle_start_plot(corners, switch=200e-6)])
+    assert "stays near" in expect_failure("toggle_start", tmp_path)
+    raw.write(tmp_path / "toggle_start.raw", [toggle_start_plot([(0, 0), (5, 0), (150, 1.1)])])
+    assert "never settles" in expect_failure("toggle_start", tmp_path)
+    raw.write(tmp_path / "toggle_start.raw", [toggle_start_plot(corners)])
+    truncated(tmp_path / "toggle_start.raw")
+    assert "truncated" in expect_failure("toggle_start", tmp_path)
+
+
+def toggle_drop_plot(added, before=0.0, hold_falls=False, held_load=1.0, drop=True, switch=8e-6, level=1.2,
+                     late_step=False):
+    time = np.linspace(0, 60e-6, 6001)
+    heavy = 5e-3 if drop else 0.3e-3
+    light = 1e-3 if late_step else 0.3e-3
+    load = -np.interp(time, [0, 5e-6, 6e-6, 40e-6, 41e-6, 60e-6], [heavy, heavy, 0.3e-3, 0.3e-3, light, light])
+    mode = np.interp(time, [0, switch, switch + 10e-9, 60e-6], [1.8, 1.8, 0, 0])
+    held_mode = np.interp(time, [0, 30e-6, 30.01e-6, 60e-6], [1.8, 1.8, 0, 0]) if hold_falls else np.full_like(time, 1.8)
+
+    # the drop's own overshoot of 100 mV is common to both copies and must not count
+    held = level + np.interp(time, [0, 5.5e-6, 6.5e-6, 30e-6, 60e-6], [0, 0, 0.1, 0, 0])
+    moments, offsets = zip(*added)
+    vout = held + np.interp(time, np.array(moments) * 1e-6, offsets) + before * (time < switch)
+    return raw.new_plot("Transient Analysis", {"time": time, "v(mode)": mode, "v(mode_held)": held_mode,
+                                               "v(vout)": vout, "v(vout_held)": held,
+                                               "i(vload)": load, "i(vload_held)": held_load * load})
+
+
+@pytest.mark.parametrize("peak, dip", [(0.04, 0.02), (0.02, 0.04)])
+def test_toggle_drop(tmp_path, peak, dip):
+    added = [(0, 0), (8.05, 0), (8.1, peak), (15, -dip), (40, 0.0005), (60, 0.0005)]
+    raw.write(tmp_path / "toggle_drop.raw", [toggle_drop_plot(added)])
+    code, figures, error = post("toggle_drop", tmp_path)
+    assert code == 0, error
+
+    # the drop ends where the load comes within 1 % of the step of its light level, at 5.99 us
+    assert figures == pytest.approx({"toggle_after_drop_mv": 40.0, "shift_after_drop_mv": 0.5,
+                                     "drop_overshoot_mv": 100.0, "switch_after_drop_us": 8.005 - 5.99}, rel=1e-6)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"before": 0.005}, "differ by 5 mV before the switch"),
+    ({"hold_falls": True}, "out of full mode"),
+    ({"held_load": 1.1}, "load currents differ"),
+    ({"drop": False}, "no drop"),
+    ({"switch": 5.5e-6}, "before the drop ends"),
+    ({"level": 0.0}, "does not regulate"),
+    ({"late_step": True}, "leaves its light level"),
+])
+def test_toggle_drop_fails_on_a_bad_record(tmp_path, change, message):
+    added = [(0, 0), (60, 0)]
+    raw.write(tmp_path / "toggle_drop.raw", [toggle_drop_plot(added, **change)])
+    assert message in expect_failure("toggle_drop", tmp_path)
+
+
+def test_toggle_drop_needs_a_settled_difference(tmp_path):
+    added = [(0, 0), (8.05, 0), (8.1, 0.04), (60, 0.01)]
+    raw.write(tmp_path / "toggle_drop.raw", [toggle_drop_plot(added)])
+    assert "still moves" in expect_failure("toggle_drop", tmp_path)
+    raw.write(tmp_path / "toggle_drop.raw", [toggle_drop_plot([(0, 0), (60, 0)])])
+    truncated(tmp_path / "toggle_drop.raw")
+    assert "truncated" in expect_failure("toggle_drop", tmp_path)
 
 
 def test_noref(tmp_path):

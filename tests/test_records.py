@@ -1,9 +1,10 @@
 import numpy as np
 import pytest
 
+from meas import raw
 from meas.errors import MeasError
-from model.records import (eco_events, envelope, event_figures, moving_mean, periodic_pwl, pwl_text, resample, ripple,
-                           schedule, simplify)
+from model.records import (SPECTRA, eco_events, envelope, event_figures, moving_mean, periodic_pwl, pwl_text, resample,
+                           ripple, schedule, simplify, spectra_figures)
 
 PERIOD = 10e-6
 
@@ -92,3 +93,42 @@ def test_ripple_and_envelope_of_a_square_wave():
     centre, lowest, highest = envelope(time, values, 1e-6)
     assert centre.size == 5
     assert lowest[:4] == pytest.approx([1.19] * 4) and highest[:4] == pytest.approx([1.21] * 4)
+
+
+def rejection_plot(frequency, levels):
+    vectors = {"frequency": frequency}
+    for tag, level in levels.items():
+        vectors[f"v(vin_{tag})"] = np.ones(frequency.size, dtype=complex)
+        vectors[f"v(vout_{tag})"] = 10 ** (-np.asarray(level) / 20) + 0j
+    return raw.new_plot("AC Analysis", vectors)
+
+
+def test_spectra_figures_hold_the_model_against_the_transistors_at_every_load():
+    frequency = np.logspace(1, 8, 141)
+    measured = {tag: np.full(frequency.size, 40.0) for tag in SPECTRA}
+    model = {tag: level.copy() for tag, level in measured.items()}
+    # the largest difference sits below 1 kHz at one load and above it at another
+    model["eco_10u"][0] += 3.0
+    model["eco_10u"][frequency >= 1e3] -= 0.5
+    model["full_50u"][0] += 0.2
+    model["full_50u"][frequency >= 1e5] -= 1.5
+    _, figures = spectra_figures(rejection_plot(frequency, model), rejection_plot(frequency, measured))
+    assert set(figures) == set(SPECTRA)
+    assert (figures["eco_10u"]["largest"], figures["eco_10u"]["largest_at"]) == pytest.approx((3.0, 10.0))
+    assert figures["eco_10u"]["above_1k"] == pytest.approx(0.5)
+    assert (figures["full_50u"]["largest"], figures["full_50u"]["largest_at"]) == pytest.approx((-1.5, 1e5))
+    assert figures["full_50u"]["above_1k"] == pytest.approx(1.5)
+    assert figures["full_50u"]["spots"] == pytest.approx([40.2, 38.5, 38.5])
+    assert figures["full_50u"]["measured_spots"] == pytest.approx([40.0, 40.0, 40.0])
+    assert figures["eco_100u"]["largest"] == pytest.approx(0.0)
+
+
+def test_spectra_figures_fail_on_a_missing_load_or_another_sweep():
+    frequency = np.logspace(1, 8, 141)
+    levels = {tag: np.full(frequency.size, 40.0) for tag in SPECTRA}
+    missing = {tag: level for tag, level in levels.items() if tag != "eco_500u"}
+    with pytest.raises(MeasError, match="no vector"):
+        spectra_figures(rejection_plot(frequency, levels), rejection_plot(frequency, missing))
+    shorter = {tag: level[:-1] for tag, level in levels.items()}
+    with pytest.raises(MeasError, match="different frequencies"):
+        spectra_figures(rejection_plot(frequency, levels), rejection_plot(frequency[:-1], shorter))

@@ -29,19 +29,19 @@ VGS = np.round(np.arange(0.0, 1.8001, 0.01), 6)
 VDS = np.round(np.arange(0.1, 1.8001, 0.1), 6)
 
 
-def synthetic(law):
+def synthetic(law, gain=GAIN_FACTOR, modulation=LAMBDA):
     l = LENGTHS[:, None, None]
     vds = VDS[None, :, None]
     vgs = VGS[None, None, :]
     if law == "square":
         overdrive = np.maximum(vgs - VT, 0.0)
-        current = GAIN_FACTOR / l * overdrive ** 2 * (1 + LAMBDA * vds)
-        gm = 2 * GAIN_FACTOR / l * overdrive * (1 + LAMBDA * vds)
-        gds = GAIN_FACTOR / l * overdrive ** 2 * LAMBDA
+        current = gain / l * overdrive ** 2 * (1 + modulation * vds)
+        gm = 2 * gain / l * overdrive * (1 + modulation * vds)
+        gds = gain / l * overdrive ** 2 * modulation
     else:
-        current = 1e-7 / l * np.exp((vgs - VT) / (SLOPE * UT)) * (1 + LAMBDA * vds)
+        current = 1e-7 / l * np.exp((vgs - VT) / (SLOPE * UT)) * (1 + modulation * vds)
         gm = current / (SLOPE * UT)
-        gds = current * LAMBDA / (1 + LAMBDA * vds)
+        gds = current * modulation / (1 + modulation * vds)
     ones = np.ones_like(current)
     return gmid.Table({"device": law, "corner": "synthetic", "temp": 27.0, "l": LENGTHS, "vgs": VGS, "vds": VDS,
                        "id": current, "gm": gm, "gds": gds, "gmbs": 0.3 * gm, "cgg": 2e-15 * ones,
@@ -273,11 +273,20 @@ def test_drawn_shapes(devices):
 
 def test_rule_rows_compare_with_the_netlist(devices):
     members = [devices["xdut.xpass.xp_pass"]]
-    row = size.size_row("pass", "pass", members, 800.0, 800, "rule")
-    assert row["agrees"] and row["size"] == "800" and row["shape"] == "160 x 5/0.25"
-    row = size.size_row("pass", "pass", members, 830.0, 800, "rule", "um")
-    assert not row["agrees"] and row["drawn"] == "800 um"
-    assert not size.size_row("pass", "pass", members, math.nan, 800, "rule")["agrees"]
+    row = size.size_row("pass", "pass", members, size.kit("pfet_01v8", 5, 0.25, 160), "rule")
+    assert row["agrees"] and row["size"] == "160 x 5/0.25" and row["shape"] == "160 x 5/0.25"
+    row = size.size_row("pass", "pass", members, size.kit("pfet_01v8", 5, 0.25, 166), "rule")
+    assert not row["agrees"] and row["size"] == "166 x 5/0.25"
+    for wrong in (size.kit("pfet_01v8_lvt", 5, 0.25, 160), size.kit("pfet_01v8", 5, 0.35, 160),
+                  size.kit("pfet_01v8", 10, 0.25, 160), size.kit("pfet_01v8", math.nan, 0.25, 160)):
+        assert not size.size_row("pass", "pass", members, wrong, "rule")["agrees"]
+    assert size.size_row("pass", "pass", members, size.kit(("nfet_01v8", "pfet_01v8"), 5, 0.25), "rule")["agrees"]
+
+
+def test_mixed_shapes_never_agree(devices):
+    members = [devices["xdut.xcore.xn_tail"], devices["xdut.xcore.xp_load"]]
+    assert size.drawn_size(members) is None
+    assert not size.agrees(size.kit(("nfet_01v8", "pfet_01v8"), 16, 1), size.drawn_size(members))
 
 
 def test_operating_point_checks(devices):
@@ -320,3 +329,157 @@ def test_kit_section_picks_res_and_cap():
     assert all(Path(line.split()[1]).is_absolute() for line in fast.splitlines() if line.startswith(".include"))
     with pytest.raises(ValueError):
         op.kit_section(library, "xx", "nom", "nom")
+
+
+# rules of the load-following tail, the fast boost and the start window
+
+UNIT_SINK = 14e-9
+TT_ECO = ("eco", 10e-6)
+
+
+@pytest.fixture(scope="module")
+def core():
+    subcircuits = netlist.read(CASES / "sizing_rules.spice")
+    return netlist.flatten(subcircuits, "top", "xdut", ["vin", "0", "vout"])
+
+
+def currents(core, **amperes):
+    # ngspice gives a pmos its current with a negative sign
+    return {op.device(core, short.replace("__", ".")).op("id"): value for short, value in amperes.items()}
+
+
+def design(core, points, monkeypatch, unit_sink=UNIT_SINK):
+    monkeypatch.setattr(size, "sink_current", lambda unit, corner="tt": unit_sink)
+    return size.Design(core, points)
+
+
+def test_sink_unit_is_the_bias_unit_scaled_by_width_over_length(monkeypatch):
+    flat = synthetic("exponential", modulation=0.0)
+    monkeypatch.setattr(size, "table", lambda device, corner: flat)
+    unit = size.kit("nfet_01v8", 4, 1)
+    expected = 0.5e-6 * (0.42 / 8) / (4 / 1)
+    assert size.sink_current(unit) == pytest.approx(expected, rel=0.02)
+    assert size.sink_current(size.kit("nfet_01v8", 8, 1)) == pytest.approx(expected / 2, rel=0.02)
+
+
+def test_inverter_threshold(monkeypatch):
+    nmos = synthetic("square", modulation=0.0)
+    monkeypatch.setattr(size, "table", lambda device, corner: nmos)
+    assert size.inverter_threshold(1.8, 2.0) == pytest.approx(0.9, abs=1e-3)
+
+    # a pmos four times weaker: sqrt(1/4) (1.8 - V - VT) = V - VT
+    pmos = synthetic("square", gain=GAIN_FACTOR / 4, modulation=0.0)
+    monkeypatch.setattr(size, "table", lambda device, corner: nmos if device.startswith("n") else pmos)
+    assert size.inverter_threshold(1.8, 2.0) == pytest.approx((VT + 0.5 * (1.8 - VT)) / 1.5, abs=2e-3)
+
+
+def test_gate_capacitance_counts_the_overlaps(monkeypatch):
+    monkeypatch.setattr(size, "table", lambda device, corner: synthetic("square"))
+    assert size.gate_capacitance(1.8) == pytest.approx(3e-15 / LENGTHS.max())
+
+
+def test_vg_sink_stacks_sink_units(core, monkeypatch):
+    points = {"tt": {TT_ECO: currents(core, xcore__xea__xn_vg_sink1=7.9e-9)}}
+    result = design(core, points, monkeypatch).rule("vg_sink")
+    assert result[0] == size.kit("nfet_01v8", 0.42, 8, 2)
+    assert "7.9 nA simulated" in result[1]
+    monkeypatch.setattr(size, "VG_SINK_CURRENT", 3.5e-9)
+    assert design(core, points, monkeypatch).size("vg_sink").count == 4
+
+
+def test_kick_sink_counts_bias_units(core, monkeypatch):
+    built = design(core, {}, monkeypatch)
+    found, basis = built.rule("kick_sink")
+    assert found == size.kit("nfet_01v8", 64, 1)
+    assert "16 bias units" in basis and "679 ns" in basis
+    monkeypatch.setattr(size, "KICK_SINK_CURRENT", 4e-6)
+    assert design(core, {}, monkeypatch).size("kick_sink") == size.kit("nfet_01v8", 32, 1)
+
+
+def test_kick_tails_are_a_unit_and_half_a_unit(core, monkeypatch):
+    built = design(core, {}, monkeypatch)
+    rows = {entry["name"]: entry for entry in size.rows(built)}
+    # the case draws the pull-down's tail at 4/2 and the pull-up's at 4/1, each the other's size
+    assert built.size("kick_down_tail") == size.kit("nfet_01v8", 4, 1)
+    assert built.size("kick_up_tail") == size.kit("nfet_01v8", 4, 2)
+    assert not rows["kick_down_tail"]["agrees"] and not rows["kick_up_tail"]["agrees"]
+
+
+@pytest.mark.parametrize("shares, units, corner", [
+    ({"tt": 0.9, "ff_hot": 1.4}, 3, "ff_hot"), ({"tt": 1.4, "ff_hot": 0.9}, 3, "tt"),
+    ({"tt": 0.8, "ff_hot": 1.2}, 2, "ff_hot"), ({"tt": 1.2, "ff_hot": 0.8}, 2, "tt")])
+def test_copy_outweighs_the_largest_pull_up(core, monkeypatch, shares, units, corner):
+    bias = 0.5e-6
+    points = {name: {TT_ECO: currents(core, xcore__xbias__xp_weak=-share * bias, xcore__xbias__xn_ref=bias)}
+              for name, share in shares.items()}
+    result = design(core, points, monkeypatch).rule("copy")
+    assert result[0] == size.kit("nfet_01v8", 4 * units, 1)
+    assert f"({corner})" in result[1]
+
+
+def test_start_capacitor_holds_the_window(core, monkeypatch):
+    # 14 nA for 30 us over 0.9 V at 1.5 fF/um2 is 311 um2, 63 um wide at 5 um; the drawn 10/5 holds 4.82 us
+    flat = synthetic("square", modulation=0.0)
+    monkeypatch.setattr(size, "table", lambda device, corner: flat)
+    size_found, basis = design(core, {}, monkeypatch).rule("start_capacitor")
+    assert size_found == size.kit("nfet_01v8", 63, 5)
+    assert "the drawn gate gives 4.82 us" in basis
+    assert size.design_window(10 * 5, 1.5e-15, 0.9, UNIT_SINK) == pytest.approx(4.82e-6, rel=1e-3)
+
+
+def test_shares_of_the_bias_unit(core, monkeypatch):
+    built = design(core, {}, monkeypatch)
+    assert built.size("floor") == size.kit("nfet_01v8", 3.2, 1)
+    assert built.size("kick_sink") == size.kit("nfet_01v8", 64, 1)
+    assert built.size("leg") == size.kit("nfet_01v8", 4, 1)
+
+
+def test_tail_copy_takes_the_nearest_fingers():
+    assert size.nearest_fingers(16 * 160 / 250, 3) == 9
+    assert size.nearest_fingers(16 * 160 / 125, 3) == 21
+    assert size.nearest_fingers(0.4, 3) == 3
+
+
+def test_every_device_needs_exactly_one_rule(core, monkeypatch):
+    kept = {name: size.RULES[name] for name in ("bias_unit", "kick", "rz", "track", "kick_up")}
+    monkeypatch.setattr(size, "RULES", kept)
+    monkeypatch.setattr(size, "shortest", {"nfet_01v8": 0.15, "pfet_01v8": 0.15, "pfet_01v8_lvt": 0.35}.get)
+    rows = {row["name"]: row for row in size.rows(size.Design(core, {}))}
+    assert rows["bias_unit"]["agrees"] and rows["kick"]["agrees"] and rows["rz"]["agrees"]
+    assert not rows["track"]["agrees"] and rows["track"]["size"] == "4 x 1/0.35"
+    assert not rows["kick_up"]["agrees"] and rows["kick_up"]["drawn"] == "missing"
+    assert not rows["xcore.xea.xn_spare"]["agrees"] and rows["xcore.xea.xn_spare"]["basis"] == "no rule"
+    assert not rows["xcore.xbias.xn_copy"]["agrees"]
+
+    kept["again"] = size.Rule("bias", "again", ("xcore.xbias.xn_ref",), kept["bias_unit"].function)
+    rows = {row["name"]: row for row in size.rows(size.Design(core, {}))}
+    assert rows["xcore.xbias.xn_ref"]["basis"] == "claimed by bias_unit, again"
+    assert not rows["xcore.xbias.xn_ref"]["agrees"]
+
+
+def test_a_failing_rule_is_a_difference(core, monkeypatch):
+    monkeypatch.setattr(size, "RULES", {"vg_sink": size.RULES["vg_sink"], "bias_unit": size.RULES["bias_unit"]})
+    rows = {row["name"]: row for row in size.rows(design(core, {"tt": {TT_ECO: {}}}, monkeypatch))}
+    assert not rows["vg_sink"]["agrees"] and rows["vg_sink"]["basis"].startswith("rule failed")
+
+
+CARD_LOG = """Checking parameters for BSIM 4.5 model xdut.xcore.xbias.xp_weak:pshort_model.41
+Fatal: Pclm = -0.00102272 is not positive.
+Warning: A2 = 1.1022 is larger than 1. A2 is set to 1 and A1 is set to 0.
+Fatal error: detected during BSIM4v5.5.0 parameter checking for
+    model xdut.xcore.xbias.xp_weak:pshort_model.41 of device instance m.xdut.xcore.xbias.xp_weak.msky130_fd_pr__pfet_01v8
+op simulation(s) aborted
+"""
+
+
+def test_card_faults_name_the_device():
+    assert op.card_faults("ss_cold", CARD_LOG) == [("ss_cold", "xbias.xp_weak", "Pclm = -0.00102272 is not positive")]
+    assert op.card_faults("tt", "Warning: A2 = 1.1022 is larger than 1.\n") == []
+    with pytest.raises(RuntimeError):
+        op.card_faults("ss_cold", "Fatal: Pclm = -0.001 is not positive.\nop simulation(s) aborted\n")
+
+
+def test_headroom_branches_hold_the_load_following_tail():
+    assert op.BRANCHES["amplifier, load copy"] == ("xcore.xcomp.xn_follow",)
+    assert op.BRANCH_MODES["amplifier, eco load copy"] == ("eco",)
+    assert op.BRANCH_MODES["amplifier, mode leg"] == ("full",)

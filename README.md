@@ -9,8 +9,8 @@ gate sits one diode drop below VOUT, and that diode carries a copy of the pass c
 taken from a replica that is one of the pass device's own 160 fingers. The same copy
 feeds the amplifier's tail, so the loop's crossover falls with the output pole gm/C as the
 load falls, which keeps the margin with nanofarads beside VOUT (design note on the
-load-following tail). MODE selects eco (10 uA to 0.5 mA at about 4.5 uA of quiescent
-current) or full (50 uA to 5 mA at about 5.7 uA, the amplifier's current then growing with
+load-following tail). MODE selects eco (10 uA to 0.5 mA at about 5.5 uA of quiescent
+current) or full (50 uA to 5 mA at about 6.6 uA, the amplifier's current then growing with
 the load) by switching the fixed part of the tail, the share of the load's copy and the
 Miller capacitor: in full mode the eco part of the capacitor stays on VG but its own
 nulling resistor is off, so it carries no signal and switching shares no charge. These
@@ -41,74 +41,73 @@ subcircuit in `ip/`. The datasheet is `doc/datasheet.md`.
 
 The table gives the worst figure of each row over the corners tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), printed by `python3 doc/results.py --worst`
-from the values of `signoff run signoff/weyreg.toml` in the clean-clone run of `.ci/run`
-on commit 52ad14e (2026-12-26, 00:08 to 00:30 UTC: 21 min 11 s on 8 cores for the whole
-of CI; the longest bench run is job at ss_cold, eco, 672 s). Source "extracted core" means
-transistors with the core (bias, amplifier, compensation network) simulated from its
-extracted netlist and the pass device, divider and output capacitor on the schematic;
-"model" means the behavioural model with its parameters fitted from block simulations at
-the same corner. The rows after model_psrr_100k are the project's own; stretch rows gate
-nothing. The verdict of that run is SIGNOFF OPEN: the rows that miss
-(mode_toggle_after_start, mode_toggle_after_drop and device_rating) are on
-`signoff/pending` with their figures, and all four planted faults are caught. `signoff run
-signoff/weyreg_core.toml` (drawn core: zero DRC errors in both decks, LVS match, gain rows,
-layout fault caught) ends SIGNOFF PASS. The datasheet gives the minimum, typical and
-maximum of each row; the Crossings and MODE toggle records in doc/ hold the runs outside
-CI on the schematic, and the model records document describes the design before the tail
-followed the load.
+from the values of `signoff run signoff/weyreg.toml` on the tree of this
+change before its commit (2026-12-26, 04:47 to 05:18 UTC, 24 min for the sign-off run). Source "extracted core" means transistors with the core (bias, amplifier,
+compensation network) simulated from its extracted netlist and the pass device, divider
+and output capacitor on the schematic; "model" means the behavioural model with its
+parameters fitted from block simulations at the same corner. The rows after
+model_psrr_100k are the project's own; stretch rows gate nothing. The verdict of that run
+is SIGNOFF OPEN: the row that misses (device_rating) is on `signoff/pending` with its
+figure, and all four planted faults are caught. `signoff run signoff/weyreg_core.toml`
+(drawn core: zero DRC errors in both decks, LVS match, gain rows, layout fault caught)
+ends SIGNOFF PASS. The datasheet gives the minimum, typical and maximum of each row; the
+Crossings and MODE toggle records in doc/ hold runs outside CI on the schematic of the
+design before the fast boost, and the model records document describes the design before
+the tail followed the load.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| psrr_dc_eco | at least 50 dB | 63.5 dB | ff_hot | extracted core | met |
+| psrr_dc_eco | at least 50 dB | 60.3 dB | ff_hot | extracted core | met |
 | psrr_dc_full | at least 50 dB | 60.1 dB | ss_cold | extracted core | met |
 | psrr_100k | at least 20 dB | 22.4 dB | ss_cold | extracted core | met |
-| psrr_1m | at least 10 dB | 5.18 dB | ss_cold | extracted core | missed (stretch) |
-| pm_eco | at least 45 deg | 91.3 deg | ff_hot | extracted core | met |
-| pm_full | at least 45 deg | 88.1 deg | ff_hot | extracted core | met |
-| startup_eco | at most 100 us | 30.4 us | ss_cold | extracted core | met |
-| startup_full | at most 100 us | 36.7 us | ss_cold | extracted core | met |
-| bias_startup | at most 100 us | 2.59 us | ff_hot | extracted core | met |
-| vout_accuracy_eco | at most 2.5 % | 0.821 % | ff_hot | extracted core | met |
-| vout_accuracy_full | at most 2.5 % | 0.443 % | ff_hot | extracted core | met |
-| vout_mismatch_eco | at most 2.5 % | 0.898 % | tt | extracted core | met |
-| vout_mismatch_full | at most 2.5 % | 0.58 % | tt | extracted core | met |
-| function_typical | at most 2.5 % | 1.69 % | tt | extracted core | met |
+| psrr_1m | at least 10 dB | 5.13 dB | ss_cold | extracted core | missed (stretch) |
+| pm_eco | at least 45 deg | 91.2 deg | ff_hot | extracted core | met |
+| pm_full | at least 45 deg | 87.6 deg | ff_hot | extracted core | met |
+| startup_eco | at most 100 us | 41.5 us | ff_hot | extracted core | met |
+| startup_full | at most 100 us | 21.5 us | ss_cold | extracted core | met |
+| bias_startup | at most 100 us | 2.74 us | ff_hot | extracted core | met |
+| vout_accuracy_eco | at most 2.5 % | 0.842 % | ff_hot | extracted core | met |
+| vout_accuracy_full | at most 2.5 % | 0.449 % | ff_hot | extracted core | met |
+| vout_mismatch_eco | at most 2.5 % | 0.999 % | tt | extracted core | met |
+| vout_mismatch_full | at most 2.5 % | 0.666 % | tt | extracted core | met |
+| function_typical | at most 2.5 % | 1.7 % | tt | extracted core | met |
 | function_eco | at most 2.5 % | 1.84 % | ss_cold | extracted core | met |
 | function_full | at most 2.5 % | 1.75 % | ss_cold | extracted core | met |
 | function_logic_eco | at most 0  | 0  | tt | extracted core | met |
 | function_logic_full | at most 0  | 0  | tt | extracted core | met |
-| undershoot | at most 150 mV | 72.3 mV | ff_hot | extracted core | met |
+| undershoot | at most 150 mV | 70.7 mV | ff_hot | extracted core | met |
 | dropout | at most 300 mV | 200 mV | ss_cold | extracted core | met |
-| iq_eco | at most 24 uA | 4.53 uA | tt | extracted core | met |
-| iq_full | at most 120 uA | 5.66 uA | tt | extracted core | met |
-| iq_eco_stretch | at most 12 uA | 4.53 uA | tt | extracted core | met (stretch) |
-| model_psrr_100k | at most 3 dB | 0.293 dB | ff_hot | model against the extracted core | met |
+| iq_eco | at most 24 uA | 5.5 uA | tt | extracted core | met |
+| iq_full | at most 120 uA | 6.63 uA | tt | extracted core | met |
+| iq_eco_stretch | at most 12 uA | 5.5 uA | tt | extracted core | met (stretch) |
+| model_psrr_100k | at most 3 dB | 0.37 dB | ff_hot | model against the extracted core | met |
 | pm_eco_rail_3n3 | at least 45 deg | 52.2 deg | ff_hot | extracted core | met |
-| pm_full_rail_3n3 | at least 45 deg | 48 deg | ff_hot | extracted core | met |
-| mode_toggle | at most 30 mV | 2.08 mV | tt | extracted core | met |
-| vout_no_reference_eco | at most 100 mV | 4.16 mV | ff_hot | extracted core | met |
-| vout_no_reference_full | at most 100 mV | 6.18 mV | ff_hot | extracted core | met |
+| pm_full_rail_3n3 | at least 45 deg | 47.8 deg | ff_hot | extracted core | met |
+| mode_toggle | at most 30 mV | 2.87 mV | ss_cold | extracted core | met |
+| vout_no_reference_eco | at most 100 mV | 3.74 mV | ff_hot | extracted core | met |
+| vout_no_reference_full | at most 100 mV | 5.14 mV | ff_hot | extracted core | met |
 | pm_eco_rail_0n3 | at least 45 deg | 84.8 deg | ff_hot | extracted core | met |
-| pm_full_rail_0n3 | at least 45 deg | 81.9 deg | ff_hot | extracted core | met |
-| startup_eco_rail_0n3 | at most 100 us | 32.8 us | ss_cold | extracted core | met |
-| startup_full_rail_0n3 | at most 100 us | 36.3 us | ss_cold | extracted core | met |
-| undershoot_rail_0n3 | at most 150 mV | 78.4 mV | ff_hot | extracted core | met |
-| undershoot_eco | at most 150 mV | 200 mV | ff_hot | extracted core | missed (stretch) |
-| overshoot_eco | at most 150 mV | 191 mV | ff_hot | extracted core | missed (stretch) |
-| psrr_100k_model | at least 20 dB | 22.2 dB | ss_cold | model | met |
-| pm_eco_mismatch | at least 45 deg | 49.2 deg | ff_hot | extracted core | met |
-| pm_full_mismatch | at least 45 deg | 45.5 deg | ff_hot | extracted core | met |
-| startup_eco_rail_3n3 | at most 100 us | 43.8 us | ff_hot | extracted core | met |
-| startup_full_rail_3n3 | at most 100 us | 34 us | ss_cold | extracted core | met |
-| undershoot_rail_3n3 | at most 150 mV | 90.1 mV | ff_hot | extracted core | met |
-| pm_eco_rail_4n7 | at least 45 deg | 46.4 deg | ff_hot | extracted core | met (stretch) |
-| pm_full_rail_4n7 | at least 45 deg | 41.6 deg | ff_hot | extracted core | missed (stretch) |
-| mode_toggle_after_start | at most 30 mV | 359 mV | ss_cold | extracted core | missed |
-| mode_toggle_after_drop | at most 30 mV | 52.7 mV | ff_hot | extracted core | missed |
-| bias_startup_fast_eco | at most 100 us | 43.8 us | ff_hot | extracted core | met |
-| bias_startup_fast_full | at most 100 us | 39.1 us | ss_cold | extracted core | met |
-| device_rating | at most 100 mV | 332 mV | ss_cold | extracted core | missed |
-| device_rating_edges | at most 100 mV | 423 mV | ss_cold | extracted core | missed (stretch) |
+| pm_full_rail_0n3 | at least 45 deg | 81.5 deg | ff_hot | extracted core | met |
+| startup_eco_rail_0n3 | at most 100 us | 45.6 us | ff_hot | extracted core | met |
+| startup_full_rail_0n3 | at most 100 us | 21.4 us | ss_cold | extracted core | met |
+| undershoot_rail_0n3 | at most 150 mV | 76.4 mV | ff_hot | extracted core | met |
+| undershoot_eco | at most 150 mV | 125 mV | ss_cold | extracted core | met (stretch) |
+| overshoot_eco | at most 150 mV | 111 mV | tt | extracted core | met (stretch) |
+| psrr_100k_model | at least 20 dB | 22.1 dB | ss_cold | model | met |
+| pm_eco_mismatch | at least 45 deg | 49.3 deg | ff_hot | extracted core | met |
+| pm_full_mismatch | at least 45 deg | 45.4 deg | ff_hot | extracted core | met |
+| startup_eco_rail_3n3 | at most 100 us | 70.8 us | ff_hot | extracted core | met |
+| startup_full_rail_3n3 | at most 100 us | 22.5 us | ff_hot | extracted core | met |
+| undershoot_rail_3n3 | at most 150 mV | 77.1 mV | ff_hot | extracted core | met |
+| pm_eco_rail_4n7 | at least 45 deg | 46.5 deg | ff_hot | extracted core | met (stretch) |
+| pm_full_rail_4n7 | at least 45 deg | 41.4 deg | ff_hot | extracted core | missed (stretch) |
+| mode_toggle_after_start | at most 30 mV | 0.00182 mV | ff_hot | extracted core | met |
+| mode_toggle_after_start_settle | at most 100 us | 19.6 us | ss_cold | extracted core | met |
+| mode_toggle_after_drop | at most 30 mV | 21.8 mV | ff_hot | extracted core | met |
+| bias_startup_fast_eco | at most 100 us | 19.2 us | ss_cold | extracted core | met |
+| bias_startup_fast_full | at most 100 us | 30.7 us | ss_cold | extracted core | met |
+| device_rating | at most 100 mV | 331 mV | ss_cold | extracted core | missed |
+| device_rating_edges | at most 100 mV | 417 mV | ss_cold | extracted core | missed (stretch) |
 
 ## Use
 
@@ -118,7 +117,7 @@ followed the load.
 | `make model` | builds model/weyreg.va with OpenVAF into build/model/weyreg.osdi |
 | `make layout` | draws the core into build/layout/weyreg_core.gds with `layout/core.py` (devices from Magic's generators) |
 | `make test` | builds the logic load, the core's GDS and the model, runs the logic load's reset tests in Icarus and pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make sizing` | gm/ID sweeps of the kit's devices, then each drawn device's size from its rule against the netlist (non-zero exit where they differ), Rz and the compensation zero at each mode's least and greatest load, and the headroom at ss_cold, from operating points of the schematic at tt, ss_cold and ff_hot; its rules are still those of the fixed-tail design (signoff/pending) |
+| `make sizing` | gm/ID sweeps of the kit's devices, then each drawn device's size from its rule against the netlist (non-zero exit where they differ), Rz and the compensation zero at each mode's least and greatest load, and the headroom at ss_cold, from operating points of the schematic at tt, ss_cold and ff_hot |
 | `make crossings` | every bench but job and model at the corners and the crossings of `crossings/weyreg_crossings.toml` on the schematic, ff at 60 and 85 C included, outside CI; writes doc/crossings.md with its misses marked, and fails if a row misses |
 | `make records` | the model's long records outside CI: fits at every corner, rejection spectra, a duty-cycled eco profile and a full-mode profile that follows the logic load's current; writes doc/model_records.md |
 | `python3 doc/results.py` | the rows of the last `signoff run signoff/weyreg.toml` as minimum, typical and maximum over the corners (`--worst` for the table above) |

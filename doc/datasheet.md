@@ -6,8 +6,8 @@ weyreg is a capless low-dropout regulator for SKY130 that makes a 1.2 V rail for
 logic from a 1.62 to 1.98 V input shared with switching digital. It needs no capacitor
 outside the IP: 200 pF of MIM capacitance sits on VOUT, and the loop stays stable with
 anything from 0 to 3.3 nF more beside it, which is what clocked logic needs of its own.
-MODE selects eco, for 10 uA to 0.5 mA at 4.5 uA of quiescent current, or full, for
-50 uA to 5 mA at 5.7 uA, where the rail rejects 22.4 dB or more of input ripple at
+MODE selects eco, for 10 uA to 0.5 mA at 5.5 uA of quiescent current, or full, for
+50 uA to 5 mA at 6.6 uA, where the rail rejects 22.4 dB or more of input ripple at
 100 kHz (sign-off run of the table below, core extracted).
 
 The loop is a Miller-compensated two-stage amplifier whose second stage is the pass
@@ -50,9 +50,20 @@ never follows VG below VSS. A sink of about 7 nA on VG keeps the sign of the loo
 at DC over mismatch, where the tail's dependence on VG nearly cancels the amplifier's
 output conductance.
 
+Large, fast errors have their own path, the fast boost. Two comparators watch FB against
+VREF, each a five-transistor OTA with its inputs ratioed 2:1 (4/2 lvt devices), so each
+sits firmly off at balance and trips once FB is about nVt ln 2 away: about 30 mV on VOUT
+for a fast error, since FB follows VOUT through the feed-forward capacitor. One pulls VG
+down with sixteen bias units (8.9 uA at tt, 6.6 to 12.6 uA over the corners), the other
+pulls it up with 2.3 uA (1.1 to 4.5 uA), until FB is back inside the dead band. At rest
+both are off, so the small-signal loop, its margins and PSRR are those of the loop alone;
+the comparators and the pull-up's bias draw about 1 uA. In eco the nulling resistor of
+the eco half turns on over a few microseconds after MODE falls, through long switches into
+a gate capacitor, so a switch to eco hands the eco plate's charge to VOUT slowly.
+
 The core (bias, amplifier and compensation network) is drawn; the pass device, the
 divider and the output capacitor are schematic blocks with estimated wire loads. The drawn
-core is 346.0 by 128.5 um, 44,470 um² (`signoff run signoff/weyreg_core.toml`: zero DRC
+core is 346.2 by 129.8 um, 44,943 um² (`signoff run signoff/weyreg_core.toml`: zero DRC
 errors in the kit's KLayout deck and in Magic's full rules, LVS match).
 
 ![drawn core](layout.png)
@@ -87,8 +98,8 @@ passives high) and ff_hot (1.98 V, 125 C, passives low); Typ is tt, and where a 
 sweeps load, line, temperature or mismatch at a corner, each column holds the worst of
 that sweep. Rows at one corner are those that the specification states at the typical
 corner. The table is printed by `python3 doc/results.py` from the values of the sign-off
-run `signoff run signoff/weyreg.toml` in the clean-clone run of `.ci/run` on commit
-52ad14e (2026-12-26, 00:08 to 00:30 UTC).
+run `signoff run signoff/weyreg.toml` on the tree of this change before
+its commit (2026-12-26, 04:47 to 05:18 UTC).
 Source "extracted core" means transistors with the
 core simulated from its extracted netlist with wiring capacitance and the pass device,
 divider and output capacitor on the schematic; "model" means the behavioural model with
@@ -98,61 +109,62 @@ stretch rows gate nothing. Rows with mismatch (vout_mismatch_*, pm_*_mismatch) h
 
 | Row | Min | Typ | Max | Limit | Unit | Worst at | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| psrr_dc_eco | 63.5 | 64.7 | 66.1 | at least 50 | dB | ff_hot | extracted core | met |
-| psrr_dc_full | 60.1 | 69.2 | 71.3 | at least 50 | dB | ss_cold | extracted core | met |
+| psrr_dc_eco | 60.3 | 64.7 | 66.1 | at least 50 | dB | ff_hot | extracted core | met |
+| psrr_dc_full | 60.1 | 69.2 | 69.6 | at least 50 | dB | ss_cold | extracted core | met |
 | psrr_100k | 22.4 | 23 | 23 | at least 20 | dB | ss_cold | extracted core | met |
-| psrr_1m | 5.18 | 6.06 | 6.2 | at least 10 | dB | ss_cold | extracted core | missed (stretch) |
-| pm_eco | 91.3 | 92.6 | 94.6 | at least 45 | deg | ff_hot | extracted core | met |
-| pm_full | 88.1 | 88.6 | 89.3 | at least 45 | deg | ff_hot | extracted core | met |
-| startup_eco | 13.7 | 20.3 | 30.4 | at most 100 | us | ss_cold | extracted core | met |
-| startup_full | 16.6 | 24.4 | 36.7 | at most 100 | us | ss_cold | extracted core | met |
-| bias_startup | 0 | 0.489 | 2.59 | at most 100 | us | ff_hot | extracted core | met |
-| vout_accuracy_eco | 0.363 | 0.706 | 0.821 | at most 2.5 | % | ff_hot | extracted core | met |
-| vout_accuracy_full | 0.204 | 0.384 | 0.443 | at most 2.5 | % | ff_hot | extracted core | met |
-| vout_mismatch_eco | 0.168 | 0.898 | 0.898 | at most 2.5 | % | tt | extracted core | met |
-| vout_mismatch_full | 0.127 | 0.58 | 0.58 | at most 2.5 | % | tt | extracted core | met |
-| function_typical | 1.69 | 1.69 | 1.69 | at most 2.5 | % | tt | extracted core | met |
-| function_eco | 1.78 | 1.78 | 1.84 | at most 2.5 | % | ss_cold | extracted core | met |
-| function_full | 1.68 | 1.69 | 1.75 | at most 2.5 | % | ss_cold | extracted core | met |
+| psrr_1m | 5.13 | 6.01 | 6.15 | at least 10 | dB | ss_cold | extracted core | missed (stretch) |
+| pm_eco | 91.2 | 92.6 | 94.5 | at least 45 | deg | ff_hot | extracted core | met |
+| pm_full | 87.6 | 88.2 | 88.9 | at least 45 | deg | ff_hot | extracted core | met |
+| startup_eco | 18.4 | 18.4 | 41.5 | at most 100 | us | ff_hot | extracted core | met |
+| startup_full | 13.5 | 17 | 21.5 | at most 100 | us | ss_cold | extracted core | met |
+| bias_startup | 0 | 0.475 | 2.74 | at most 100 | us | ff_hot | extracted core | met |
+| vout_accuracy_eco | 0.363 | 0.711 | 0.842 | at most 2.5 | % | ff_hot | extracted core | met |
+| vout_accuracy_full | 0.204 | 0.386 | 0.449 | at most 2.5 | % | ff_hot | extracted core | met |
+| vout_mismatch_eco | 0.19 | 0.999 | 0.999 | at most 2.5 | % | tt | extracted core | met |
+| vout_mismatch_full | 0.131 | 0.666 | 0.666 | at most 2.5 | % | tt | extracted core | met |
+| function_typical | 1.7 | 1.7 | 1.7 | at most 2.5 | % | tt | extracted core | met |
+| function_eco | 1.79 | 1.79 | 1.84 | at most 2.5 | % | ss_cold | extracted core | met |
+| function_full | 1.68 | 1.7 | 1.75 | at most 2.5 | % | ss_cold | extracted core | met |
 | function_logic_eco | 0 | 0 | 0 | at most 0 |  | tt | extracted core | met |
 | function_logic_full | 0 | 0 | 0 | at most 0 |  | tt | extracted core | met |
-| undershoot | 51.5 | 58.8 | 72.3 | at most 150 | mV | ff_hot | extracted core | met |
+| undershoot | 51.7 | 59 | 70.7 | at most 150 | mV | ff_hot | extracted core | met |
 | dropout | 103 | 180 | 200 | at most 300 | mV | ss_cold | extracted core | met |
-| iq_eco | 4.53 | 4.53 | 4.53 | at most 24 | uA | tt | extracted core | met |
-| iq_full | 5.66 | 5.66 | 5.66 | at most 120 | uA | tt | extracted core | met |
-| iq_eco_stretch | 4.53 | 4.53 | 4.53 | at most 12 | uA | tt | extracted core | met (stretch) |
-| model_psrr_100k | 0.234 | 0.269 | 0.293 | at most 3 | dB | ff_hot | model against the extracted core | met |
-| pm_eco_rail_3n3 | 52.2 | 54.6 | 60 | at least 45 | deg | ff_hot | extracted core | met |
-| pm_full_rail_3n3 | 48 | 51.3 | 56.4 | at least 45 | deg | ff_hot | extracted core | met |
-| mode_toggle | 1.83 | 2.08 | 2.08 | at most 30 | mV | tt | extracted core | met |
-| vout_no_reference_eco | 0.0829 | 0.108 | 4.16 | at most 100 | mV | ff_hot | extracted core | met |
-| vout_no_reference_full | 0.0578 | 0.0753 | 6.18 | at most 100 | mV | ff_hot | extracted core | met |
-| pm_eco_rail_0n3 | 84.8 | 86.8 | 89.9 | at least 45 | deg | ff_hot | extracted core | met |
-| pm_full_rail_0n3 | 81.9 | 83.3 | 85.1 | at least 45 | deg | ff_hot | extracted core | met |
-| startup_eco_rail_0n3 | 19 | 23.9 | 32.8 | at most 100 | us | ss_cold | extracted core | met |
-| startup_full_rail_0n3 | 16.4 | 24.2 | 36.3 | at most 100 | us | ss_cold | extracted core | met |
-| undershoot_rail_0n3 | 54.2 | 62.9 | 78.4 | at most 150 | mV | ff_hot | extracted core | met |
-| undershoot_eco | 140 | 176 | 200 | at most 150 | mV | ff_hot | extracted core | missed (stretch) |
-| overshoot_eco | 138 | 168 | 191 | at most 150 | mV | ff_hot | extracted core | missed (stretch) |
-| psrr_100k_model | 22.2 | 22.8 | 22.8 | at least 20 | dB | ss_cold | model | met |
-| pm_eco_mismatch | 49.2 | 50.8 | 62.7 | at least 45 | deg | ff_hot | extracted core | met |
-| pm_full_mismatch | 45.5 | 48.5 | 58.4 | at least 45 | deg | ff_hot | extracted core | met |
-| startup_eco_rail_3n3 | 20.9 | 20.9 | 43.8 | at most 100 | us | ff_hot | extracted core | met |
-| startup_full_rail_3n3 | 14.8 | 22.4 | 34 | at most 100 | us | ss_cold | extracted core | met |
-| undershoot_rail_3n3 | 64.8 | 73.9 | 90.1 | at most 150 | mV | ff_hot | extracted core | met |
-| pm_eco_rail_4n7 | 46.4 | 48.3 | 53.3 | at least 45 | deg | ff_hot | extracted core | met (stretch) |
-| pm_full_rail_4n7 | 41.6 | 44.7 | 49.6 | at least 45 | deg | ff_hot | extracted core | missed (stretch) |
-| mode_toggle_after_start | 12.7 | 59.2 | 359 | at most 30 | mV | ss_cold | extracted core | missed |
-| mode_toggle_after_drop | 48 | 49 | 52.7 | at most 30 | mV | ff_hot | extracted core | missed |
-| bias_startup_fast_eco | 13.1 | 13.1 | 43.8 | at most 100 | us | ff_hot | extracted core | met |
-| bias_startup_fast_full | 12.9 | 13.2 | 39.1 | at most 100 | us | ss_cold | extracted core | met |
-| device_rating | 180 | 278 | 332 | at most 100 | mV | ss_cold | extracted core | missed |
-| device_rating_edges | 353 | 384 | 423 | at most 100 | mV | ss_cold | extracted core | missed (stretch) |
+| iq_eco | 5.5 | 5.5 | 5.5 | at most 24 | uA | tt | extracted core | met |
+| iq_full | 6.63 | 6.63 | 6.63 | at most 120 | uA | tt | extracted core | met |
+| iq_eco_stretch | 5.5 | 5.5 | 5.5 | at most 12 | uA | tt | extracted core | met (stretch) |
+| model_psrr_100k | 0.287 | 0.337 | 0.37 | at most 3 | dB | ff_hot | model against the extracted core | met |
+| pm_eco_rail_3n3 | 52.2 | 54.5 | 60 | at least 45 | deg | ff_hot | extracted core | met |
+| pm_full_rail_3n3 | 47.8 | 51.1 | 56.2 | at least 45 | deg | ff_hot | extracted core | met |
+| mode_toggle | 2.16 | 2.56 | 2.87 | at most 30 | mV | ss_cold | extracted core | met |
+| vout_no_reference_eco | 0.123 | 0.16 | 3.74 | at most 100 | mV | ff_hot | extracted core | met |
+| vout_no_reference_full | 0.1 | 0.13 | 5.14 | at most 100 | mV | ff_hot | extracted core | met |
+| pm_eco_rail_0n3 | 84.8 | 86.7 | 89.9 | at least 45 | deg | ff_hot | extracted core | met |
+| pm_full_rail_0n3 | 81.5 | 82.9 | 84.7 | at least 45 | deg | ff_hot | extracted core | met |
+| startup_eco_rail_0n3 | 18.5 | 18.5 | 45.6 | at most 100 | us | ff_hot | extracted core | met |
+| startup_full_rail_0n3 | 11.3 | 17.2 | 21.4 | at most 100 | us | ss_cold | extracted core | met |
+| undershoot_rail_0n3 | 54.3 | 63.1 | 76.4 | at most 150 | mV | ff_hot | extracted core | met |
+| undershoot_eco | 105 | 116 | 125 | at most 150 | mV | ss_cold | extracted core | met (stretch) |
+| overshoot_eco | 100 | 111 | 111 | at most 150 | mV | tt | extracted core | met (stretch) |
+| psrr_100k_model | 22.1 | 22.7 | 22.7 | at least 20 | dB | ss_cold | model | met |
+| pm_eco_mismatch | 49.3 | 50.9 | 62.8 | at least 45 | deg | ff_hot | extracted core | met |
+| pm_full_mismatch | 45.4 | 48.4 | 58.7 | at least 45 | deg | ff_hot | extracted core | met |
+| startup_eco_rail_3n3 | 16.6 | 44.9 | 70.8 | at most 100 | us | ff_hot | extracted core | met |
+| startup_full_rail_3n3 | 14.6 | 14.6 | 22.5 | at most 100 | us | ff_hot | extracted core | met |
+| undershoot_rail_3n3 | 65 | 72.6 | 77.1 | at most 150 | mV | ff_hot | extracted core | met |
+| pm_eco_rail_4n7 | 46.5 | 48.3 | 53.2 | at least 45 | deg | ff_hot | extracted core | met (stretch) |
+| pm_full_rail_4n7 | 41.4 | 44.5 | 49.5 | at least 45 | deg | ff_hot | extracted core | missed (stretch) |
+| mode_toggle_after_start | 5.78e-07 | 5.78e-07 | 0.00182 | at most 30 | mV | ff_hot | extracted core | met |
+| mode_toggle_after_start_settle | 11.5 | 15 | 19.6 | at most 100 | us | ss_cold | extracted core | met |
+| mode_toggle_after_drop | 15.2 | 15.2 | 21.8 | at most 30 | mV | ff_hot | extracted core | met |
+| bias_startup_fast_eco | 6.61 | 16.1 | 19.2 | at most 100 | us | ss_cold | extracted core | met |
+| bias_startup_fast_full | 3.71 | 12.3 | 30.7 | at most 100 | us | ss_cold | extracted core | met |
+| device_rating | 181 | 279 | 331 | at most 100 | mV | ss_cold | extracted core | missed |
+| device_rating_edges | 353 | 387 | 417 | at most 100 | mV | ss_cold | extracted core | missed (stretch) |
 
 The drawn core alone (`signoff run signoff/weyreg_core.toml`, extracted) has an amplifier
 gain from FB to VG of at least 40 dB in both modes with the pass device's gate as its load
 (rows core_gain_eco and core_gain_full). With nothing beside VOUT the loop crosses over at
-10.7 to 351 kHz in eco and 65 kHz to 1.82 MHz in full over the load range and the corners,
+10.7 to 349 kHz in eco and 64.9 kHz to 1.80 MHz in full over the load range and the corners,
 rising with the load (loop bench of the sign-off run, extracted core).
 
 ## Typical curves
@@ -174,13 +186,13 @@ are drawn by `python3 doc/plots.py`; the drawn core by `python3 doc/layout_plot.
 
 ## Normal operation
 
-Raise EN with MODE set: the rail settles within 2.5 % of 1.2 V in 36.7 us or less in full
-and 30.4 us or less in eco, where a slew-boost pull-down on VG, capped near 3 uA, moves
-the Miller charge while the mirror's diode side is starved (rows startup_full and
-startup_eco). In eco the regulator draws 4.5 uA at the least load, divider included, and
-in full 5.7 uA; the amplifier's current then grows with the load, by load/95 in eco and
-load/285 in full. The loop holds at least 88.1 degrees of phase margin with nothing
-beside VOUT, and at least 48.0 degrees (full) and 52.2 degrees (eco) with 3.3 nF (rows
+Raise EN with MODE set: the rail settles within 2.5 % of 1.2 V in 21.5 us or less in full
+and 41.5 us or less in eco, where the fast boost's pull-down moves the Miller charge
+(rows startup_full and startup_eco). In eco the regulator draws 5.5 uA at the least load,
+divider included, and in full 6.6 uA; the amplifier's current then grows with the load, by
+load/95 in eco and load/285 in full. The loop holds at least 87.6 degrees of phase margin
+with nothing beside VOUT, and at least 47.8 degrees (full) and 52.2 degrees (eco) with
+3.3 nF (rows
 pm_full, pm_eco, pm_full_rail_3n3 and pm_eco_rail_3n3 of the sign-off run, extracted core). The rail
 rejects 22.4 dB or more of input ripple at 100 kHz in full at 5 mA; eco gives about
 3 dB at 100 kHz at 100 uA (model bench of the sign-off run, transistors).
@@ -195,24 +207,26 @@ capacitances; the Miller capacitors with nulling resistors that follow 1/gm of t
 device; the divider with its feed-forward capacitor; and the output capacitor. It is
 continuous-time and has no noise. Its parameters are fitted at each corner from block
 simulations of the transistors by the model bench (`signoff sim signoff/weyreg.toml model
---corner tt`), which writes them as a `.model` card. The amplifier's transconductance is
-fitted at the row's load: the model has no term for the tail that follows the load, so it
-holds only near the load at which it was fitted.
+--corner tt`), which writes them as a `.model` card. The amplifier's tail follows the
+pass current as the circuit's does, its input pair's gm follows the tail from weak to
+strong inversion, and the fast boost is a pull-down and a pull-up on VG that turn on
+beyond a fitted error on FB. The model bench holds it to the transistors at six loads,
+three a mode (note on the model fit).
 
 Model against transistors, PSRR in dB, full mode at 5 mA and eco at 100 uA:
 
 | Corner | Full, 100 kHz | Full, DC | Full, 1 MHz | Eco, 100 kHz | Eco, DC |
 |---|---|---|---|---|---|
-| tt | 22.75 / 23.02 | 69.14 / 69.23 | 6.15 / 6.06 | 2.94 / 3.01 | 70.89 / 70.91 |
-| ss_cold | 22.17 / 22.40 | 59.92 / 60.07 | 5.24 / 5.18 | 2.96 / 3.04 | 72.84 / 72.90 |
-| ff_hot | 22.31 / 22.60 | 71.33 / 71.33 | 6.30 / 6.20 | 2.61 / 2.67 | 68.73 / 68.74 |
+| tt | 22.70 / 23.04 | 69.13 / 69.23 | 6.11 / 6.01 | 3.01 / 3.00 | 70.60 / 70.91 |
+| ss_cold | 22.12 / 22.41 | 60.62 / 60.07 | 5.21 / 5.13 | 3.07 / 3.03 | 73.50 / 72.91 |
+| ff_hot | 22.26 / 22.63 | 70.91 / 71.12 | 6.25 / 6.15 | 2.65 / 2.66 | 66.68 / 67.23 |
 
 These are the model bench's figures in the sign-off run of the table above (transistors
 with the core extracted).
 
 The long records on the model (`make records`, in the model records document) were run
 at 2026-12-25 19:00 UTC on the design before the tail followed the load, and have not
-been run again; their figures and plots describe that design.
+been run again on this model; their figures and plots describe that design.
 
 ![model rejection spectra](model_spectra.png)
 
@@ -242,23 +256,23 @@ logic error at any corner (rows function_eco and function_full).
 **EN and MODE.** Both are CMOS inputs referred to VIN, not to VOUT: drive them from the
 VIN domain, low at VSS and high at VIN. MODE may be switched under load in either
 direction: at 0.3 mA, with the load visiting 50 uA in eco and 5 mA in full between the
-toggles, VOUT stays within 2.1 mV of its level (row mode_toggle). For about 50 us after
-EN rises the eco half's free plate is tied to VOUT, so a switch to eco during a full-mode
-start-up shares no charge; the switch then moves VOUT only as far as the start-up has
-still to go. At 50 uA a full-mode start-up settles within 36.7 us at ss_cold, so a switch
-20 us after EN moves VOUT by 12.7 mV at tt and up to 359 mV at ss_cold (row
-mode_toggle_after_start); 45 us after EN and later every corner and crossing stays
-within 4.3 mV (MODE toggle record, schematic). Switching to eco within a few microseconds of a drop from 5 mA
-adds to the drop's own overshoot: 2 us after a 5 mA to 0.3 mA drop VOUT moves by 48 to
-53 mV (row mode_toggle_after_drop). Wait for the start-up to settle, and a few
-microseconds after a large drop, before switching to eco.
+toggles, VOUT stays within 2.9 mV of its level (row mode_toggle). For 26 to 42 us after EN
+rises the eco half's free plate is tied to VOUT, so a switch to eco during a full-mode
+start-up shares no charge: switched 20 us after EN at 0.3 mA, the start-up settles within
+19.6 us and rises at most 0.002 mV above its settled level (rows mode_toggle_after_start
+and mode_toggle_after_start_settle). A switch to eco 2 us after a 5 mA to 0.3 mA drop
+adds 15.2 to 21.8 mV to what the drop itself does, 75 to 93 mV of overshoot (row
+mode_toggle_after_drop, judged against a copy of the IP held in full).
 
 **Device rating.** Through power-up, EN and MODE edges no transistor holds more than
 VIN + 0.1 V for longer than 10 ns, except at the bias start-up's sense node, which the
-long pull-up's channel charge drives 180 to 332 mV beyond VIN for tens of nanoseconds
+long pull-up's channel charge drives 181 to 331 mV beyond VIN for tens of nanoseconds
 when EN rises; the kit buffer's fast EN and MODE edges also kick inverter outputs 0.35 to
 0.42 V beyond the rails for under 10 ns (rows device_rating and device_rating_edges, note
-on device rating). The eco plate stays between -0.012 and 1.39 V.
+on device rating). The eco plate stays between -0.096 and 1.40 V, and the fixed plate X
+between -0.91 and 1.36 V, which reverse-biases the nulling resistor's drain in its n-well
+at VOUT. VREF is assumed to come with VIN: a reference that arrives after the start window
+has closed is not covered (design review, row 29).
 
 **Start-up overshoot.** The highest VOUT after EN rises, at the least and greatest load
 (startup bench of the sign-off run, extracted core):
@@ -267,26 +281,32 @@ on device rating). The eco plate stays between -0.012 and 1.39 V.
 |---|---|---|
 | tt | 1.206 V | 1.204 V |
 | ss_cold | 1.204 V | 1.202 V |
-| ff_hot | 1.210 V | 1.205 V |
+| ff_hot | 1.288 V | 1.205 V |
 
-**Reference absent.** With EN high and VREF held at VSS the rail stays under 6.2 mV at
-every corner (rows vout_no_reference_eco and vout_no_reference_full), because the slew
-boost's pull-down needs VREF on its series gate. Logic on the rail sees no supply until
-VREF is present.
+In eco at 10 uA at ff_hot the two boosts hand VG back and forth while the slow eco loop
+catches up, so VOUT rings by up to 88 mV above and 60 mV below 1.2 V for about 40 us
+before it settles (startup bench, least load); with 3.3 nF beside VOUT the same start-up
+settles in 70.8 us with 40 mV of overshoot (row startup_eco_rail_3n3).
+
+**Reference absent.** With EN high and VREF held at VSS the rail stays under 5.2 mV at
+every corner (rows vout_no_reference_eco and vout_no_reference_full): with both inputs at
+VSS each comparator of the fast boost leaks more on its wide side, which holds both
+switches off. Logic on the rail sees no supply until VREF is present.
 
 **Load steps.** A 0.5 to 5 mA step with a 1 us edge in full undershoots by at most
-72.3 mV with nothing beside VOUT and 90.1 mV with 3.3 nF (rows undershoot and
+70.7 mV with nothing beside VOUT and 77.1 mV with 3.3 nF (rows undershoot and
 undershoot_rail_3n3). A 10 uA to 0.5 mA step in eco, and back (stretch rows undershoot_eco
 and overshoot_eco of the sign-off run, extracted core):
 
 | Corner | Undershoot | Overshoot |
 |---|---|---|
-| tt | 176 mV | 168 mV |
-| ss_cold | 140 mV | 138 mV |
-| ff_hot | 200 mV | 191 mV |
+| tt | 116 mV | 111 mV |
+| ss_cold | 125 mV | 111 mV |
+| ff_hot | 105 mV | 100 mV |
 
 The eco loop crosses over at 11 to 14 kHz at 10 uA, since its tail follows the load and
-starts from 110 nA, so the step is limited by the loop's bandwidth and by slewing.
+starts from 110 nA, so the step is carried by the fast boost, which acts once VOUT has
+moved about 30 mV.
 
 ## Known limits
 
@@ -294,18 +314,16 @@ Every item on `signoff/pending`, with its figure:
 
 | Item | Figure |
 |---|---|
-| MODE to eco 20 us after a full-mode start-up (mode_toggle_after_start) | up to 359 mV at ss_cold, because the start-up is still settling |
-| MODE to eco 2 us after a 5 mA to 0.3 mA drop (mode_toggle_after_drop) | 48 to 53 mV; 33 to 71 mV over the crossings (schematic) |
-| device rating (device_rating) | 180 to 332 mV above VIN for tens of nanoseconds at the bias sense node when EN rises (extracted core); on the schematic 358 to 476 mV over the crossings and 2.3 V at sf, -40 C, at the slew boost's stacked nodes when EN falls (crossings record) |
-| nanosecond edge kicks (device_rating_edges, stretch) | 353 to 423 mV above VIN for under 10 ns |
-| crossings | psrr_100k 17.3 dB at fs, 125 C, 1.98 V and psrr_dc_eco 47.7 dB at ff, -40 C, 1.98 V (crossings record, schematic) |
-| psrr_1m (stretch) | 5.2 dB at ss_cold against 10 dB, extracted core |
-| eco step (stretch) | 200 mV under and 191 mV over at ff_hot, extracted core, against the full-mode 150 mV |
-| 4.7 nF beside VOUT (stretch) | 41.6 degrees in full at ff_hot |
-| amplifier tail headroom | 32 to 37 mV above saturation at ss, -40 C, full, 5 mA, against the plan's 100 mV; the replica current's copy 21 mV into triode (schematic) |
-| behavioural model | fits the amplifier at the row's load and has no term for the tail that follows the load; its long records describe the design before that change |
-| sizing script | holds the rules of the fixed-tail design |
-| design review | the changed plan has had no fresh review |
+| device rating (device_rating) | 181 to 331 mV above VIN for tens of nanoseconds at the bias sense node when EN rises (extracted core) |
+| nanosecond edge kicks (device_rating_edges, stretch) | 353 to 417 mV above VIN for under 10 ns |
+| reference after the start window | the eco plate near -0.5 V and the eco nulling resistor's oxide 0.4 V beyond VIN + 0.1 V (design review, few-device run); no bench raises VREF late |
+| crossings | psrr_100k 17.3 dB at fs, 125 C, 1.98 V and psrr_dc_eco 47.7 dB at ff, -40 C, 1.98 V (crossings record, schematic, design before the fast boost); the crossings and the MODE toggle record have not been run on this design |
+| psrr_1m (stretch) | 5.1 dB at ss_cold against 10 dB, extracted core |
+| 4.7 nF beside VOUT (stretch) | 41.4 degrees in full at ff_hot |
+| amplifier tail headroom | 31 and 36 mV above saturation at ss, -40 C, full, 5 mA, against the plan's 100 mV; the replica current's copy 22 mV into triode (make sizing, schematic) |
+| bias start-up pull-up | its 0.42/20 size lies in a bin whose ss card fails BSIM's parameter check |
+| eco start-up at ff_hot | rings by up to 88 mV for about 40 us at 10 uA (no row limits it) |
+| behavioural model | its long records describe the design before the tail followed the load |
 
 ## Figures and their sources
 

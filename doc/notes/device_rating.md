@@ -39,3 +39,13 @@ nodes between VG and VSS float once EN falls and VG is pulled to VIN (crossings 
 that case was found after the three attempts and has had none. Rows device_rating (held)
 and device_rating_edges (any instant, stretch) stay on signoff/pending with the figures of
 the sign-off run.
+
+## With the fast boost
+
+The fast boost replaced the slew boost and its stacked sense sinks, where the crossings
+had found 2.3 V at sf, -40 C; the crossings have not been run on the fast boost. The
+sign-off run of the datasheet gives 181 to 331 mV held and 353 to 417 mV at any instant,
+both still at the bias start-up's sense node (rows device_rating and device_rating_edges,
+extracted core). The eco plate stays between -0.096 and 1.40 V. The review's fresh pass
+found a case that the bench does not run: a reference that arrives after the start window
+has closed (design review, row 29).

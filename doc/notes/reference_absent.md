@@ -15,3 +15,12 @@ every corner and crossing (noref bench; rows vout_no_reference_eco and
 vout_no_reference_full). The weaker pull-down lengthens eco start-up at ss_cold from 21
 to 41.5 us on the schematic (crossings record) and 43.2 us with the core extracted
 (sign-off run), within the 100 us limit.
+
+## With the fast boost
+
+The fast boost that replaced the slew boost needs no gate on VREF. With VREF and FB both
+at VSS each comparator's inputs carry only leakage, and its 2:1 ratio sets the side that
+leaks more: the pull-down's comparator leaks more on its FB side, so its output sits at
+VIN and the pull-down stays off, and the pull-up's leaks more on its VREF side, so its
+output sits low and the pull-up stays off. VOUT then stays where the VG sink and the
+pair's leakage leave it (rows vout_no_reference_eco and vout_no_reference_full).

@@ -27,3 +27,10 @@ took 93 us for an eco start-up, and widened alone it overshot VOUT by 110 mV at 
 pull it down after EN (note on the start window). Eco start-up settles in 30.4 us or less
 and full in 36.7 us or less, with the highest VOUT at 1.210 V (rows startup_eco and
 startup_full of the sign-off run, extracted core).
+
+## Replaced
+
+The fast boost, two ratioed comparators on FB and VREF with a pull-down and a pull-up on
+VG, replaced the slew boost, its sense sinks and its VREF-gated pull-down (note on the
+fast boost). The slew boost never turned on during the eco load step, since its sense
+node moved on nanoamperes.

@@ -15,8 +15,8 @@ to work it off (startup bench, ss_cold, full, 10 uA, schematic, VOUT at 1.17 V a
 
 A transmission gate (nfet_01v8 1/0.15 and pfet_01v8_lvt 1/0.35, since VOUT reaches 1.2 V)
 ties x_switched to VOUT while late_b is high. late_b sits at VIN while EN is low and falls
-on a 0.42/8 bias copy of about 14 nA into a 0.85 pF gate once EN rises, so the window lasts
-about 50 us. During the window the eco half is a plain Miller capacitor from VG to VOUT,
+on a 0.42/8 bias copy of about 14 nA into a 0.4 pF gate once EN rises, so the window lasts
+26 to 42 us over the corners. During the window the eco half is a plain Miller capacitor from VG to VOUT,
 and its charge moves with VOUT; the slew boost moves it along with the rest of the Miller
 charge. When the window closes the plate is at VOUT, so the switch shares no charge.
 A boost-gated hold was tried first. It did not start until the boost did, 15 us after EN,
