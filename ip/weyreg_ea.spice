@@ -59,15 +59,15 @@ xn_vg_sink2 vg_sink1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as
 
 * fast boost
 * two comparators on FB and VREF, each with its sides ratioed 2:1 so that it trips about
-* nVt ln 2 (25 to 30 mV) away from balance and sits firmly off at rest; FB follows VOUT above
-* about 50 kHz through the feed-forward capacitor, so a fast 30 mV error on VOUT trips one side
-* and a fixed current slews VG until FB is back inside the dead band
+* nVt ln 2 (18 to 33 mV over the corners) away from balance and sits firmly off at rest; FB
+* follows VOUT above about 50 kHz through the feed-forward capacitor, so a fast error of about
+* 30 mV on VOUT trips one side and a fixed current slews VG until FB is back inside the dead band
 * a bias unit for the pull-down's comparator and half one for the pull-up's: the drawn output node
 * carries about 30 fF of wiring, and at half a unit the eco step undershot by 139 to 143 mV
 xn_kick_down_tail kick_down_tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 4/2 lvt, the wide side as two: at 2/1 the trip point's spread over 60 mismatch samples reached the
 * balance point at 3 sigma at ss, -40 C (sigma 5.9 mV against a 15.4 mV mean); at 4/2 sigma is
-* 4.3 mV against 18.5 mV; the gates load FB with about 0.4 pF beside the 11 pF feed-forward capacitor
+* 4.3 mV against 18.5 mV; the gates load FB with about 0.2 pF beside the 11 pF feed-forward capacitor
 xn_kick_down_fb1 kick_down_mirror FB kick_down_tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_kick_down_fb2 kick_down_mirror FB kick_down_tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_kick_down_ref kick_down_b VREF kick_down_tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

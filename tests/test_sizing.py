@@ -397,6 +397,8 @@ def test_kick_sink_counts_bias_units(core, monkeypatch):
 
 
 def test_kick_tails_are_a_unit_and_half_a_unit(core, monkeypatch):
+    kept = {name: size.RULES[name] for name in ("bias_unit", "kick_down_tail", "kick_up_tail")}
+    monkeypatch.setattr(size, "RULES", kept)
     built = design(core, {}, monkeypatch)
     rows = {entry["name"]: entry for entry in size.rows(built)}
     # the case draws the pull-down's tail at 4/2 and the pull-up's at 4/1, each the other's size
