@@ -420,9 +420,9 @@ the core extracted; figures are in the spec table of that run. "Crossings" means
      - row dropout of the sign-off run. Stated.
    * - 38
      - The fast boost drawn: the extracted core undershot the eco step by 139 to 177 mV
-       where the schematic gave 60 to 81 mV. The pull-down comparator's output carried
-       48 fF of wiring, 12 fF of it to its own mirror node, and moved on a quarter of a
-       microampere.
+       where the schematic gave 60 to 81 mV (sign-off run of the first cut). The pull-down
+       comparator's output carried 48 fF of wiring, 12 fF of it to its own mirror node, and
+       moved on a quarter of a microampere.
      - costs the eco step row
      - Rows of the amplifier drawn against the routing columns, the comparators' output
        tracks kept off their mirror tracks, one bias unit on the pull-down's comparator

@@ -41,19 +41,20 @@ subcircuit in `ip/`. The datasheet is `doc/datasheet.md`.
 
 The table gives the worst figure of each row over the corners tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), printed by `python3 doc/results.py --worst`
-from the values of `signoff run signoff/weyreg.toml` on the tree of this
-change before its commit (2026-12-26, 04:47 to 05:18 UTC, 24 min for the sign-off run). Source "extracted core" means transistors with the core (bias, amplifier,
-compensation network) simulated from its extracted netlist and the pass device, divider
-and output capacitor on the schematic; "model" means the behavioural model with its
-parameters fitted from block simulations at the same corner. The rows after
-model_psrr_100k are the project's own; stretch rows gate nothing. The verdict of that run
-is SIGNOFF OPEN: the row that misses (device_rating) is on `signoff/pending` with its
-figure, and all four planted faults are caught. `signoff run signoff/weyreg_core.toml`
-(drawn core: zero DRC errors in both decks, LVS match, gain rows, layout fault caught)
-ends SIGNOFF PASS. The datasheet gives the minimum, typical and maximum of each row; the
-Crossings and MODE toggle records in doc/ hold runs outside CI on the schematic of the
-design before the fast boost, and the model records document describes the design before
-the tail followed the load.
+from the values of `signoff run signoff/weyreg.toml` in the clean-clone run of `.ci/run`
+on commit 09481ca (2026-12-26, 05:29 to 05:54 UTC: 25 min 3 s on 8 cores for the whole of
+CI; the longest bench run is job at ss_cold, eco, 719 s). Source "extracted core" means
+transistors with the core (bias, amplifier, compensation network) simulated from its
+extracted netlist and the pass device, divider and output capacitor on the schematic;
+"model" means the behavioural model with its parameters fitted from block simulations at
+the same corner. The rows after model_psrr_100k are the project's own; stretch rows gate
+nothing. The verdict of that run is SIGNOFF OPEN: the row that misses (device_rating) is
+on `signoff/pending` with its figure, and all four planted faults are caught. `signoff run
+signoff/weyreg_core.toml` (drawn core: zero DRC errors in both decks, LVS match, gain
+rows, layout fault caught) ends SIGNOFF PASS. The datasheet gives the minimum, typical and
+maximum of each row; the Crossings and MODE toggle records in doc/ hold runs outside CI on
+the schematic of the design before the fast boost, and the model records document
+describes the design before the tail followed the load.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|

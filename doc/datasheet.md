@@ -98,8 +98,8 @@ passives high) and ff_hot (1.98 V, 125 C, passives low); Typ is tt, and where a 
 sweeps load, line, temperature or mismatch at a corner, each column holds the worst of
 that sweep. Rows at one corner are those that the specification states at the typical
 corner. The table is printed by `python3 doc/results.py` from the values of the sign-off
-run `signoff run signoff/weyreg.toml` on the tree of this change before
-its commit (2026-12-26, 04:47 to 05:18 UTC).
+run `signoff run signoff/weyreg.toml` in the clean-clone run of `.ci/run` on commit
+09481ca (2026-12-26, 05:29 to 05:54 UTC).
 Source "extracted core" means transistors with the
 core simulated from its extracted netlist with wiring capacitance and the pass device,
 divider and output capacitor on the schematic; "model" means the behavioural model with

@@ -68,17 +68,17 @@ eco step cannot spare.
 ## Drawn
 
 The extracted core undershot the eco step by 139 to 177 mV, where the schematic gave 60 to
-81 mV (sign-off run before this change). The comparator's output node carried 48 fF of
-wiring, 12 fF of it to its own mirror node, which moves the other way, and moved on a
-quarter of a microampere, so the pull-down came 150 ns late. Adding 48 fF to that node
-alone on the schematic gave 155 mV at tt, against 68 mV without it (step bench, tt, eco,
-outside CI). The amplifier's small rows now sit against the routing columns on the right,
-so each track runs only from its first device to its column, and the comparators' output
-tracks and columns lie away from their mirror tracks: the node fell to 28.8 fF, and
-2.1 fF to the mirror. The pull-down's comparator now runs on a bias unit, and its inverter
-(pfet 2/0.15, nfet 0.42/2) trips about 0.6 V below VIN, so the output need not fall to
-mid-rail. Each step, on the step bench at tt, ss_cold and ff_hot with the core extracted
-(outside CI):
+81 mV (sign-off run of the first cut, on the tree before the changes below). The
+comparator's output node carried 48 fF of wiring, 12 fF of it to its own mirror node,
+which moves the other way, and moved on a quarter of a microampere, so the pull-down came
+150 ns late. Adding 48 fF to that node alone on the schematic gave 155 mV at tt, against
+68 mV without it (step bench, tt, eco, outside CI). The amplifier's small rows now sit
+against the routing columns on the right, so each track runs only from its first device to
+its column, and the comparators' output tracks and columns lie away from their mirror
+tracks: the node fell to 28.8 fF, and 2.1 fF to the mirror. The pull-down's comparator now
+runs on a bias unit, and its inverter (pfet 2/0.15, nfet 0.42/2) trips about 0.6 V below
+VIN, so the output need not fall to mid-rail. Each step, on the step bench at tt, ss_cold
+and ff_hot with the core extracted (outside CI):
 
 | Change | Undershoot, tt / ss_cold / ff_hot |
 |---|---|
