@@ -101,7 +101,7 @@ KICK_LENGTH = 1.0  # the kick needs only to pull pbias below its running level
 PLATE_HOLD = (0.42, 8.0)  # lvt, megaohms in series with the eco plate, which leaves the full-mode loop alone
 PLATE_SWITCH_WIDTH = 1.0
 START_CAPACITOR_LENGTH = 5.0
-# the lvt switch's size, kept when its leakage at 125 C made it standard-threshold (note on the nulling resistor)
+# standard threshold, since an lvt switch at VSG 0 leaked into rz_gate at 125 C (note on the nulling resistor);
 # long, into a gate capacitor, so that the eco Rz turns on over a few microseconds and a switch soon after a load
 # drop hands the eco plate's charge to VOUT slowly (toggle_drop bench, schematic; note on the MODE toggle); 20 um
 # stalled the ss transient and the pmos card at 0.42/20 is invalid at ss

@@ -55,9 +55,11 @@ VREF, each a five-transistor OTA with its inputs ratioed 2:1 (4/2 lvt devices), 
 sits firmly off at balance and trips once FB is about nVt ln 2 away: about 30 mV on VOUT
 for a fast error, since FB follows VOUT through the feed-forward capacitor. One pulls VG
 down with sixteen bias units (8.9 uA at tt, 6.6 to 12.6 uA over the corners), the other
-pulls it up with 2.3 uA (1.1 to 4.5 uA), until FB is back inside the dead band. At rest
-both are off, so the small-signal loop, its margins and PSRR are those of the loop alone;
-the comparators and the pull-up's bias draw about 1 uA. In eco the nulling resistor of
+pulls it up with 2.3 uA (1.1 to 4.5 uA), until FB is back inside the dead band (operating
+point of the pull-down and pull-up on the bias block, schematic; note on the fast boost).
+At rest both are off, so the small-signal loop, its margins and PSRR are those of the loop
+alone; the comparators and the pull-up's bias add about 1 uA (row iq_eco: 5.50 uA in the
+sign-off run below against 4.53 uA before the fast boost, extracted core). In eco the nulling resistor of
 the eco half turns on over a few microseconds after MODE falls, through long switches into
 a gate capacitor, so a switch to eco hands the eco plate's charge to VOUT slowly.
 
@@ -257,7 +259,8 @@ logic error at any corner (rows function_eco and function_full).
 VIN domain, low at VSS and high at VIN. MODE may be switched under load in either
 direction: at 0.3 mA, with the load visiting 50 uA in eco and 5 mA in full between the
 toggles, VOUT stays within 2.9 mV of its level (row mode_toggle). For 26 to 42 us after EN
-rises the eco half's free plate is tied to VOUT, so a switch to eco during a full-mode
+rises (toggle_start deck on the schematic at the three corners, outside CI) the eco half's
+free plate is tied to VOUT, so a switch to eco during a full-mode
 start-up shares no charge: switched 20 us after EN at 0.3 mA, the start-up settles within
 19.6 us and rises at most 0.002 mV above its settled level (rows mode_toggle_after_start
 and mode_toggle_after_start_settle). A switch to eco 2 us after a 5 mA to 0.3 mA drop
