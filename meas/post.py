@@ -172,6 +172,36 @@ def post_step(plots):
     }
 
 
+def post_drop(plots):
+    plot = plots_of(plots, "tran", single=True)[0]
+    time, vout, load = plot.scale, plot["v(vout)"], np.abs(plot["i(vload)"])
+    high, low = float(load.max()), float(load.min())
+    if not high > 4 * low:
+        raise MeasError(f"the load spans only {low:.4g} to {high:.4g} A, which is no drop from the heavy load")
+
+    # one drop, then the light load to the end
+    tolerance = 0.01 * (high - low)
+    fall = first_crossing(time, load, (high + low) / 2, -1)
+    if crossing_times(time, load, (high + low) / 2, 1).size:
+        raise MeasError("the load rises again")
+    drop_start = edge_start(time, load, fall, high, tolerance)
+    drop_end = first_crossing(time, load, low + tolerance, -1, after=fall)
+    if np.any(np.abs(load[time >= drop_end] - low) > tolerance):
+        raise MeasError("the load leaves its light level after the drop")
+
+    # the rail is judged once the drop's own recovery has had at least the judged span
+    start = float(time[-1]) - DROP_JUDGED
+    if start < drop_end + DROP_JUDGED:
+        raise MeasError(f"the record ends {(float(time[-1]) - drop_end) * 1e6:.4g} us after the drop, "
+                        f"short of {2 * DROP_JUDGED * 1e6:.4g} us")
+    _, judged = window(time, vout, start, float(time[-1]))
+    return {
+        "vout_dev_pct": float(np.max(np.abs(judged / TARGET - 1)) * 100),
+        "ripple_mv": float(np.ptp(judged)) * 1e3,
+        "drop_overshoot_mv": step(time, vout, drop_start).overshoot * 1e3,
+    }
+
+
 def mode_edges(time, mode):
     high = float(np.max(mode))
     if not high > 2 * abs(float(np.min(mode))):
@@ -350,6 +380,8 @@ TONE_MARGIN = 50e-9
 AGREEMENT = 1e-3
 SETTLED_SPAN = 10e-6
 SETTLED_SPREAD = 1e-3
+# the drop bench judges the rail over the record's last span of this length
+DROP_JUDGED = 100e-6
 # an overstress counts as held once it lasts this long, judged on a grid of this step
 HOLD = 10e-9
 HOLD_STEP = 1e-9
@@ -451,6 +483,7 @@ BENCHES = {
     "startup": post_startup,
     "powerup": post_powerup,
     "step": post_step,
+    "drop": post_drop,
     "iq": post_iq,
     "toggle": post_toggle,
     "toggle_start": post_toggle_start,

@@ -52,9 +52,10 @@ VG_SINK_CURRENT = 7e-9
 # each comparator's sides, so that it trips nVt ln 2 from balance and stays off at rest over mismatch (note on the
 # fast boost)
 KICK_RATIO = 2
-# of a bias unit a comparator: the pull-down's output node carries about 30 fF of wiring, and at half a unit the eco
-# step undershot by 139 to 143 mV (step bench, extracted core)
-KICK_TAIL_SHARE = {"down": 1.0, "up": 0.5}
+# bias units a comparator: the output nodes carry about 30 fF of wiring, and a boost slews VG until its comparator
+# releases; at one unit and half a unit full mode cycled between the boosts after a 5 mA to 0.3 mA drop with 2.2 to
+# 3.3 nF beside VOUT (drop bench, extracted core; note on the boost after a load drop)
+KICK_TAIL_SHARE = {"down": 2, "up": 1}
 # the eco step of 10 uA to 0.5 mA moves VG by 0.23 V on the eco Miller capacitance (step bench, schematic)
 KICK_SWING = 0.23
 KICK_CAPACITANCE = 23.6e-12
@@ -85,7 +86,7 @@ VG_OFF = (2.0, 0.5)
 SINK_LENGTH = 8.0
 SLOW_INVERTER_LENGTH = 2.0  # keeps the crossing current small while a slow node crosses
 # lvt; at 2/1 the trip point's spread over 60 mismatch samples reached balance at 3 sigma at ss_cold (sigma 5.9 mV,
-# mean 15.4 mV); at 4/2 sigma is 4.3 mV against 18.5 mV (comparator pair with its mirror, mismatch corners)
+# mean 15.4 mV); at 4/2 sigma is 3.5 mV against 19.1 mV (comparators with their mirrors and the bias block, 60 samples)
 KICK_INPUT = (4.0, 2.0)
 KICK_MIRROR = (2.0, 2.0)
 KICK_INVERTER_LENGTH = 0.5
@@ -492,16 +493,23 @@ def vg_sink(design):
 
 # fast boost
 
+def units_of_bias(design, share):
+    unit = design.unit
+    if share >= 1:
+        return kit("nfet_01v8", unit.width * share, unit.length)
+    return kit("nfet_01v8", unit.width, unit.length / share)
+
+
 @rule("fast boost", "xcore.xea.xn_kick_down_tail")
 def kick_down_tail(design):
-    unit, share = design.unit, KICK_TAIL_SHARE["down"]
-    return kit("nfet_01v8", unit.width, unit.length / share), f"{share:g} of a bias unit, the pull-down's comparator"
+    share = KICK_TAIL_SHARE["down"]
+    return units_of_bias(design, share), f"{share:g} bias units, the pull-down's comparator"
 
 
 @rule("fast boost", "xcore.xea.xn_kick_up_tail")
 def kick_up_tail(design):
-    unit, share = design.unit, KICK_TAIL_SHARE["up"]
-    return kit("nfet_01v8", unit.width, unit.length / share), f"{share:g} of a bias unit, the pull-up's comparator"
+    share = KICK_TAIL_SHARE["up"]
+    return units_of_bias(design, share), f"{share:g} bias unit, the pull-up's comparator"
 
 
 @rule("fast boost", "xcore.xea.xn_kick_down_ref", "xcore.xea.xn_kick_up_fb")

@@ -179,6 +179,58 @@ def test_step_needs_a_step(tmp_path):
     expect_failure("step", tmp_path)
 
 
+def drop_plot(vout_corners, load_corners=None, end=300e-6):
+    time = np.linspace(0, end, int(round(end / 20e-9)) + 1)
+    load_corners = load_corners or [(0, 5e-3), (20e-6, 5e-3), (21e-6, 0.3e-3), (end, 0.3e-3)]
+    current = -np.interp(time, *zip(*load_corners))
+    vout = np.interp(time, *zip(*vout_corners))
+    return raw.new_plot("Transient Analysis", {"time": time, "v(vout)": vout, "i(vload)": current})
+
+
+@pytest.mark.parametrize("high, low", [(1.23, 1.2), (1.2, 1.17)])
+def test_drop(tmp_path, high, low):
+    # a 60 mV overshoot at the drop, then a rail that swings between high and low over the judged span
+    corners = [(0, 1.2), (20.5e-6, 1.2), (21.5e-6, 1.26), (100e-6, 1.2), (220e-6, 1.2), (221e-6, high),
+               (222e-6, low), (300e-6, 1.2)]
+    raw.write(tmp_path / "drop.raw", [drop_plot(corners)])
+    code, figures, error = post("drop", tmp_path)
+    assert code == 0, error
+    assert figures["vout_dev_pct"] == pytest.approx(2.5, rel=1e-6)
+    assert figures["ripple_mv"] == pytest.approx(30.0, rel=1e-6)
+    assert figures["drop_overshoot_mv"] == pytest.approx(60.0, rel=1e-6)
+
+
+def test_drop_judges_only_the_last_span(tmp_path):
+    # a swing that ends before the judged span does not count
+    corners = [(0, 1.2), (20.5e-6, 1.2), (21.5e-6, 1.26), (150e-6, 1.1), (199e-6, 1.2), (300e-6, 1.206)]
+    raw.write(tmp_path / "drop.raw", [drop_plot(corners)])
+    code, figures, error = post("drop", tmp_path)
+    assert code == 0, error
+    assert figures["vout_dev_pct"] == pytest.approx(0.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("load, end, message", [
+    ([(0, 5e-3), (300e-6, 5e-3)], 300e-6, "no drop"),
+    ([(0, 5e-3), (20e-6, 5e-3), (21e-6, 0.3e-3), (100e-6, 0.3e-3), (101e-6, 5e-3), (300e-6, 5e-3)], 300e-6,
+     "rises again"),
+    ([(0, 5e-3), (20e-6, 5e-3), (21e-6, 0.3e-3), (100e-6, 0.3e-3), (101e-6, 0.6e-3), (300e-6, 0.6e-3)], 300e-6,
+     "leaves its light level"),
+    (None, 200e-6, "short of 200 us"),
+])
+def test_drop_fails_on_a_bad_record(tmp_path, load, end, message):
+    corners = [(0, 1.2), (end, 1.2)]
+    if load:
+        load = [(t, i) for t, i in load if t <= end]
+    raw.write(tmp_path / "drop.raw", [drop_plot(corners, load, end)])
+    assert message in expect_failure("drop", tmp_path)
+
+
+def test_drop_truncated_fails(tmp_path):
+    raw.write(tmp_path / "drop.raw", [drop_plot([(0, 1.2), (300e-6, 1.2)])])
+    truncated(tmp_path / "drop.raw")
+    assert "truncated" in expect_failure("drop", tmp_path)
+
+
 def toggle_plot(eco_dip, full_peak, load_change=True):
     time = np.linspace(0, 270e-6, 27001)
     mode = np.interp(time, [0, 80e-6, 80.01e-6, 190e-6, 190.01e-6, 270e-6], [1.8, 1.8, 0, 0, 1.8, 1.8])

@@ -396,15 +396,22 @@ def test_kick_sink_counts_bias_units(core, monkeypatch):
     assert design(core, {}, monkeypatch).size("kick_sink") == size.kit("nfet_01v8", 32, 1)
 
 
-def test_kick_tails_are_a_unit_and_half_a_unit(core, monkeypatch):
+def test_kick_tails_are_two_units_and_one_unit(core, monkeypatch):
     kept = {name: size.RULES[name] for name in ("bias_unit", "kick_down_tail", "kick_up_tail")}
     monkeypatch.setattr(size, "RULES", kept)
     built = design(core, {}, monkeypatch)
     rows = {entry["name"]: entry for entry in size.rows(built)}
-    # the case draws the pull-down's tail at 4/2 and the pull-up's at 4/1, each the other's size
-    assert built.size("kick_down_tail") == size.kit("nfet_01v8", 4, 1)
-    assert built.size("kick_up_tail") == size.kit("nfet_01v8", 4, 2)
+    # the case draws the pull-down's tail at 4/1 and the pull-up's at 8/1, each the other's size
+    assert built.size("kick_down_tail") == size.kit("nfet_01v8", 8, 1)
+    assert built.size("kick_up_tail") == size.kit("nfet_01v8", 4, 1)
     assert not rows["kick_down_tail"]["agrees"] and not rows["kick_up_tail"]["agrees"]
+
+
+def test_a_share_under_one_unit_lengthens_the_unit(core, monkeypatch):
+    monkeypatch.setattr(size, "KICK_TAIL_SHARE", {"down": 0.5, "up": 0.25})
+    built = design(core, {}, monkeypatch)
+    assert built.size("kick_down_tail") == size.kit("nfet_01v8", 4, 2)
+    assert built.size("kick_up_tail") == size.kit("nfet_01v8", 4, 4)
 
 
 @pytest.mark.parametrize("shares, units, corner", [

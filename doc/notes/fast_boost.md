@@ -22,9 +22,9 @@ by 2 mV (171.8 and 162.9 mV against 173.8 and 166.6 mV, tt, schematic).
 Two comparators on FB and VREF replace the slew boost. Each is a five-transistor OTA with
 its input sides ratioed 2:1 (two 4/2 lvt devices against one), so it sits firmly on one
 side at balance and trips once FB is about nVt ln 2 from VREF. The down comparator has the
-wide side on FB and runs on a bias unit; the up comparator has the wide side on VREF and
-runs on half a unit. Each output goes through an inverter, which puts the switch's gate at
-its rail at rest. The down switch (nfet_01v8 2/0.15) connects VG to sixteen bias units,
+wide side on FB and runs on two bias units; the up comparator has the wide side on VREF and
+runs on one (note on the boost after a load drop). Each output goes through an inverter,
+which puts the switch's gate at its rail at rest. The down switch (nfet_01v8 2/0.15) connects VG to sixteen bias units,
 8.9 uA at tt (6.6 uA at ss_cold, 12.6 uA at ff_hot). The up switch (pfet_01v8 2/0.5)
 connects VG to a 50/1 pmos biased from a 1/1 diode on one 1/1 unit, 2.3 uA at tt (1.1 and
 4.5 uA), a quarter of its count, since the wide copy sits at a higher threshold in weak
@@ -48,22 +48,28 @@ floating at EN's edges.
 The dead band must hold over mismatch, or a part holds its sink or source on at rest
 against an amplifier tail of a fraction of a microampere. The design review's fresh pass
 found the down comparator's trip point 20.8 mV below balance at ss, -40 C with 2/1 inputs,
-and its mean less three sigma at 0.3 mV over 60 samples (design review, row 31). The same
-60-sample run (seed 7, the kit's mismatch corners, the comparators alone with their
-mirrors, outside CI) gives, as drawn:
+and its mean less three sigma at 0.3 mV over 60 samples (design review, row 31); that run
+gave 15.4 mV mean and 5.9 mV sigma, and its deck was not kept. With 4/2 inputs, 60
+fixed-seed samples (seeds 1 to 60, the comparators alone with their mirrors, inverters and
+the bias block, DC sweep of FB, outside CI) give, as drawn:
 
-| Inputs | Corner | Down: mean, sigma | Down: mean less 3 sigma | Up: mean less 3 sigma |
-|---|---|---|---|---|
-| 2/1 | ss, -40 C | 15.4, 5.9 mV | -2.4 mV | 14.9 mV |
-| 4/2 | tt, 27 C | 24.2, 4.1 mV | 11.8 mV | 15.1 mV |
-| 4/2 | ss, -40 C | 18.5, 4.3 mV | 5.5 mV | 13.1 mV |
-| 4/2 | ff, 125 C | 32.7, 4.1 mV | 20.5 mV | 19.6 mV |
+| Comparator | Corner | Mean | Sigma | Mean less 3 sigma | Least |
+|---|---|---|---|---|---|
+| down | tt, 27 C | 25.3 mV | 3.3 mV | 15.3 mV | 16.9 mV |
+| down | ss, -40 C | 19.1 mV | 3.5 mV | 8.5 mV | 10.3 mV |
+| down | ff, 125 C | 34.6 mV | 3.3 mV | 24.8 mV | 26.4 mV |
+| up | tt, 27 C | 29.1 mV | 3.7 mV | 18.1 mV | 19.0 mV |
+| up | ss, -40 C | 27.0 mV | 3.9 mV | 15.4 mV | 16.4 mV |
+| up | ff, 125 C | 34.3 mV | 3.6 mV | 23.5 mV | 24.3 mV |
 
 The trip point is taken where the down comparator's output crosses VIN - 0.6 V, its
-inverter's threshold. The longer inputs also cut the shift that drain-induced barrier
-lowering gives between the diode side and the output side, which sit 0.8 V apart. A 3:1
-ratio would have kept 19 mV at ss, -40 C, but it trips 20 mV later at ff, 125 C, which the
-eco step cannot spare.
+inverter's threshold, and where the up comparator's output crosses VIN/2. The same samples
+with the earlier tails (one unit and half a unit) give 17.8 and 26.1 mV at ss, -40 C, with
+6.7 and 14.4 mV at three sigma, so the wider tails move the trip points out by about
+1 mV. The longer inputs also cut the shift that drain-induced barrier lowering gives
+between the diode side and the output side, which sit 0.8 V apart. A 3:1 ratio would have
+kept more margin at ss, -40 C, but it trips about 20 mV later at ff, 125 C, which the eco
+step cannot spare.
 
 ## Drawn
 
@@ -97,12 +103,12 @@ and ff_hot with the core extracted (outside CI):
 | startup_eco | 18.4 us | 22.6 us | 41.5 us |
 | iq_eco / iq_full | 5.50 / 6.63 uA | | |
 
-These come from the sign-off run of the datasheet, with the core extracted. Eco quiescent
-current rose by the two comparator tails and the pull-up's bias, about 1 uA at tt, and
-stays under the 5.72 uA that the eco rows held before the tail followed the load. Full
-start-up settles sooner, since the boost slews VG from the first microsecond. In eco at
-10 uA at ff_hot the start-up rings: the boosts hand VG back and forth while the eco loop,
-on a fraction of a microampere, catches up, and VOUT peaks at 1.288 V and settles in
-41.5 us (datasheet, start-up overshoot). On the schematic the eco step gave 65.9 / 60.4 /
-80.5 mV under and 90.4 / 96.6 / 79.7 mV over at tt / ss_cold / ff_hot with the first
-cut, before the mismatch and wiring changes above.
+These come from the sign-off run of 09481ca, with the core extracted and the comparators
+on one bias unit and half a unit; the datasheet gives the figures as drawn now. Eco
+quiescent current then rose by the two comparator tails and the pull-up's bias, about
+1 uA at tt. Full start-up settles sooner, since the boost slews VG from the first
+microsecond. In eco at 10 uA at ff_hot that start-up rang while the boosts handed VG back
+and forth, and full mode cycled after a load drop with nanofarads beside VOUT, until the
+comparator tails were doubled (note on the boost after a load drop). On the schematic the
+eco step gave 65.9 / 60.4 / 80.5 mV under and 90.4 / 96.6 / 79.7 mV over at tt / ss_cold /
+ff_hot with the first cut, before the mismatch and wiring changes above.
