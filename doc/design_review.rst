@@ -445,3 +445,9 @@ the core extracted; figures are in the spec table of that run. "Crossings" means
      - blocks use case 1
      - Comparator tails doubled (note on the boost after a load drop).
      - rows vout_after_drop, vout_after_drop_mismatch
+   * - 41
+     - EN low: comparator outputs float and draw more than leakage; the VG sink's midpoint
+       and the pull-down switch's source fall below VSS, stressing the devices above.
+     - device stress
+     - None; the datasheet states both.
+     - row device_rating (listed)

@@ -78,7 +78,7 @@ errors in the kit's KLayout deck and in Magic's full rules, LVS match).
 | VSS | ground | 0 V | |
 | VOUT | output | 1.2 V | regulated rail |
 | VREF | input | 0.6 V | reference, gate load only |
-| EN | input | VSS or VIN | high enables; low turns off the bias, pulls VG to VIN and draws leakage only |
+| EN | input | VSS or VIN | high enables; low turns off the bias and pulls VG to VIN, and the fast boost's comparator outputs then float, so the IP draws more than leakage with EN low |
 | MODE | input | VSS or VIN | low selects eco, high selects full |
 
 ## Operating conditions
@@ -270,7 +270,9 @@ mode_toggle_after_drop, judged against a copy of the IP held in full).
 **Device rating.** Through power-up, EN and MODE edges no transistor holds more than
 VIN + 0.1 V for longer than 10 ns, except at the bias start-up's sense node, which the
 long pull-up's channel charge drives 181 to 331 mV beyond VIN for tens of nanoseconds
-when EN rises; the kit buffer's fast EN and MODE edges also kick inverter outputs 0.35 to
+when EN rises, and while EN is low, when the VG sink's midpoint and the pull-down
+switch's source are kicked below VSS and the devices above them hold more than
+VIN + 0.1 V until EN rises; the kit buffer's fast EN and MODE edges also kick inverter outputs 0.35 to
 0.42 V beyond the rails for under 10 ns (rows device_rating and device_rating_edges, note
 on device rating). The eco plate stays between -0.096 and 1.40 V, and the fixed plate X
 between -0.91 and 1.36 V, which reverse-biases the nulling resistor's drain in its n-well
@@ -317,7 +319,7 @@ Every item on `signoff/pending`, with its figure:
 
 | Item | Figure |
 |---|---|
-| device rating (device_rating) | 181 to 331 mV above VIN for tens of nanoseconds at the bias sense node when EN rises (extracted core) |
+| device rating (device_rating) | 181 to 331 mV above VIN for tens of nanoseconds at the bias sense node when EN rises (extracted core), and while EN is low, when the VG sink's midpoint and the pull-down switch's source are kicked below VSS and the devices above them hold more than VIN + 0.1 V until EN rises |
 | nanosecond edge kicks (device_rating_edges, stretch) | 353 to 417 mV above VIN for under 10 ns |
 | reference after the start window | the eco plate near -0.5 V and the eco nulling resistor's oxide 0.4 V beyond VIN + 0.1 V (design review, few-device run); no bench raises VREF late |
 | crossings | psrr_100k 17.3 dB at fs, 125 C, 1.98 V and psrr_dc_eco 47.7 dB at ff, -40 C, 1.98 V (crossings record, schematic, design before the fast boost); the crossings and the MODE toggle record have not been run on this design |
