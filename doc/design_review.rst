@@ -20,7 +20,7 @@ by hand and with few-device runs of the kit, with stated stand-ins (an ideal ram
 a fixed bias) where the plan leaves a node to the rest of the loop, and ran no project
 circuit; its findings are rows 29 to 37; rows 38 and 39 come from the sign-off run of
 this change. The plan it read gave both comparators half a bias unit and 2/1 inputs; the
-drawn design has two bias units on the pull-down's comparator, one on the pull-up's and
+drawn design has four bias units on the pull-down's comparator, two on the pull-up's and
 4/2 inputs (rows 31, 38 and 40). Row 40 comes from the drop bench that was added with its
 fix. The table keeps each finding, the fix taken and the run that covers it now.
 "Sign-off run" means ``signoff run signoff/weyreg.toml`` at tt, ss_cold and ff_hot with
@@ -438,12 +438,12 @@ the core extracted; figures are in the spec table of that run. "Crossings" means
      - None in this change; the start-up rows hold (41.5 us, and 70.8 us with 3.3 nF
        beside VOUT). No row limits start-up overshoot; the datasheet states it.
      - rows startup_eco and startup_eco_rail_3n3 of the sign-off run. The ringing ended
-       when the comparator tails were doubled (row 40).
+       when the comparator tails were widened (row 40).
    * - 40
-     - Full mode, 5 mA falling to 0.3 mA beside 3.3 nF: the boosts take turns and VOUT
-       cycles 8.2 % off (ff_hot).
+     - Full mode, 5 to 0.3 mA beside 3.3 nF: the boosts take turns and VOUT cycles
+       8.2 % off (ff_hot).
      - blocks use case 1
-     - Comparator tails doubled (note on the boost after a load drop).
+     - Comparator tails four times wider (note on the boost after a load drop).
      - rows vout_after_drop, vout_after_drop_mismatch
    * - 41
      - EN low: comparator outputs float and draw more than leakage; the VG sink's midpoint

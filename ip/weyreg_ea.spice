@@ -59,17 +59,18 @@ xn_vg_sink2 vg_sink1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as
 
 * fast boost
 * two comparators on FB and VREF, each with its sides ratioed 2:1 so that it trips about
-* nVt ln 2 (19 to 35 mV over the corners) away from balance and sits firmly off at rest; FB
+* nVt ln 2 (21 to 38 mV over the corners) away from balance and sits firmly off at rest; FB
 * follows VOUT above about 50 kHz through the feed-forward capacitor, so a fast error of about
 * 30 mV on VOUT trips one side and a fixed current slews VG until FB is back inside the dead band
-* two bias units for the pull-down's comparator and one for the pull-up's: the drawn output nodes
+* four bias units for the pull-down's comparator and two for the pull-up's: the drawn output nodes
 * carry about 30 fF of wiring, and a boost goes on slewing VG for as long as its comparator takes to
 * release; at one unit and half a unit full mode cycled between the two boosts after a load drop with
-* 2.2 to 3.3 nF beside VOUT (drop bench, extracted core)
-xn_kick_down_tail kick_down_tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 2.2 to 3.3 nF beside VOUT, and at two and one it still cycled in 2 of 40 samples at ff, 125 C
+* (drop bench, extracted core); four and two settle with 90 fF more on each output node
+xn_kick_down_tail kick_down_tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 4/2 lvt, the wide side as two: at 2/1 the trip point's spread over 60 mismatch samples reached the
 * balance point at 3 sigma at ss, -40 C (sigma 5.9 mV against a 15.4 mV mean); at 4/2 sigma is
-* 3.5 mV against 19.1 mV; the gates load FB with about 0.2 pF beside the 11 pF feed-forward capacitor
+* 3.3 mV against 20.8 mV; the gates load FB with about 0.2 pF beside the 11 pF feed-forward capacitor
 xn_kick_down_fb1 kick_down_mirror FB kick_down_tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_kick_down_fb2 kick_down_mirror FB kick_down_tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_kick_down_ref kick_down_b VREF kick_down_tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -80,7 +81,7 @@ xp_kick_down_out kick_down_b kick_down_mirror VIN VIN sky130_fd_pr__pfet_01v8 w=
 * 0.6 V below VIN and the output node need not fall to mid-rail
 xp_kick_down_inv kick_down kick_down_b VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_kick_down_inv kick_down kick_down_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn_kick_up_tail kick_up_tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_kick_up_tail kick_up_tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn_kick_up_fb kick_up_mirror FB kick_up_tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_kick_up_ref1 kick_up_b VREF kick_up_tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_kick_up_ref2 kick_up_b VREF kick_up_tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

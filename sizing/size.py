@@ -53,9 +53,9 @@ VG_SINK_CURRENT = 7e-9
 # fast boost)
 KICK_RATIO = 2
 # bias units a comparator: the output nodes carry about 30 fF of wiring, and a boost slews VG until its comparator
-# releases; at one unit and half a unit full mode cycled between the boosts after a 5 mA to 0.3 mA drop with 2.2 to
-# 3.3 nF beside VOUT (drop bench, extracted core; note on the boost after a load drop)
-KICK_TAIL_SHARE = {"down": 2, "up": 1}
+# releases; at one and a half, and at two and one, full mode cycled between the boosts after a 5 mA to 0.3 mA drop
+# with 3.3 nF beside VOUT at ff_hot (drop bench, extracted core; note on the boost after a load drop)
+KICK_TAIL_SHARE = {"down": 4, "up": 2}
 # the eco step of 10 uA to 0.5 mA moves VG by 0.23 V on the eco Miller capacitance (step bench, schematic)
 KICK_SWING = 0.23
 KICK_CAPACITANCE = 23.6e-12
@@ -86,7 +86,7 @@ VG_OFF = (2.0, 0.5)
 SINK_LENGTH = 8.0
 SLOW_INVERTER_LENGTH = 2.0  # keeps the crossing current small while a slow node crosses
 # lvt; at 2/1 the trip point's spread over 60 mismatch samples reached balance at 3 sigma at ss_cold (sigma 5.9 mV,
-# mean 15.4 mV); at 4/2 sigma is 3.5 mV against 19.1 mV (comparators with their mirrors and the bias block, 60 samples)
+# mean 15.4 mV); at 4/2 sigma is 3.3 mV against 20.8 mV (comparators with their mirrors and the bias block, 60 samples)
 KICK_INPUT = (4.0, 2.0)
 KICK_MIRROR = (2.0, 2.0)
 KICK_INVERTER_LENGTH = 0.5

@@ -396,14 +396,14 @@ def test_kick_sink_counts_bias_units(core, monkeypatch):
     assert design(core, {}, monkeypatch).size("kick_sink") == size.kit("nfet_01v8", 32, 1)
 
 
-def test_kick_tails_are_two_units_and_one_unit(core, monkeypatch):
+def test_kick_tails_are_four_units_and_two_units(core, monkeypatch):
     kept = {name: size.RULES[name] for name in ("bias_unit", "kick_down_tail", "kick_up_tail")}
     monkeypatch.setattr(size, "RULES", kept)
     built = design(core, {}, monkeypatch)
     rows = {entry["name"]: entry for entry in size.rows(built)}
-    # the case draws the pull-down's tail at 4/1 and the pull-up's at 8/1, each the other's size
-    assert built.size("kick_down_tail") == size.kit("nfet_01v8", 8, 1)
-    assert built.size("kick_up_tail") == size.kit("nfet_01v8", 4, 1)
+    # the case draws the pull-down's tail at 8/1 and the pull-up's at 16/1, each the other's size
+    assert built.size("kick_down_tail") == size.kit("nfet_01v8", 16, 1)
+    assert built.size("kick_up_tail") == size.kit("nfet_01v8", 8, 1)
     assert not rows["kick_down_tail"]["agrees"] and not rows["kick_up_tail"]["agrees"]
 
 

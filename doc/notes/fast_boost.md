@@ -22,8 +22,8 @@ by 2 mV (171.8 and 162.9 mV against 173.8 and 166.6 mV, tt, schematic).
 Two comparators on FB and VREF replace the slew boost. Each is a five-transistor OTA with
 its input sides ratioed 2:1 (two 4/2 lvt devices against one), so it sits firmly on one
 side at balance and trips once FB is about nVt ln 2 from VREF. The down comparator has the
-wide side on FB and runs on two bias units; the up comparator has the wide side on VREF and
-runs on one (note on the boost after a load drop). Each output goes through an inverter,
+wide side on FB and runs on four bias units; the up comparator has the wide side on VREF and
+runs on two (note on the boost after a load drop). Each output goes through an inverter,
 which puts the switch's gate at its rail at rest. The down switch (nfet_01v8 2/0.15) connects VG to sixteen bias units,
 8.9 uA at tt (6.6 uA at ss_cold, 12.6 uA at ff_hot). The up switch (pfet_01v8 2/0.5)
 connects VG to a 50/1 pmos biased from a 1/1 diode on one 1/1 unit, 2.3 uA at tt (1.1 and
@@ -55,21 +55,21 @@ the bias block, DC sweep of FB, outside CI) give, as drawn:
 
 | Comparator | Corner | Mean | Sigma | Mean less 3 sigma | Least |
 |---|---|---|---|---|---|
-| down | tt, 27 C | 25.3 mV | 3.3 mV | 15.3 mV | 16.9 mV |
-| down | ss, -40 C | 19.1 mV | 3.5 mV | 8.5 mV | 10.3 mV |
-| down | ff, 125 C | 34.6 mV | 3.3 mV | 24.8 mV | 26.4 mV |
-| up | tt, 27 C | 29.1 mV | 3.7 mV | 18.1 mV | 19.0 mV |
-| up | ss, -40 C | 27.0 mV | 3.9 mV | 15.4 mV | 16.4 mV |
-| up | ff, 125 C | 34.3 mV | 3.6 mV | 23.5 mV | 24.3 mV |
+| down | tt, 27 C | 27.6 mV | 3.1 mV | 18.2 mV | 19.7 mV |
+| down | ss, -40 C | 20.8 mV | 3.3 mV | 10.9 mV | 12.5 mV |
+| down | ff, 125 C | 37.6 mV | 3.1 mV | 28.5 mV | 29.9 mV |
+| up | tt, 27 C | 31.3 mV | 3.5 mV | 20.7 mV | 21.4 mV |
+| up | ss, -40 C | 28.9 mV | 3.7 mV | 17.7 mV | 18.5 mV |
+| up | ff, 125 C | 37.1 mV | 3.5 mV | 26.7 mV | 27.3 mV |
 
 The trip point is taken where the down comparator's output crosses VIN - 0.6 V, its
 inverter's threshold, and where the up comparator's output crosses VIN/2. The same samples
 with the earlier tails (one unit and half a unit) give 17.8 and 26.1 mV at ss, -40 C, with
-6.7 and 14.4 mV at three sigma, so the wider tails move the trip points out by about
-1 mV. The longer inputs also cut the shift that drain-induced barrier lowering gives
-between the diode side and the output side, which sit 0.8 V apart. A 3:1 ratio would have
-kept more margin at ss, -40 C, but it trips about 20 mV later at ff, 125 C, which the eco
-step cannot spare.
+6.7 and 14.4 mV at three sigma, so the wider tails move the trip points out by about 3 mV,
+as the inputs leave weak inversion. The longer inputs also cut the shift that drain-induced
+barrier lowering gives between the diode side and the output side, which sit 0.8 V
+apart. A 3:1 ratio would have kept more margin at ss, -40 C, but it trips about 20 mV
+later at ff, 125 C, which the eco step cannot spare.
 
 ## Drawn
 
@@ -109,6 +109,6 @@ quiescent current then rose by the two comparator tails and the pull-up's bias, 
 1 uA at tt. Full start-up settles sooner, since the boost slews VG from the first
 microsecond. In eco at 10 uA at ff_hot that start-up rang while the boosts handed VG back
 and forth, and full mode cycled after a load drop with nanofarads beside VOUT, until the
-comparator tails were doubled (note on the boost after a load drop). On the schematic the
+comparator tails were widened to four and two bias units (note on the boost after a load drop). On the schematic the
 eco step gave 65.9 / 60.4 / 80.5 mV under and 90.4 / 96.6 / 79.7 mV over at tt / ss_cold /
 ff_hot with the first cut, before the mismatch and wiring changes above.
