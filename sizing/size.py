@@ -509,7 +509,7 @@ def kick_down_tail(design):
 @rule("fast boost", "xcore.xea.xn_kick_up_tail")
 def kick_up_tail(design):
     share = KICK_TAIL_SHARE["up"]
-    return units_of_bias(design, share), f"{share:g} bias unit, the pull-up's comparator"
+    return units_of_bias(design, share), f"{share:g} bias units, the pull-up's comparator"
 
 
 @rule("fast boost", "xcore.xea.xn_kick_down_ref", "xcore.xea.xn_kick_up_fb")
