@@ -50,12 +50,13 @@ xn_ramp_cap VSS leg_enable VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 nf=2 ad=2.9 
 * and Cc to VIN within a few microseconds of EN falling
 xp_vg_off VG eni VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* fixed sink on VG, about 7 nA, two 0.42/8 in series
+* fixed sink on VG, about 15 nA, one 0.42/8
 * with the tail following the load, the mirror's and the pair's output conductances are nearly
 * cancelled by the tail's own dependence on VG; with no sink 4 of 30 mismatch samples turned the eco
-* loop's gain at DC negative at 100 to 500 uA, and with 3.5 nA 3 of 30 still did at ss, -40 C
-xn_vg_sink1 VG NBIAS vg_sink1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn_vg_sink2 vg_sink1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* loop's gain at DC negative at 100 to 500 uA, with 3.5 nA 3 of 30 still did at ss, -40 C, and with
+* 7 nA 2 of 100 did at ss, -40 C, 500 uA once the core was redrawn (loop bench, extracted core);
+* more sink costs gain at DC at light load: 28 nA left PSRR at DC at 45.9 dB in eco at ff, 125 C
+xn_vg_sink VG NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * fast boost
 * two comparators on FB and VREF, each with its sides ratioed 2:1 so that it trips about

@@ -58,8 +58,7 @@ NMOS = [
      ("xn_leg_switch", "xn_leg_switch", "leg", "leg_enable", "VSS"),
      ("xn_ramp_cap", "xn_ramp_cap", "VSS", "leg_enable", "VSS")],
     [("xn_ramp", "xn_ramp", "leg_enable", "modeb", "VSS"),
-     ("xn_vg_sink1", "xn_vg_sink", "VG", "NBIAS", "vg_sink1"),
-     ("xn_vg_sink2", "xn_vg_sink", "vg_sink1", "NBIAS", "VSS")],
+     ("xn_vg_sink", "xn_vg_sink", "VG", "NBIAS", "VSS")],
 ]
 PMOS = [
     [("xinv_en_p", "xp_inv", "enb", "EN", "VIN"),
@@ -81,7 +80,7 @@ PMOS = [
 ]
 
 PORTS = ["VIN", "VSS", "EN", "MODE", "VREF", "FB", "VG", "NBIAS", "TAIL"]
-COLUMNS = ["TAIL", "leg", "NBIAS", "FB", "VREF", "mirror", "VG", "vg_sink1",
+COLUMNS = ["TAIL", "leg", "NBIAS", "FB", "VREF", "mirror", "VG",
            "kick_down_tail", "kick_down_mirror", "kick_sink", "kick_down_b", "eni", "kick_down",
            "kick_up_tail", "kick_up_mirror", "kick_source", "kick_up_b", "enb", "kick_up", "kick_bias",
            "EN", "leg_enable", "modei", "modeb", "MODE"]

@@ -46,9 +46,10 @@ CC_FIXED_PLATES = 7  # 0.5 gm1 / (2 pi 2.2 MHz) at the fixed tail; kept when the
 FOLLOW_DIVISOR = 250
 ECO_FOLLOW_MULTIPLE = 2  # eco adds twice the copy again: job bench at 300 uA from 3.2 % to 1.8 % (tt, schematic)
 LEG_UNITS = 1  # full mode's leg once the tail followed the load; the fixed tail's leg was 76 units
-# all 30 mismatch samples keep the eco loop's gain at DC at tt, ss_cold and ff_hot, where 3.5 nA lost 3 (loop bench,
-# schematic)
-VG_SINK_CURRENT = 7e-9
+# the sink keeps the eco loop's gain at DC positive over mismatch: 3.5 nA lost 3 of 30 samples (loop bench, schematic),
+# and 7 nA lost 2 of 100 at ss_cold, eco, 500 uA once the core was redrawn, while 28 nA cut PSRR at DC in eco to 45.9 dB
+# at ff_hot (loop and psrr benches, extracted core; note on the sink on VG)
+VG_SINK_CURRENT = 14e-9
 # each comparator's sides, so that it trips nVt ln 2 from balance and stays off at rest over mismatch (note on the
 # fast boost)
 KICK_RATIO = 2
@@ -477,17 +478,23 @@ constant("amplifier", "vg_off", ("xcore.xea.xp_vg_off",), kit("pfet_01v8", *VG_O
          "disable pull-up on VG, long against leakage, wide enough to charge the pass gate in microseconds")
 
 
-def sink_stack(design, target):
-    unit = sink_current(design.unit)
-    return max(1, round(unit / target)), unit
+def sink_device(target, unit):
+    """Sink units in series below one unit's current, else one device shortened in proportion."""
+    if target <= unit:
+        count = round(unit / target)
+        if count <= 1:
+            return kit("nfet_01v8", KIT_LEAST_WIDTH, SINK_LENGTH), "one unit"
+        return kit("nfet_01v8", KIT_LEAST_WIDTH, SINK_LENGTH, count), "in series"
+    return kit("nfet_01v8", KIT_LEAST_WIDTH, max(1.0, round(SINK_LENGTH * unit / target))), "shortened"
 
 
-@rule("amplifier", "xcore.xea.xn_vg_sink[0-9]*")
+@rule("amplifier", "xcore.xea.xn_vg_sink*")
 def vg_sink(design):
-    count, unit = sink_stack(design, VG_SINK_CURRENT)
+    unit = sink_current(design.unit)
+    size, how = sink_device(VG_SINK_CURRENT, unit)
     simulated = design.first_current("vg_sink", "tt", ("eco", LEAST_LOAD))
-    return kit("nfet_01v8", KIT_LEAST_WIDTH, SINK_LENGTH, count), (
-        f"{engineering(VG_SINK_CURRENT, 'A')} from {engineering(unit, 'A')} sink units at tt (tables) in series; "
+    return size, (
+        f"{engineering(VG_SINK_CURRENT, 'A')} from {engineering(unit, 'A')} sink units at tt (tables), {how}; "
         f"{engineering(simulated, 'A')} simulated at tt")
 
 

@@ -378,11 +378,16 @@ def test_gate_capacitance_counts_the_overlaps(monkeypatch):
     assert size.gate_capacitance(1.8) == pytest.approx(3e-15 / LENGTHS.max())
 
 
-def test_vg_sink_stacks_sink_units(core, monkeypatch):
-    points = {"tt": {TT_ECO: currents(core, xcore__xea__xn_vg_sink1=7.9e-9)}}
+def test_vg_sink_from_sink_units(core, monkeypatch):
+    points = {"tt": {TT_ECO: currents(core, xcore__xea__xn_vg_sink=15.4e-9)}}
     result = design(core, points, monkeypatch).rule("vg_sink")
-    assert result[0] == size.kit("nfet_01v8", 0.42, 8, 2)
-    assert "7.9 nA simulated" in result[1]
+    assert result[0] == size.kit("nfet_01v8", 0.42, 8)
+    assert "one unit" in result[1] and "15.4 nA simulated" in result[1]
+    # over one unit's current the device is shortened, under it the units go in series
+    monkeypatch.setattr(size, "VG_SINK_CURRENT", 28e-9)
+    assert design(core, points, monkeypatch).size("vg_sink") == size.kit("nfet_01v8", 0.42, 4)
+    monkeypatch.setattr(size, "VG_SINK_CURRENT", 7e-9)
+    assert design(core, points, monkeypatch).size("vg_sink") == size.kit("nfet_01v8", 0.42, 8, 2)
     monkeypatch.setattr(size, "VG_SINK_CURRENT", 3.5e-9)
     assert design(core, points, monkeypatch).size("vg_sink").count == 4
 
