@@ -9,8 +9,8 @@ gate sits one diode drop below VOUT, and that diode carries a copy of the pass c
 taken from a replica that is one of the pass device's own 160 fingers. The same copy
 feeds the amplifier's tail, so the loop's crossover falls with the output pole gm/C as the
 load falls, which keeps the margin with nanofarads beside VOUT (design note on the
-load-following tail). MODE selects eco (10 uA to 0.5 mA at about 5.5 uA of quiescent
-current) or full (50 uA to 5 mA at about 6.6 uA, the amplifier's current then growing with
+load-following tail). MODE selects eco (10 uA to 0.5 mA at about 7.5 uA of quiescent
+current) or full (50 uA to 5 mA at about 8.6 uA, the amplifier's current then growing with
 the load) by switching the fixed part of the tail, the share of the load's copy and the
 Miller capacitor: in full mode the eco part of the capacitor stays on VG but its own
 nulling resistor is off, so it carries no signal and switching shares no charge. These
@@ -42,8 +42,8 @@ subcircuit in `ip/`. The datasheet is `doc/datasheet.md`.
 The table gives the worst figure of each row over the corners tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), printed by `python3 doc/results.py --worst`
 from the values of `signoff run signoff/weyreg.toml` in the clean-clone run of `.ci/run`
-on commit 09481ca (2026-12-26, 05:29 to 05:54 UTC: 25 min 3 s on 8 cores for the whole of
-CI; the longest bench run is job at ss_cold, eco, 719 s). Source "extracted core" means
+on commit 78bb1c6 (2026-12-26, 16:47 to 17:17 UTC: 29 min 29 s on 8 cores for the whole of
+CI). Source "extracted core" means
 transistors with the core (bias, amplifier, compensation network) simulated from its
 extracted netlist and the pass device, divider and output capacitor on the schematic;
 "model" means the behavioural model with its parameters fitted from block simulations at
@@ -58,57 +58,59 @@ describes the design before the tail followed the load.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| psrr_dc_eco | at least 50 dB | 60.3 dB | ff_hot | extracted core | met |
-| psrr_dc_full | at least 50 dB | 60.1 dB | ss_cold | extracted core | met |
+| psrr_dc_eco | at least 50 dB | 54.2 dB | ff_hot | extracted core | met |
+| psrr_dc_full | at least 50 dB | 59.9 dB | ss_cold | extracted core | met |
 | psrr_100k | at least 20 dB | 22.4 dB | ss_cold | extracted core | met |
 | psrr_1m | at least 10 dB | 5.13 dB | ss_cold | extracted core | missed (stretch) |
-| pm_eco | at least 45 deg | 91.2 deg | ff_hot | extracted core | met |
-| pm_full | at least 45 deg | 87.6 deg | ff_hot | extracted core | met |
-| startup_eco | at most 100 us | 41.5 us | ff_hot | extracted core | met |
-| startup_full | at most 100 us | 21.5 us | ss_cold | extracted core | met |
-| bias_startup | at most 100 us | 2.74 us | ff_hot | extracted core | met |
-| vout_accuracy_eco | at most 2.5 % | 0.842 % | ff_hot | extracted core | met |
-| vout_accuracy_full | at most 2.5 % | 0.449 % | ff_hot | extracted core | met |
-| vout_mismatch_eco | at most 2.5 % | 0.999 % | tt | extracted core | met |
-| vout_mismatch_full | at most 2.5 % | 0.666 % | tt | extracted core | met |
-| function_typical | at most 2.5 % | 1.7 % | tt | extracted core | met |
-| function_eco | at most 2.5 % | 1.84 % | ss_cold | extracted core | met |
+| pm_eco | at least 45 deg | 91.4 deg | ff_hot | extracted core | met |
+| pm_full | at least 45 deg | 87.5 deg | ff_hot | extracted core | met |
+| startup_eco | at most 100 us | 26.1 us | ss_cold | extracted core | met |
+| startup_full | at most 100 us | 22.5 us | ss_cold | extracted core | met |
+| bias_startup | at most 100 us | 7.56 us | ff_hot | extracted core | met |
+| vout_accuracy_eco | at most 2.5 % | 1.37 % | ff_hot | extracted core | met |
+| vout_accuracy_full | at most 2.5 % | 0.617 % | ff_hot | extracted core | met |
+| vout_mismatch_eco | at most 2.5 % | 1.52 % | tt | extracted core | met |
+| vout_mismatch_full | at most 2.5 % | 0.861 % | tt | extracted core | met |
+| function_typical | at most 2.5 % | 1.69 % | tt | extracted core | met |
+| function_eco | at most 2.5 % | 1.83 % | ss_cold | extracted core | met |
 | function_full | at most 2.5 % | 1.75 % | ss_cold | extracted core | met |
 | function_logic_eco | at most 0  | 0  | tt | extracted core | met |
 | function_logic_full | at most 0  | 0  | tt | extracted core | met |
-| undershoot | at most 150 mV | 70.7 mV | ff_hot | extracted core | met |
+| undershoot | at most 150 mV | 62.9 mV | ff_hot | extracted core | met |
 | dropout | at most 300 mV | 200 mV | ss_cold | extracted core | met |
-| iq_eco | at most 24 uA | 5.5 uA | tt | extracted core | met |
-| iq_full | at most 120 uA | 6.63 uA | tt | extracted core | met |
-| iq_eco_stretch | at most 12 uA | 5.5 uA | tt | extracted core | met (stretch) |
-| model_psrr_100k | at most 3 dB | 0.37 dB | ff_hot | model against the extracted core | met |
-| pm_eco_rail_3n3 | at least 45 deg | 52.2 deg | ff_hot | extracted core | met |
+| iq_eco | at most 24 uA | 7.49 uA | tt | extracted core | met |
+| iq_full | at most 120 uA | 8.61 uA | tt | extracted core | met |
+| iq_eco_stretch | at most 12 uA | 7.49 uA | tt | extracted core | met (stretch) |
+| model_psrr_100k | at most 3 dB | 0.368 dB | ff_hot | model against the extracted core | met |
+| pm_eco_rail_3n3 | at least 45 deg | 54.7 deg | ff_hot | extracted core | met |
 | pm_full_rail_3n3 | at least 45 deg | 47.8 deg | ff_hot | extracted core | met |
-| mode_toggle | at most 30 mV | 2.87 mV | ss_cold | extracted core | met |
-| vout_no_reference_eco | at most 100 mV | 3.74 mV | ff_hot | extracted core | met |
-| vout_no_reference_full | at most 100 mV | 5.14 mV | ff_hot | extracted core | met |
-| pm_eco_rail_0n3 | at least 45 deg | 84.8 deg | ff_hot | extracted core | met |
+| mode_toggle | at most 30 mV | 2.67 mV | ss_cold | extracted core | met |
+| vout_no_reference_eco | at most 100 mV | 20.2 mV | ff_hot | extracted core | met |
+| vout_no_reference_full | at most 100 mV | 44.2 mV | ff_hot | extracted core | met |
+| pm_eco_rail_0n3 | at least 45 deg | 85 deg | ff_hot | extracted core | met |
 | pm_full_rail_0n3 | at least 45 deg | 81.5 deg | ff_hot | extracted core | met |
-| startup_eco_rail_0n3 | at most 100 us | 45.6 us | ff_hot | extracted core | met |
-| startup_full_rail_0n3 | at most 100 us | 21.4 us | ss_cold | extracted core | met |
-| undershoot_rail_0n3 | at most 150 mV | 76.4 mV | ff_hot | extracted core | met |
-| undershoot_eco | at most 150 mV | 125 mV | ss_cold | extracted core | met (stretch) |
-| overshoot_eco | at most 150 mV | 111 mV | tt | extracted core | met (stretch) |
+| startup_eco_rail_0n3 | at most 100 us | 25.2 us | ss_cold | extracted core | met |
+| startup_full_rail_0n3 | at most 100 us | 22.3 us | ss_cold | extracted core | met |
+| undershoot_rail_0n3 | at most 150 mV | 66.1 mV | ff_hot | extracted core | met |
+| undershoot_eco | at most 150 mV | 80.9 mV | ff_hot | extracted core | met (stretch) |
+| overshoot_eco | at most 150 mV | 106 mV | ss_cold | extracted core | met (stretch) |
 | psrr_100k_model | at least 20 dB | 22.1 dB | ss_cold | model | met |
-| pm_eco_mismatch | at least 45 deg | 49.3 deg | ff_hot | extracted core | met |
-| pm_full_mismatch | at least 45 deg | 45.4 deg | ff_hot | extracted core | met |
-| startup_eco_rail_3n3 | at most 100 us | 70.8 us | ff_hot | extracted core | met |
-| startup_full_rail_3n3 | at most 100 us | 22.5 us | ff_hot | extracted core | met |
-| undershoot_rail_3n3 | at most 150 mV | 77.1 mV | ff_hot | extracted core | met |
-| pm_eco_rail_4n7 | at least 45 deg | 46.5 deg | ff_hot | extracted core | met (stretch) |
+| pm_eco_mismatch | at least 45 deg | 51.8 deg | ff_hot | extracted core | met |
+| pm_full_mismatch | at least 45 deg | 45.7 deg | ff_hot | extracted core | met |
+| startup_eco_rail_3n3 | at most 100 us | 18.4 us | ff_hot | extracted core | met |
+| startup_full_rail_3n3 | at most 100 us | 21.3 us | ss_cold | extracted core | met |
+| undershoot_rail_3n3 | at most 150 mV | 63.7 mV | ff_hot | extracted core | met |
+| pm_eco_rail_4n7 | at least 45 deg | 49.6 deg | ff_hot | extracted core | met (stretch) |
 | pm_full_rail_4n7 | at least 45 deg | 41.4 deg | ff_hot | extracted core | missed (stretch) |
-| mode_toggle_after_start | at most 30 mV | 0.00182 mV | ff_hot | extracted core | met |
-| mode_toggle_after_start_settle | at most 100 us | 19.6 us | ss_cold | extracted core | met |
-| mode_toggle_after_drop | at most 30 mV | 21.8 mV | ff_hot | extracted core | met |
-| bias_startup_fast_eco | at most 100 us | 19.2 us | ss_cold | extracted core | met |
-| bias_startup_fast_full | at most 100 us | 30.7 us | ss_cold | extracted core | met |
+| mode_toggle_after_start | at most 30 mV | 0.00108 mV | ff_hot | extracted core | met |
+| mode_toggle_after_start_settle | at most 100 us | 19.7 us | ss_cold | extracted core | met |
+| mode_toggle_after_drop | at most 30 mV | 21.4 mV | ff_hot | extracted core | met |
+| bias_startup_fast_eco | at most 100 us | 21.3 us | ss_cold | extracted core | met |
+| bias_startup_fast_full | at most 100 us | 31.5 us | ss_cold | extracted core | met |
 | device_rating | at most 100 mV | 331 mV | ss_cold | extracted core | missed |
 | device_rating_edges | at most 100 mV | 417 mV | ss_cold | extracted core | missed (stretch) |
+| vout_after_drop | at most 2.5 % | 0.471 % | ff_hot | extracted core | met |
+| vout_after_drop_mismatch | at most 2.5 % | 0.45 % | tt | extracted core | met |
 
 ## Use
 

@@ -6,8 +6,8 @@ weyreg is a capless low-dropout regulator for SKY130 that makes a 1.2 V rail for
 logic from a 1.62 to 1.98 V input shared with switching digital. It needs no capacitor
 outside the IP: 200 pF of MIM capacitance sits on VOUT, and the loop stays stable with
 anything from 0 to 3.3 nF more beside it, which is what clocked logic needs of its own.
-MODE selects eco, for 10 uA to 0.5 mA at 5.5 uA of quiescent current, or full, for
-50 uA to 5 mA at 6.6 uA, where the rail rejects 22.4 dB or more of input ripple at
+MODE selects eco, for 10 uA to 0.5 mA at 7.5 uA of quiescent current, or full, for
+50 uA to 5 mA at 8.6 uA, where the rail rejects 22.4 dB or more of input ripple at
 100 kHz (sign-off run of the table below, core extracted).
 
 The loop is a Miller-compensated two-stage amplifier whose second stage is the pass
@@ -46,26 +46,30 @@ current, and turns the eco half's nulling resistor off with its gate at VIN. The
 then stays on VG with its free plate held at VOUT through a long lvt pmos, so it carries
 almost no signal and reconnecting it shares no charge. For about 50 us after EN rises a
 transmission gate ties that plate to VOUT, so a start-up moves its charge and the plate
-never follows VG below VSS. A sink of about 7 nA on VG keeps the sign of the loop's gain
+never follows VG below VSS. A sink of about 15 nA on VG keeps the sign of the loop's gain
 at DC over mismatch, where the tail's dependence on VG nearly cancels the amplifier's
-output conductance.
+output conductance (note on the sink on VG).
 
 Large, fast errors have their own path, the fast boost. Two comparators watch FB against
 VREF, each a five-transistor OTA with its inputs ratioed 2:1 (4/2 lvt devices), so each
-sits firmly off at balance and trips once FB is about nVt ln 2 away: about 30 mV on VOUT
-for a fast error, since FB follows VOUT through the feed-forward capacitor. One pulls VG
-down with sixteen bias units (8.9 uA at tt, 6.6 to 12.6 uA over the corners), the other
-pulls it up with 2.3 uA (1.1 to 4.5 uA), until FB is back inside the dead band (operating
-point of the pull-down and pull-up on the bias block, schematic; note on the fast boost).
-At rest both are off, so the small-signal loop, its margins and PSRR are those of the loop
-alone; the comparators and the pull-up's bias add about 1 uA (row iq_eco: 5.50 uA in the
-sign-off run below against 4.53 uA before the fast boost, extracted core). In eco the nulling resistor of
-the eco half turns on over a few microseconds after MODE falls, through long switches into
-a gate capacitor, so a switch to eco hands the eco plate's charge to VOUT slowly.
+sits firmly off at balance and trips once FB is about nVt ln 2 away: 20 to 40 mV on VOUT
+over the corners for a fast error, since FB follows VOUT through the feed-forward
+capacitor. The pull-down's comparator runs on four bias units and the pull-up's on two, so
+each releases soon after FB is back inside the dead band and the two do not hand VG back
+and forth after a load drop with nanofarads beside VOUT (note on the boost after a load
+drop). One pulls VG down with sixteen bias units (8.9 uA at tt, 6.6 to 12.6 uA over the
+corners), the other pulls it up with 2.3 uA (1.1 to 4.5 uA), until FB is back inside the
+dead band (operating point of the pull-down and pull-up on the bias block, schematic; note
+on the fast boost). At rest both are off, so the small-signal loop, its margins and PSRR
+are those of the loop alone; the comparators and the pull-up's bias add about 3 uA (row
+iq_eco: 7.49 uA in the sign-off run below against 4.53 uA before the fast boost, extracted
+core). In eco the nulling resistor of the eco half turns on over a few microseconds after
+MODE falls, through long switches into a gate capacitor, so a switch to eco hands the eco
+plate's charge to VOUT slowly.
 
 The core (bias, amplifier and compensation network) is drawn; the pass device, the
 divider and the output capacitor are schematic blocks with estimated wire loads. The drawn
-core is 346.2 by 129.8 um, 44,943 um² (`signoff run signoff/weyreg_core.toml`: zero DRC
+core is 345.4 by 129.2 um, 44,632 um² (`signoff run signoff/weyreg_core.toml`: zero DRC
 errors in the kit's KLayout deck and in Magic's full rules, LVS match).
 
 ![drawn core](layout.png)
@@ -101,72 +105,75 @@ sweeps load, line, temperature or mismatch at a corner, each column holds the wo
 that sweep. Rows at one corner are those that the specification states at the typical
 corner. The table is printed by `python3 doc/results.py` from the values of the sign-off
 run `signoff run signoff/weyreg.toml` in the clean-clone run of `.ci/run` on commit
-09481ca (2026-12-26, 05:29 to 05:54 UTC).
+78bb1c6 (2026-12-26, 16:47 to 17:17 UTC).
 Source "extracted core" means transistors with the
 core simulated from its extracted netlist with wiring capacitance and the pass device,
 divider and output capacitor on the schematic; "model" means the behavioural model with
 its parameters fitted at the corner. Rows from pm_eco_rail_3n3 on are the project's own;
 stretch rows gate nothing. Rows with mismatch (vout_mismatch_*, pm_*_mismatch) hold over
-30 fixed-seed samples, pm_*_mismatch at every sign-off corner with 3.3 nF beside VOUT.
+30 fixed-seed samples, pm_*_mismatch at every sign-off corner with 3.3 nF beside VOUT;
+vout_after_drop_mismatch holds over 12 samples at tt.
 
 | Row | Min | Typ | Max | Limit | Unit | Worst at | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| psrr_dc_eco | 60.3 | 64.7 | 66.1 | at least 50 | dB | ff_hot | extracted core | met |
-| psrr_dc_full | 60.1 | 69.2 | 69.6 | at least 50 | dB | ss_cold | extracted core | met |
+| psrr_dc_eco | 54.2 | 57.1 | 58.2 | at least 50 | dB | ff_hot | extracted core | met |
+| psrr_dc_full | 59.9 | 67.4 | 67.4 | at least 50 | dB | ss_cold | extracted core | met |
 | psrr_100k | 22.4 | 23 | 23 | at least 20 | dB | ss_cold | extracted core | met |
-| psrr_1m | 5.13 | 6.01 | 6.15 | at least 10 | dB | ss_cold | extracted core | missed (stretch) |
-| pm_eco | 91.2 | 92.6 | 94.5 | at least 45 | deg | ff_hot | extracted core | met |
-| pm_full | 87.6 | 88.2 | 88.9 | at least 45 | deg | ff_hot | extracted core | met |
-| startup_eco | 18.4 | 18.4 | 41.5 | at most 100 | us | ff_hot | extracted core | met |
-| startup_full | 13.5 | 17 | 21.5 | at most 100 | us | ss_cold | extracted core | met |
-| bias_startup | 0 | 0.475 | 2.74 | at most 100 | us | ff_hot | extracted core | met |
-| vout_accuracy_eco | 0.363 | 0.711 | 0.842 | at most 2.5 | % | ff_hot | extracted core | met |
-| vout_accuracy_full | 0.204 | 0.386 | 0.449 | at most 2.5 | % | ff_hot | extracted core | met |
-| vout_mismatch_eco | 0.19 | 0.999 | 0.999 | at most 2.5 | % | tt | extracted core | met |
-| vout_mismatch_full | 0.131 | 0.666 | 0.666 | at most 2.5 | % | tt | extracted core | met |
-| function_typical | 1.7 | 1.7 | 1.7 | at most 2.5 | % | tt | extracted core | met |
-| function_eco | 1.79 | 1.79 | 1.84 | at most 2.5 | % | ss_cold | extracted core | met |
-| function_full | 1.68 | 1.7 | 1.75 | at most 2.5 | % | ss_cold | extracted core | met |
+| psrr_1m | 5.13 | 6.01 | 6.14 | at least 10 | dB | ss_cold | extracted core | missed (stretch) |
+| pm_eco | 91.4 | 92.7 | 94.6 | at least 45 | deg | ff_hot | extracted core | met |
+| pm_full | 87.5 | 88.1 | 88.9 | at least 45 | deg | ff_hot | extracted core | met |
+| startup_eco | 16.9 | 24.2 | 26.1 | at most 100 | us | ss_cold | extracted core | met |
+| startup_full | 14 | 17.8 | 22.5 | at most 100 | us | ss_cold | extracted core | met |
+| bias_startup | 1.46 | 3.51 | 7.56 | at most 100 | us | ff_hot | extracted core | met |
+| vout_accuracy_eco | 0.58 | 1.15 | 1.37 | at most 2.5 | % | ff_hot | extracted core | met |
+| vout_accuracy_full | 0.286 | 0.524 | 0.617 | at most 2.5 | % | ff_hot | extracted core | met |
+| vout_mismatch_eco | 0.352 | 1.52 | 1.52 | at most 2.5 | % | tt | extracted core | met |
+| vout_mismatch_full | 0.173 | 0.861 | 0.861 | at most 2.5 | % | tt | extracted core | met |
+| function_typical | 1.69 | 1.69 | 1.69 | at most 2.5 | % | tt | extracted core | met |
+| function_eco | 1.74 | 1.76 | 1.83 | at most 2.5 | % | ss_cold | extracted core | met |
+| function_full | 1.66 | 1.69 | 1.75 | at most 2.5 | % | ss_cold | extracted core | met |
 | function_logic_eco | 0 | 0 | 0 | at most 0 |  | tt | extracted core | met |
 | function_logic_full | 0 | 0 | 0 | at most 0 |  | tt | extracted core | met |
-| undershoot | 51.7 | 59 | 70.7 | at most 150 | mV | ff_hot | extracted core | met |
+| undershoot | 50.5 | 56 | 62.9 | at most 150 | mV | ff_hot | extracted core | met |
 | dropout | 103 | 180 | 200 | at most 300 | mV | ss_cold | extracted core | met |
-| iq_eco | 5.5 | 5.5 | 5.5 | at most 24 | uA | tt | extracted core | met |
-| iq_full | 6.63 | 6.63 | 6.63 | at most 120 | uA | tt | extracted core | met |
-| iq_eco_stretch | 5.5 | 5.5 | 5.5 | at most 12 | uA | tt | extracted core | met (stretch) |
-| model_psrr_100k | 0.287 | 0.337 | 0.37 | at most 3 | dB | ff_hot | model against the extracted core | met |
-| pm_eco_rail_3n3 | 52.2 | 54.5 | 60 | at least 45 | deg | ff_hot | extracted core | met |
-| pm_full_rail_3n3 | 47.8 | 51.1 | 56.2 | at least 45 | deg | ff_hot | extracted core | met |
-| mode_toggle | 2.16 | 2.56 | 2.87 | at most 30 | mV | ss_cold | extracted core | met |
-| vout_no_reference_eco | 0.123 | 0.16 | 3.74 | at most 100 | mV | ff_hot | extracted core | met |
-| vout_no_reference_full | 0.1 | 0.13 | 5.14 | at most 100 | mV | ff_hot | extracted core | met |
-| pm_eco_rail_0n3 | 84.8 | 86.7 | 89.9 | at least 45 | deg | ff_hot | extracted core | met |
-| pm_full_rail_0n3 | 81.5 | 82.9 | 84.7 | at least 45 | deg | ff_hot | extracted core | met |
-| startup_eco_rail_0n3 | 18.5 | 18.5 | 45.6 | at most 100 | us | ff_hot | extracted core | met |
-| startup_full_rail_0n3 | 11.3 | 17.2 | 21.4 | at most 100 | us | ss_cold | extracted core | met |
-| undershoot_rail_0n3 | 54.3 | 63.1 | 76.4 | at most 150 | mV | ff_hot | extracted core | met |
-| undershoot_eco | 105 | 116 | 125 | at most 150 | mV | ss_cold | extracted core | met (stretch) |
-| overshoot_eco | 100 | 111 | 111 | at most 150 | mV | tt | extracted core | met (stretch) |
+| iq_eco | 7.49 | 7.49 | 7.49 | at most 24 | uA | tt | extracted core | met |
+| iq_full | 8.61 | 8.61 | 8.61 | at most 120 | uA | tt | extracted core | met |
+| iq_eco_stretch | 7.49 | 7.49 | 7.49 | at most 12 | uA | tt | extracted core | met (stretch) |
+| model_psrr_100k | 0.287 | 0.337 | 0.368 | at most 3 | dB | ff_hot | model against the extracted core | met |
+| pm_eco_rail_3n3 | 54.7 | 56.2 | 60.9 | at least 45 | deg | ff_hot | extracted core | met |
+| pm_full_rail_3n3 | 47.8 | 51 | 56.2 | at least 45 | deg | ff_hot | extracted core | met |
+| mode_toggle | 1.92 | 2.34 | 2.67 | at most 30 | mV | ss_cold | extracted core | met |
+| vout_no_reference_eco | 0.124 | 0.165 | 20.2 | at most 100 | mV | ff_hot | extracted core | met |
+| vout_no_reference_full | 0.102 | 0.133 | 44.2 | at most 100 | mV | ff_hot | extracted core | met |
+| pm_eco_rail_0n3 | 85 | 86.9 | 89.9 | at least 45 | deg | ff_hot | extracted core | met |
+| pm_full_rail_0n3 | 81.5 | 82.8 | 84.7 | at least 45 | deg | ff_hot | extracted core | met |
+| startup_eco_rail_0n3 | 17.8 | 21.9 | 25.2 | at most 100 | us | ss_cold | extracted core | met |
+| startup_full_rail_0n3 | 13.5 | 17.7 | 22.3 | at most 100 | us | ss_cold | extracted core | met |
+| undershoot_rail_0n3 | 53 | 59.7 | 66.1 | at most 150 | mV | ff_hot | extracted core | met |
+| undershoot_eco | 78.7 | 78.7 | 80.9 | at most 150 | mV | ff_hot | extracted core | met (stretch) |
+| overshoot_eco | 89.5 | 104 | 106 | at most 150 | mV | ss_cold | extracted core | met (stretch) |
 | psrr_100k_model | 22.1 | 22.7 | 22.7 | at least 20 | dB | ss_cold | model | met |
-| pm_eco_mismatch | 49.3 | 50.9 | 62.8 | at least 45 | deg | ff_hot | extracted core | met |
-| pm_full_mismatch | 45.4 | 48.4 | 58.7 | at least 45 | deg | ff_hot | extracted core | met |
-| startup_eco_rail_3n3 | 16.6 | 44.9 | 70.8 | at most 100 | us | ff_hot | extracted core | met |
-| startup_full_rail_3n3 | 14.6 | 14.6 | 22.5 | at most 100 | us | ff_hot | extracted core | met |
-| undershoot_rail_3n3 | 65 | 72.6 | 77.1 | at most 150 | mV | ff_hot | extracted core | met |
-| pm_eco_rail_4n7 | 46.5 | 48.3 | 53.2 | at least 45 | deg | ff_hot | extracted core | met (stretch) |
-| pm_full_rail_4n7 | 41.4 | 44.5 | 49.5 | at least 45 | deg | ff_hot | extracted core | missed (stretch) |
-| mode_toggle_after_start | 5.78e-07 | 5.78e-07 | 0.00182 | at most 30 | mV | ff_hot | extracted core | met |
-| mode_toggle_after_start_settle | 11.5 | 15 | 19.6 | at most 100 | us | ss_cold | extracted core | met |
-| mode_toggle_after_drop | 15.2 | 15.2 | 21.8 | at most 30 | mV | ff_hot | extracted core | met |
-| bias_startup_fast_eco | 6.61 | 16.1 | 19.2 | at most 100 | us | ss_cold | extracted core | met |
-| bias_startup_fast_full | 3.71 | 12.3 | 30.7 | at most 100 | us | ss_cold | extracted core | met |
-| device_rating | 181 | 279 | 331 | at most 100 | mV | ss_cold | extracted core | missed |
-| device_rating_edges | 353 | 387 | 417 | at most 100 | mV | ss_cold | extracted core | missed (stretch) |
+| pm_eco_mismatch | 51.8 | 52.8 | 63.9 | at least 45 | deg | ff_hot | extracted core | met |
+| pm_full_mismatch | 45.7 | 48.8 | 58.3 | at least 45 | deg | ff_hot | extracted core | met |
+| startup_eco_rail_3n3 | 12.3 | 12.3 | 18.4 | at most 100 | us | ff_hot | extracted core | met |
+| startup_full_rail_3n3 | 10.4 | 15.3 | 21.3 | at most 100 | us | ss_cold | extracted core | met |
+| undershoot_rail_3n3 | 55.8 | 59 | 63.7 | at most 150 | mV | ff_hot | extracted core | met |
+| pm_eco_rail_4n7 | 49.6 | 50.4 | 54.5 | at least 45 | deg | ff_hot | extracted core | met (stretch) |
+| pm_full_rail_4n7 | 41.4 | 44.4 | 49.4 | at least 45 | deg | ff_hot | extracted core | missed (stretch) |
+| mode_toggle_after_start | 1.3e-06 | 1.3e-06 | 0.00108 | at most 30 | mV | ff_hot | extracted core | met |
+| mode_toggle_after_start_settle | 12.4 | 15.2 | 19.7 | at most 100 | us | ss_cold | extracted core | met |
+| mode_toggle_after_drop | 14.7 | 14.7 | 21.4 | at most 30 | mV | ff_hot | extracted core | met |
+| bias_startup_fast_eco | 7.84 | 17 | 21.3 | at most 100 | us | ss_cold | extracted core | met |
+| bias_startup_fast_full | 10.6 | 12 | 31.5 | at most 100 | us | ss_cold | extracted core | met |
+| device_rating | 183 | 279 | 331 | at most 100 | mV | ss_cold | extracted core | missed |
+| device_rating_edges | 354 | 387 | 417 | at most 100 | mV | ss_cold | extracted core | missed (stretch) |
+| vout_after_drop | 0.102 | 0.297 | 0.471 | at most 2.5 | % | ff_hot | extracted core | met |
+| vout_after_drop_mismatch | 0.112 | 0.45 | 0.45 | at most 2.5 | % | tt | extracted core | met |
 
 The drawn core alone (`signoff run signoff/weyreg_core.toml`, extracted) has an amplifier
 gain from FB to VG of at least 40 dB in both modes with the pass device's gate as its load
 (rows core_gain_eco and core_gain_full). With nothing beside VOUT the loop crosses over at
-10.7 to 349 kHz in eco and 64.9 kHz to 1.80 MHz in full over the load range and the corners,
+10.7 to 349 kHz in eco and 64.8 kHz to 1.80 MHz in full over the load range and the corners,
 rising with the load (loop bench of the sign-off run, extracted core).
 
 ## Typical curves
@@ -188,12 +195,12 @@ are drawn by `python3 doc/plots.py`; the drawn core by `python3 doc/layout_plot.
 
 ## Normal operation
 
-Raise EN with MODE set: the rail settles within 2.5 % of 1.2 V in 21.5 us or less in full
-and 41.5 us or less in eco, where the fast boost's pull-down moves the Miller charge
-(rows startup_full and startup_eco). In eco the regulator draws 5.5 uA at the least load,
-divider included, and in full 6.6 uA; the amplifier's current then grows with the load, by
-load/95 in eco and load/285 in full. The loop holds at least 87.6 degrees of phase margin
-with nothing beside VOUT, and at least 47.8 degrees (full) and 52.2 degrees (eco) with
+Raise EN with MODE set: the rail settles within 2.5 % of 1.2 V in 22.5 us or less in full
+and 26.1 us or less in eco, where the fast boost's pull-down moves the Miller charge
+(rows startup_full and startup_eco). In eco the regulator draws 7.5 uA at the least load,
+divider included, and in full 8.6 uA; the amplifier's current then grows with the load, by
+load/95 in eco and load/285 in full. The loop holds at least 87.5 degrees of phase margin
+with nothing beside VOUT, and at least 47.8 degrees (full) and 54.7 degrees (eco) with
 3.3 nF (rows
 pm_full, pm_eco, pm_full_rail_3n3 and pm_eco_rail_3n3 of the sign-off run, extracted core). The rail
 rejects 22.4 dB or more of input ripple at 100 kHz in full at 5 mA; eco gives about
@@ -219,9 +226,9 @@ Model against transistors, PSRR in dB, full mode at 5 mA and eco at 100 uA:
 
 | Corner | Full, 100 kHz | Full, DC | Full, 1 MHz | Eco, 100 kHz | Eco, DC |
 |---|---|---|---|---|---|
-| tt | 22.70 / 23.04 | 69.13 / 69.23 | 6.11 / 6.01 | 3.01 / 3.00 | 70.60 / 70.91 |
-| ss_cold | 22.12 / 22.41 | 60.62 / 60.07 | 5.21 / 5.13 | 3.07 / 3.03 | 73.50 / 72.91 |
-| ff_hot | 22.26 / 22.63 | 70.91 / 71.12 | 6.25 / 6.15 | 2.65 / 2.66 | 66.68 / 67.23 |
+| tt | 22.70 / 23.04 | 68.33 / 68.67 | 6.10 / 6.01 | 3.01 / 3.00 | 66.02 / 66.01 |
+| ss_cold | 22.12 / 22.41 | 60.20 / 59.92 | 5.20 / 5.13 | 3.07 / 3.03 | 70.45 / 69.02 |
+| ff_hot | 22.26 / 22.63 | 69.76 / 70.18 | 6.24 / 6.14 | 2.66 / 2.67 | 62.11 / 62.24 |
 
 These are the model bench's figures in the sign-off run of the table above (transistors
 with the core extracted).
@@ -239,79 +246,92 @@ been run again on this model; their figures and plots describe that design.
 ## Integration notes
 
 **Capacitance beside VOUT.** Place the rail capacitance that the logic needs for its own
-clocked charge: logic drawing I at clock f dips the rail by I/(f C) at each edge, so
-C = I/(f x 30 mV) keeps that dip at 30 mV, 2.7 nF for 4 mA and 3.3 nF for 5 mA at 50 MHz.
-Anything from 0 to 3.3 nF beside VOUT is stable: at least 45 degrees over each mode's
-load range at every sign-off corner and over 30 mismatch samples at each (rows
-pm_eco_rail_3n3, pm_full_rail_3n3, pm_eco_mismatch and pm_full_mismatch). With 4.7 nF eco
-holds 46.4 degrees and full 41.6 degrees at ff_hot (stretch rows). Below eco's least load
-the margin with 3.3 nF falls: at 0.1 uA beside the divider it is 34.7 to 43.0 degrees over
-mismatch at the three corners, and 45 degrees is reached from about 3 uA at ff_hot, 2.2 uA
-at tt and 1 uA at ss_cold (loop bench, 0.1 to 10 uA, 30 samples, extracted core, outside
-CI); with nothing beside VOUT eco holds 84.4 degrees or more down to 0.1 uA. The
-whole-circuit bench runs 28 flops of sky130_fd_sc_hd logic at 50 MHz from the rail beside
-the rest of the load drawn as one 2 ns triangle of charge at each clock edge, with
-I/(f x 30 mV) beside VOUT and the 30 mV, 100 kHz tone on VIN through its crest and trough:
-the rail stays within 1.84 % of 1.2 V in eco at 0.3 mA and 1.75 % in full at 4 mA, with no
-logic error at any corner (rows function_eco and function_full).
+clocked charge: logic drawing I at clock f dips the rail by I/(f C) at each edge, so C =
+I/(f x 30 mV) keeps that dip at 30 mV, 2.7 nF for 4 mA and 3.3 nF for 5 mA at 50 MHz.
+Anything from 0 to 3.3 nF beside VOUT is stable: at least 45 degrees over each mode's load
+range at every sign-off corner and over 30 mismatch samples at each (rows pm_eco_rail_3n3,
+pm_full_rail_3n3, pm_eco_mismatch and pm_full_mismatch), and the rail settles after a load
+drop in either mode (load drops, below). With 4.7 nF eco holds 49.6 degrees and full 41.4
+degrees at ff_hot (stretch rows). Below eco's least load the margin with 3.3 nF falls: at
+0.1 uA beside the divider the worst of 30 mismatch samples holds 37.8 to 38.2 degrees at
+the three corners, and every sample holds 45 degrees from about 3 uA at tt and ff_hot and
+2.2 uA at ss_cold (loop bench, 0.1 to 10 uA, 30 samples, extracted core, outside CI); with
+nothing beside VOUT eco holds 84.3 degrees or more down to 0.1 uA. The whole-circuit bench
+runs 28 flops of sky130_fd_sc_hd logic at 50 MHz from the rail beside the rest of the load
+drawn as one 2 ns triangle of charge at each clock edge, with I/(f x 30 mV) beside VOUT
+and the 30 mV, 100 kHz tone on VIN through its crest and trough: the rail stays within
+1.83 % of 1.2 V in eco at 0.3 mA and 1.75 % in full at 4 mA, with no logic error at any
+corner (rows function_eco and function_full).
+
+**Load drops.** When logic beside the rail stops its clock, the load falls and its
+decoupling stays. In full mode, after the load falls from 5 mA to 0.15, 0.3 or 0.5 mA in
+1 us with 2.2 or 3.3 nF beside VOUT, the rail overshoots by 53 to 74 mV and then stays
+within 0.47 % of 1.2 V over the last 100 us of 300 us at every sign-off corner, and within
+0.45 % over 12 mismatch samples at tt (rows vout_after_drop and vout_after_drop_mismatch).
+Drops to 50 uA to 1 mA with 0.5 to 3.3 nF, six crossings of supply, process and
+temperature, and 40 samples at ff_hot settle too (note on the boost after a load drop,
+outside CI). In eco, drops from 0.5 mA to 10, 50 and 100 uA in 1 us with 0, 1 and 3.3 nF
+beside VOUT settle within 1.40 % of 1.2 V at the three corners, the level at 10 uA itself
+included (`signoff sim` of the drop bench in eco, extracted core, outside CI).
 
 **EN and MODE.** Both are CMOS inputs referred to VIN, not to VOUT: drive them from the
 VIN domain, low at VSS and high at VIN. MODE may be switched under load in either
 direction: at 0.3 mA, with the load visiting 50 uA in eco and 5 mA in full between the
-toggles, VOUT stays within 2.9 mV of its level (row mode_toggle). For 26 to 42 us after EN
+toggles, VOUT stays within 2.7 mV of its level (row mode_toggle). For 26 to 42 us after EN
 rises (toggle_start deck on the schematic at the three corners, outside CI) the eco half's
 free plate is tied to VOUT, so a switch to eco during a full-mode
 start-up shares no charge: switched 20 us after EN at 0.3 mA, the start-up settles within
-19.6 us and rises at most 0.002 mV above its settled level (rows mode_toggle_after_start
+19.7 us and rises at most 0.001 mV above its settled level (rows mode_toggle_after_start
 and mode_toggle_after_start_settle). A switch to eco 2 us after a 5 mA to 0.3 mA drop
-adds 15.2 to 21.8 mV to what the drop itself does, 75 to 93 mV of overshoot (row
+adds 14.7 to 21.4 mV to what the drop itself does, 60 to 72 mV of overshoot (row
 mode_toggle_after_drop, judged against a copy of the IP held in full).
 
-**Device rating.** Through power-up, EN and MODE edges no transistor holds more than
-VIN + 0.1 V for longer than 10 ns, except at the bias start-up's sense node, which the
-long pull-up's channel charge drives 181 to 331 mV beyond VIN for tens of nanoseconds
-when EN rises, and while EN is low, when the VG sink's midpoint and the pull-down
-switch's source are kicked below VSS and the devices above them hold more than
-VIN + 0.1 V until EN rises; the kit buffer's fast EN and MODE edges also kick inverter outputs 0.35 to
-0.42 V beyond the rails for under 10 ns (rows device_rating and device_rating_edges, note
-on device rating). The eco plate stays between -0.096 and 1.40 V, and the fixed plate X
-between -0.91 and 1.36 V, which reverse-biases the nulling resistor's drain in its n-well
-at VOUT. VREF is assumed to come with VIN: a reference that arrives after the start window
-has closed is not covered (design review, row 29).
+**Device rating.** Through power-up, EN and MODE edges no transistor holds more than VIN +
+0.1 V for longer than 10 ns, except at the bias start-up's sense node, which the long
+pull-up's channel charge drives 183 to 331 mV beyond VIN for tens of nanoseconds when EN
+rises, and while EN is low, when the VG sink's midpoint and the pull-down switch's source
+are kicked below VSS and the devices above them hold more than VIN + 0.1 V until EN rises;
+the kit buffer's fast EN and MODE edges also kick inverter outputs 0.35 to 0.42 V beyond
+the rails for under 10 ns (rows device_rating and device_rating_edges, note on device
+rating). The eco plate stays between -0.093 and 1.41 V, and the fixed plate X between
+-0.91 and 1.36 V (rating bench of the sign-off run), which reverse-biases the nulling
+resistor's drain in its n-well at VOUT. VREF is assumed to come with VIN: a reference that
+arrives after the start window has closed is not covered (design review, row 29).
 
 **Start-up overshoot.** The highest VOUT after EN rises, at the least and greatest load
 (startup bench of the sign-off run, extracted core):
 
 | Corner | Eco | Full |
 |---|---|---|
-| tt | 1.206 V | 1.204 V |
-| ss_cold | 1.204 V | 1.202 V |
-| ff_hot | 1.288 V | 1.205 V |
+| tt | 1.210 V | 1.205 V |
+| ss_cold | 1.206 V | 1.203 V |
+| ff_hot | 1.216 V | 1.207 V |
 
-In eco at 10 uA at ff_hot the two boosts hand VG back and forth while the slow eco loop
-catches up, so VOUT rings by up to 88 mV above and 60 mV below 1.2 V for about 40 us
-before it settles (startup bench, least load); with 3.3 nF beside VOUT the same start-up
-settles in 70.8 us with 40 mV of overshoot (row startup_eco_rail_3n3).
+With 3.3 nF beside VOUT the eco start-up rises at most 13.6 mV above its settled level and
+settles within 18.4 us, and the full one within 2.2 mV and 21.3 us (rows
+startup_eco_rail_3n3 and startup_full_rail_3n3).
 
-**Reference absent.** With EN high and VREF held at VSS the rail stays under 5.2 mV at
-every corner (rows vout_no_reference_eco and vout_no_reference_full): with both inputs at
-VSS each comparator of the fast boost leaks more on its wide side, which holds both
-switches off. Logic on the rail sees no supply until VREF is present.
+**Reference absent.** With EN high and VREF held at VSS the rail stays under 44.2 mV in
+full and 20.2 mV in eco at every corner (rows vout_no_reference_eco and
+vout_no_reference_full): with both inputs at VSS each comparator of the fast boost leaks
+more on its wide side, which holds both switches off, and the rail's level is set where
+the 15 nA sink on VG draws the pass device's gate down until it conducts, highest at
+ff_hot. Logic on the rail sees no supply until VREF is present.
 
 **Load steps.** A 0.5 to 5 mA step with a 1 us edge in full undershoots by at most
-70.7 mV with nothing beside VOUT and 77.1 mV with 3.3 nF (rows undershoot and
+62.9 mV with nothing beside VOUT and 63.7 mV with 3.3 nF (rows undershoot and
 undershoot_rail_3n3). A 10 uA to 0.5 mA step in eco, and back (stretch rows undershoot_eco
 and overshoot_eco of the sign-off run, extracted core):
 
 | Corner | Undershoot | Overshoot |
 |---|---|---|
-| tt | 116 mV | 111 mV |
-| ss_cold | 125 mV | 111 mV |
-| ff_hot | 105 mV | 100 mV |
+| tt | 78.7 mV | 104 mV |
+| ss_cold | 79.9 mV | 106 mV |
+| ff_hot | 80.9 mV | 89.5 mV |
 
-The eco loop crosses over at 11 to 14 kHz at 10 uA, since its tail follows the load and
+The eco loop crosses over at 11 to 13 kHz at 10 uA, since its tail follows the load and
 starts from 110 nA, so the step is carried by the fast boost, which acts once VOUT has
-moved about 30 mV.
+moved 20 to 40 mV.
 
 ## Known limits
 
@@ -319,7 +339,7 @@ Every item on `signoff/pending`, with its figure:
 
 | Item | Figure |
 |---|---|
-| device rating (device_rating) | 181 to 331 mV above VIN for tens of nanoseconds at the bias sense node when EN rises (extracted core), and while EN is low, when the VG sink's midpoint and the pull-down switch's source are kicked below VSS and the devices above them hold more than VIN + 0.1 V until EN rises |
+| device rating (device_rating) | 183 to 331 mV above VIN for tens of nanoseconds at the bias sense node when EN rises (extracted core), and while EN is low, when the VG sink's midpoint and the pull-down switch's source are kicked below VSS and the devices above them hold more than VIN + 0.1 V until EN rises |
 | nanosecond edge kicks (device_rating_edges, stretch) | 353 to 417 mV above VIN for under 10 ns |
 | reference after the start window | the eco plate near -0.5 V and the eco nulling resistor's oxide 0.4 V beyond VIN + 0.1 V (design review, few-device run); no bench raises VREF late |
 | crossings | psrr_100k 17.3 dB at fs, 125 C, 1.98 V and psrr_dc_eco 47.7 dB at ff, -40 C, 1.98 V (crossings record, schematic, design before the fast boost); the crossings and the MODE toggle record have not been run on this design |
@@ -327,7 +347,8 @@ Every item on `signoff/pending`, with its figure:
 | 4.7 nF beside VOUT (stretch) | 41.4 degrees in full at ff_hot |
 | amplifier tail headroom | 31 and 36 mV above saturation at ss, -40 C, full, 5 mA, against the plan's 100 mV; the replica current's copy 22 mV into triode (make sizing, schematic) |
 | bias start-up pull-up | its 0.42/20 size lies in a bin whose ss card fails BSIM's parameter check |
-| eco start-up at ff_hot | rings by up to 88 mV for about 40 us at 10 uA (no row limits it) |
+| eco quiescent current | 7.49 uA at tt (row iq_eco) against the plan's 6 uA; the specification's 24 uA and the stretch 12 uA are met |
+| gain at DC | PSRR at DC in eco 54.2 dB at ff_hot (row psrr_dc_eco) against the plan's 60 dB of loop gain; the specification's 50 dB is met |
 | behavioural model | its long records describe the design before the tail followed the load |
 
 ## Figures and their sources

@@ -33,3 +33,11 @@ again draws new samples near it, and the row's 30 samples at each corner are the
 
 ## Result
 
+In the clean-clone run of `.ci/run` on 78bb1c6 every row holds: pm_eco_mismatch 51.8 and
+pm_full_mismatch 45.7 degrees at worst, psrr_dc_eco 54.2 dB, vout_accuracy_eco 1.37 % and
+vout_mismatch_eco 1.52 %, against 60.3 dB, 0.84 % and 1.00 % with 7 nA in the sign-off run
+of 09481ca. With VREF held
+at VSS the rail now rises to 44.2 mV in full at ff_hot (row vout_no_reference_full), where
+the sink draws the pass device's gate down until it conducts; the same deck with the
+7 nA sink in the extracted netlist gives 5.2 mV (outside CI).
+
