@@ -54,8 +54,9 @@ VG_SINK_CURRENT = 14e-9
 # fast boost)
 KICK_RATIO = 2
 # bias units a comparator: the output nodes carry about 30 fF of wiring, and a boost slews VG until its comparator
-# releases; at one and a half, and at two and one, full mode cycled between the boosts after a 5 mA to 0.3 mA drop
-# with 3.3 nF beside VOUT at ff_hot (drop bench, extracted core; note on the boost after a load drop)
+# releases; at one and a half full mode cycled between the boosts after a 5 mA to 0.3 mA drop with 3.3 nF beside
+# VOUT at ff_hot, and at two and one in 2 of 40 samples there (drop bench, extracted core; note on the boost after a
+# load drop)
 KICK_TAIL_SHARE = {"down": 4, "up": 2}
 # the eco step of 10 uA to 0.5 mA moves VG by 0.23 V on the eco Miller capacitance (step bench, schematic)
 KICK_SWING = 0.23

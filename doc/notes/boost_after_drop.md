@@ -14,15 +14,16 @@ over the three light loads and two capacitances cycled, up to 7.6 %; at 0.3 mA t
 
 The two boosts took turns. The drop's overshoot trips the pull-up, which holds VG moving
 up for as long as VOUT stays 30 mV high. With 3.5 nF on VOUT and 0.3 mA of load, VOUT
-falls at no more than 86 mV/us, so the pull-up stays on for about a microsecond and
-leaves VG at 1.58 V at ff_hot, where 0.3 mA needs 1.35 V and the pass device is off.
-The amplifier's tail follows the pass current, so with the pass device off it falls to
-its fixed 0.6 uA and moves VG back slowly, and VOUT falls 70 mV. There the pull-down
-trips, and before its comparator releases it has moved VG down by 0.4 V in 0.2 us
-(12.6 uA on about 6 pF, since at that speed the Miller capacitor sits behind Rz). The
-pass device then carries several times the load, VOUT rises past the pull-up's trip
-point and the cycle repeats. Holding either switch off settles the same run at 1.203 V.
-The schematic core settles too: the wiring on the comparators' output nodes slows their
+falls at no more than 86 mV/us, so the pull-up stays on for about a microsecond and leaves
+VG at 1.58 V at ff_hot, where 0.3 mA needs 1.35 V and the pass device is off. The
+amplifier's tail follows the pass current, so with the pass device off it falls to its
+fixed 0.6 uA and moves VG back slowly, and VOUT falls 70 mV. There the pull-down trips,
+and before its comparator releases it has moved VG down by 0.4 V in 0.2 us (12.6 uA on
+about 6 pF, since at that speed the Miller capacitor sits behind Rz). The pass device then
+carries several times the load, VOUT rises past the pull-up's trip point and the cycle
+repeats. With either switch's gate tied off in the same extracted netlist the run settles
+within 0.28 % (outside CI). The issue that reported the fault found the schematic core
+settling, a run not repeated here: the wiring on the comparators' output nodes slows their
 release, and that delay sets how far each boost carries VG past the level that the load
 needs. No row looked at the rail after a drop, since the step bench ends 40 us after its
 release and the loop rows are small-signal, where both comparators are off.
@@ -45,17 +46,17 @@ mismatch samples at tt and three drops at ff_hot), outside CI.
    dipped to 0.91 V with the block and 1.02 V with the wider trip point, against 1.08 V
    without a hold-off.
 3. Faster comparators: two bias units on the pull-down's comparator and one on the
-   pull-up's, in place of one and a half. All seven cases settled (0.01 to 0.35 %), the
-   eco start-up settled in 10.2 us without overshoot, and a return to 5 mA 1 to 6 us
-   after the drop dipped to 1.11 to 1.15 V. Drawn, both rows were met (0.35 % at the
-   corners, 0.38 % over the samples at tt), but 2 of 40 samples at ff_hot with 3.3 nF and
-   0.3 mA still cycled (6.3 %), and at ff_hot without mismatch 20 fF more on each
-   comparator's output node brought the cycle back.
+   pull-up's, in place of one and a half. All seven cases settled (0.01 to 0.35 %), the eco
+   start-up settled in 10.2 us without overshoot, and a return to 5 mA 1 to 6 us after
+   the drop dipped to 1.11 to 1.15 V. Drawn, both rows were met (0.35 % at the corners,
+   0.38 % over the samples at tt; `signoff sim` of the drop bench), but 2 of 40 samples
+   at ff_hot with 3.3 nF and 0.3 mA still cycled (6.3 %), and at ff_hot without
+   mismatch 20 fF more on each comparator's output node brought the cycle back.
 4. Four bias units on the pull-down's comparator and two on the pull-up's. At ff_hot the
    drop settles with 90 fF more on each output node, drawn and with the 7 nA sink on VG,
-   and so it does with three and three;
-   three and one, two and two, and four and one fail there at 90 or 45 fF, so both
-   comparators set the margin (netlist of the third attempt with devices added).
+   and so it does with three and three; three and one, two and two, and four and one fail
+   there at 90 or 45 fF, so both comparators set the margin (netlist of the third attempt
+   with devices added).
 
 ## Fix
 

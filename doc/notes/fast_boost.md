@@ -22,17 +22,17 @@ by 2 mV (171.8 and 162.9 mV against 173.8 and 166.6 mV, tt, schematic).
 Two comparators on FB and VREF replace the slew boost. Each is a five-transistor OTA with
 its input sides ratioed 2:1 (two 4/2 lvt devices against one), so it sits firmly on one
 side at balance and trips once FB is about nVt ln 2 from VREF. The down comparator has the
-wide side on FB and runs on four bias units; the up comparator has the wide side on VREF and
-runs on two (note on the boost after a load drop). Each output goes through an inverter,
-which puts the switch's gate at its rail at rest. The down switch (nfet_01v8 2/0.15) connects VG to sixteen bias units,
-8.9 uA at tt (6.6 uA at ss_cold, 12.6 uA at ff_hot). The up switch (pfet_01v8 2/0.5)
-connects VG to a 50/1 pmos biased from a 1/1 diode on one 1/1 unit, 2.3 uA at tt (1.1 and
-4.5 uA), a quarter of its count, since the wide copy sits at a higher threshold in weak
-inversion than the narrow diode (operating point of the pull-up and sink on the bias
-block, schematic). FB follows VOUT at about 0.92 above 1 MHz through the feed-forward
-capacitor, so a fast error of about 30 mV on VOUT trips one side, and the boost slews VG
-until FB is back inside the dead band. At rest both switches are off, so the loop's
-margins and PSRR are those of the loop without them.
+wide side on FB and runs on four bias units; the up comparator has the wide side on VREF
+and runs on two (note on the boost after a load drop). Each output goes through an
+inverter, which puts the switch's gate at its rail at rest. The down switch (nfet_01v8
+2/0.15) connects VG to sixteen bias units, 8.9 uA at tt (6.6 uA at ss_cold, 12.6 uA at
+ff_hot). The up switch (pfet_01v8 2/0.5) connects VG to a 50/1 pmos biased from a 1/1
+diode on one 1/1 unit, 2.3 uA at tt (1.1 and 4.5 uA), a quarter of its count, since the
+wide copy sits at a higher threshold in weak inversion than the narrow diode (operating
+point of the pull-up and sink on the bias block, schematic). FB follows VOUT at about 0.92
+above 1 MHz through the feed-forward capacitor, so a fast error of about 30 mV on VOUT
+trips one side, and the boost slews VG until FB is back inside the dead band. At rest both
+switches are off, so the loop's margins and PSRR are those of the loop without them.
 
 The comparator's output, taken straight to the switch, sits at the tail node's level at
 rest, 0.27 V at ff, 125 C, and a 0.15 um switch then leaked 44 nA into VG. The pull-up
@@ -51,7 +51,7 @@ found the down comparator's trip point 20.8 mV below balance at ss, -40 C with 2
 and its mean less three sigma at 0.3 mV over 60 samples (design review, row 31); that run
 gave 15.4 mV mean and 5.9 mV sigma, and its deck was not kept. With 4/2 inputs, 60
 fixed-seed samples (seeds 1 to 60, the comparators alone with their mirrors, inverters and
-the bias block, DC sweep of FB, outside CI) give, as drawn:
+the bias block on the schematic, DC sweep of FB, outside CI) give, at the drawn sizes:
 
 | Comparator | Corner | Mean | Sigma | Mean less 3 sigma | Least |
 |---|---|---|---|---|---|
@@ -105,10 +105,10 @@ and ff_hot with the core extracted (outside CI):
 
 These come from the sign-off run of 09481ca, with the core extracted and the comparators
 on one bias unit and half a unit; the datasheet gives the figures as drawn now. Eco
-quiescent current then rose by the two comparator tails and the pull-up's bias, about
-1 uA at tt. Full start-up settles sooner, since the boost slews VG from the first
-microsecond. In eco at 10 uA at ff_hot that start-up rang while the boosts handed VG back
-and forth, and full mode cycled after a load drop with nanofarads beside VOUT, until the
-comparator tails were widened to four and two bias units (note on the boost after a load drop). On the schematic the
-eco step gave 65.9 / 60.4 / 80.5 mV under and 90.4 / 96.6 / 79.7 mV over at tt / ss_cold /
-ff_hot with the first cut, before the mismatch and wiring changes above.
+quiescent current then rose by the two comparator tails and the pull-up's bias, about 1 uA
+at tt. Full start-up settles sooner, since the boost slews VG from the first microsecond.
+In eco at 10 uA at ff_hot that start-up rang while the boosts handed VG back and forth,
+and full mode cycled after a load drop with nanofarads beside VOUT, until the comparator
+tails were widened to four and two bias units (note on the boost after a load drop). On
+the schematic the eco step gave 65.9 / 60.4 / 80.5 mV under and 90.4 / 96.6 / 79.7 mV over
+at tt / ss_cold / ff_hot with the first cut, before the mismatch and wiring changes above.
