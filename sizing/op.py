@@ -24,6 +24,14 @@ CORNERS = {
     "ff_hot": ("ff", "low", "low", 125.0, 1.98),
 }
 POINTS = (("eco", 10e-6), ("eco", 500e-6), ("full", 50e-6), ("full", 5e-3))
+# each process at the top of the supply and both ends of the temperature range, with the passives of its sign-off
+# corner: the bias start-up's pull-up draws the most there, and no sign-off corner holds ss or tt at 1.98 V
+SUPPLY_CORNERS = {
+    f"{process}_{name}_1v98": (process, rescap, rescap, temp, 1.98)
+    for process, rescap in (("tt", "nom"), ("ss", "high"), ("ff", "low"))
+    for name, temp in (("cold", -40.0), ("hot", 125.0))
+}
+SUPPLY_POINTS = (("eco", 10e-6),)
 RESCAP_FILES = {"nom": "typical", "high": "high", "low": "low"}
 VOUT = 1.2
 VOUT_BAND = 0.05
@@ -42,7 +50,8 @@ CC_FIXED = "xcore.xcomp.xc_fixed"
 CC_SWITCHED = "xcore.xcomp.xc_switched"
 CFF = "xdiv.xc_ff"
 COUT = "xcout"
-NODES = ("vout", "xdut.xcore.xcomp.rz_gate", "xdut.xcore.xcomp.rep_drain")
+SENSE = "xdut.xcore.xbias.sense"
+NODES = ("vout", "xdut.xcore.xcomp.rz_gate", "xdut.xcore.xcomp.rep_drain", SENSE)
 
 BRANCHES = {
     "amplifier, FB side": ("xcore.xea.xp_diode", "xcore.xea.xn_in1a", "xcore.xea.xn_tail"),
@@ -149,9 +158,9 @@ def saves(devices):
 
 
 def deck(corner, devices, library, path=NETLIST, cards=False):
-    process, res, cap, temp, vin = CORNERS[corner]
+    process, res, cap, temp, vin = {**CORNERS, **SUPPLY_CORNERS}[corner]
     runs = []
-    for index, (mode, load) in enumerate(POINTS):
+    for index, (mode, load) in enumerate(points_of(corner)):
         runs += [f"alter vmode dc = {vin if mode == 'full' else 0.0:g}", f"alter iload dc = {load:g}", "op",
                  f"write op_{index}.raw"]
 
@@ -163,6 +172,10 @@ def deck(corner, devices, library, path=NETLIST, cards=False):
         checks="" if cards else "set ng_nomodcheck",
         saves="" if cards else "\n".join(f"save {vector}" for vector in saves(devices)),
         runs="op" if cards else "\n".join(runs))
+
+
+def points_of(corner):
+    return SUPPLY_POINTS if corner in SUPPLY_CORNERS else POINTS
 
 
 def ngspice(folder, name, text):
@@ -190,7 +203,7 @@ def run_corner(corner, devices, library, folder, path=NETLIST):
         raise RuntimeError(f"operating points at {corner} failed:\n{log[-2000:]}")
 
     points = {}
-    for index, point in enumerate(POINTS):
+    for index, point in enumerate(points_of(corner)):
         raw = sweep.read_raw(folder / f"op_{index}.raw")
         values = {name: float(vector[0]) for name, vector in raw.items()}
         check(corner, point, values, devices)

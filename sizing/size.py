@@ -296,9 +296,10 @@ def inverters(block, *names):
 
 
 class Design:
-    def __init__(self, devices, points, cards=()):
+    def __init__(self, devices, points, cards=(), supply=None):
         self.devices = devices
         self.points = points
+        self.supply = supply or {}
         self.cards = list(cards)
         self.claims = {}
         self.owner = {}
@@ -324,8 +325,12 @@ class Design:
     def size(self, name):
         return self.rule(name)[0]
 
+    @property
+    def every_point(self):
+        return {**self.points, **self.supply}
+
     def value(self, corner, point, key):
-        return self.points[corner][point][key]
+        return self.every_point[corner][point][key]
 
     def current(self, short, corner, point):
         return abs(self.value(corner, point, op.device(self.devices, short).op("id")))
@@ -617,12 +622,18 @@ def pull_up(design):
 @rule("start-up", "xcore.xbias.xn_copy")
 def copy(design):
     unit = design.unit
+    points = [(corner, point, values) for corner, by_point in design.every_point.items()
+              for point, values in by_point.items()]
     share, where = max((design.current(op.PULL_UP, corner, point) / design.current(op.BIAS_DIODE, corner, point),
-                        corner) for corner, by_point in design.points.items() for point in by_point)
+                        corner) for corner, point, _ in points)
     copies = math.ceil(COPY_MARGIN * share - 1e-9)
-    return kit("nfet_01v8", copies * unit.width, unit.length), (
-        f"{copies} units outweigh the pull-up {COPY_MARGIN:g}-fold: it draws up to {share:.2f} of the bias current "
-        f"({where}) over the operating points")
+    basis = (f"{copies} units outweigh the pull-up {COPY_MARGIN:g}-fold: it draws up to {share:.2f} of the bias current "
+             f"({where}) over the operating points")
+    senses = [(values[f"v({op.SENSE})"], corner) for corner, _, values in points if f"v({op.SENSE})" in values]
+    if senses:
+        sense, at = max(senses)
+        basis += f"; the drawn copy holds the sense node at {sense * 1e3:.0f} mV or less ({at})"
+    return kit("nfet_01v8", copies * unit.width, unit.length), basis
 
 
 constant("start-up", "kick", ("xcore.xbias.xn_kick",), kit("nfet_01v8", KIT_LEAST_WIDTH, KICK_LENGTH),
@@ -893,8 +904,10 @@ def main(argv=None):
     parser.add_argument("--netlist", default=str(op.NETLIST), help="top netlist (default ip/weyreg.spice)")
     args = parser.parse_args(argv)
 
-    devices, points, cards = op.run(jobs=args.jobs, keep=args.keep, path=args.netlist)
-    design = Design(devices, points, cards)
+    devices, points, cards = op.run(tuple(op.CORNERS) + tuple(op.SUPPLY_CORNERS), jobs=args.jobs, keep=args.keep,
+                                    path=args.netlist)
+    supply = {corner: points.pop(corner) for corner in op.SUPPLY_CORNERS}
+    design = Design(devices, points, cards, supply)
     source = Path(args.netlist).resolve()
     if source.is_relative_to(op.ROOT):
         source = source.relative_to(op.ROOT)

@@ -431,6 +431,26 @@ def test_copy_outweighs_the_largest_pull_up(core, monkeypatch, shares, units, co
     assert f"({corner})" in result[1]
 
 
+def test_copy_counts_the_top_of_the_supply(core, monkeypatch):
+    bias = 0.5e-6
+    points = {"ss_cold": {TT_ECO: currents(core, xcore__xbias__xp_weak=-0.84 * bias, xcore__xbias__xn_ref=bias)}}
+    supply = {"ss_cold_1v98": {TT_ECO: {**currents(core, xcore__xbias__xp_weak=-1.97 * bias, xcore__xbias__xn_ref=bias),
+                                        f"v({op.SENSE})": 0.237}}}
+    monkeypatch.setattr(size, "sink_current", lambda unit, corner="tt": UNIT_SINK)
+    found, basis = size.Design(core, points, supply=supply).rule("copy")
+    assert found == size.kit("nfet_01v8", 12, 1)
+    assert "1.97 of the bias current (ss_cold_1v98)" in basis
+    assert "sense node at 237 mV or less (ss_cold_1v98)" in basis
+
+
+def test_supply_corners_hold_each_process_at_the_top_of_the_supply():
+    found = {(process, temp) for process, res, cap, temp, vin in op.SUPPLY_CORNERS.values() if vin == size.VIN_MAX}
+    assert found == {(process, temp) for process in ("tt", "ss", "ff") for temp in (-40.0, 125.0)}
+    for name, (process, res, cap, temp, vin) in op.SUPPLY_CORNERS.items():
+        signoff = next(corner for corner in op.CORNERS.values() if corner[0] == process)
+        assert (res, cap) == signoff[1:3], name
+
+
 def test_start_capacitor_holds_the_window(core, monkeypatch):
     # 14 nA for 30 us over 0.9 V at 1.5 fF/um2 is 311 um2, 63 um wide at 5 um; the drawn 10/5 holds 4.82 us
     flat = synthetic("square", modulation=0.0)
