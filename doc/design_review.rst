@@ -451,3 +451,9 @@ the core extracted; figures are in the spec table of that run. "Crossings" means
      - device stress
      - None; the datasheet states both.
      - row device_rating (listed)
+   * - 42
+     - At ss, 1.98 V, -40 C the start-up pull-up overcomes its copy; eco PSRR at DC
+       falls to 47.5 dB.
+     - blocks use case 1
+     - Three-unit copy sized at 1.98 V; mirror widened to 36/2 for mismatch.
+     - rows psrr_dc_eco_ss_1v98, psrr_dc_full_ss_1v98

@@ -18,13 +18,20 @@ def rows_of(config):
     return {row["name"]: row for row in rows + text.get("spec", [])}
 
 
+def place(where):
+    # a row that sets the supply runs at a corner's process, passives and temperature at that supply
+    corner, *conditions = where.split()
+    supply = [item.split("=", 1)[1] for item in conditions if item.startswith("vdd=")]
+    return f"{corner} at {supply[0]} V" if supply else corner
+
+
 def read_values(path):
     if not path.is_file():
         sys.exit(f"results: {path} is missing; run signoff run on the configuration first")
     values = defaultdict(list)
     with path.open() as handle:
         for record in csv.DictReader(handle):
-            values[record["row"]].append((record["where"].split()[0], float(record["value"])))
+            values[record["row"]].append((place(record["where"]), float(record["value"])))
     if not values:
         sys.exit(f"results: {path} holds no values")
     return values

@@ -36,9 +36,9 @@ xp_out NBIAS pbias VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16
 * one 20 um device: three 8 um ones in series left two nodes floating while EN was low, and EN's
 * edges kicked them to -6.7 and +2.6 V; 24 um falls in a bin whose model card is invalid
 xp_weak sense enb VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* two units, so the copy outweighs the pull-up at least 1.5-fold at tt, ss_cold and ff_hot (1.8-fold
-* at ff_hot, where the pull-up draws 1.11 of the bias current; make sizing)
-xn_copy sense NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* three units, so the copy outweighs the pull-up at least 1.5-fold at each process at 1.98 V and both
+* ends of the temperature range, where it is strongest (1.52-fold at ss, 1.98 V, -40 C; make sizing)
+xn_copy sense NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * the kick needs only to pull pbias below its running level
 xn_kick pbias sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_sense_off sense enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

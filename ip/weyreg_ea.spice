@@ -20,12 +20,14 @@ xn_in2a VG VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=11.6 as=11
 xn_in2b VG VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * mirror load on VIN, so VG follows input ripple
-* 24 um puts the diode side near the middle of VG's range over load, which balances the pair's two
+* wide, so the diode side sits near the middle of VG's range over load, which balances the pair's two
 * output conductances (PSRR at DC at sf, -40 C went from 47 dB at 5/0.5 to 52 dB at 24/1); 2 um long,
 * since with the tail following the load a shorter mirror's output conductance let 1 to 3 of 30
-* mismatch samples turn the eco loop's gain at DC negative at ss, -40 C
-xp_diode mirror mirror VIN VIN sky130_fd_pr__pfet_01v8 w=24 l=2 nf=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xp_out VG mirror VIN VIN sky130_fd_pr__pfet_01v8 w=24 l=2 nf=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* mismatch samples turn the eco loop's gain at DC negative at ss, -40 C; 36 um, since at 24 um a
+* mirror offset near 3 sigma turned the full loop's gain at DC negative at 2.4 mA (1 of 100 samples
+* at ss, -40 C), and at 36 um the same draw keeps every sample 75 dB or less in both modes
+xp_diode mirror mirror VIN VIN sky130_fd_pr__pfet_01v8 w=36 l=2 nf=8 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xp_out VG mirror VIN VIN sky130_fd_pr__pfet_01v8 w=36 l=2 nf=8 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * fixed tail: 2/4 gives 0.22 of a bias unit, 110 nA, and the mode leg one 4/1 unit more in full mode;
 * the rest of the tail follows the load on TAIL, so the crossover tracks the output pole

@@ -6,7 +6,7 @@ from parts import Columns, LAYERS, by_x, centre, device, drop, extent, hook_up, 
 # xn_in is each half of the quad, xp_mirror each of xp_diode and xp_out
 SIZES = {
     "xn_in": ("nfet_01v8_lvt", 40, 4, 4),
-    "xp_mirror": ("pfet_01v8", 24, 2, 8),
+    "xp_mirror": ("pfet_01v8", 36, 2, 8),
     "xn_tail": ("nfet_01v8", 2, 4, 1),
     "xn_leg": ("nfet_01v8", 4, 1, 1),
     "xn_leg_switch": ("nfet_01v8", 10, 0.15, 2),

@@ -76,9 +76,9 @@ def draw(lib):
     wiring.track("nsrc", y, nsrc_pad[0])
     level_n = res_y + half + 1.0
 
-    # beta multiplier bank: dummy k k copy ref copy k k dummy
+    # beta multiplier bank: the k units centred on ref; the copy needs no match
     unit = device(lib, "nfet_01v8", w=4, l=1, nf=1, guard=0, topc=1, botc=0)
-    roles = ["dummy", "k", "k", "copy", "ref", "copy", "k", "k", "dummy"]
+    roles = ["dummy", "k", "k", "copy", "ref", "copy", "k", "k", "copy", "dummy"]
     bank_y = level_n + TAP + 0.8 + 2.285
     tracks = {"VSS": -1.75, "nsrc": -0.95, "pbias": -0.15, "sense": 0.65}
     tracks = {net: bank_y + dy for net, dy in tracks.items()}

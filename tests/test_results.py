@@ -27,6 +27,15 @@ def test_worst_alone():
     ]
 
 
+def test_a_row_at_another_supply_names_it(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\ngain,ss_cold mode=0 vdd=1.98,41.0,dB,schematic\n"
+        "ripple,tt iload=1m,12.0,mV,schematic\n")
+    text, _ = results.table(CASE / "config.toml", tmp_path, worst_only=True)
+    assert text.splitlines()[2] == "| gain | at least 40 dB | 41 dB | ss_cold at 1.98 V | extracted core | met |"
+
+
 def test_missing_run_and_unknown_row_fail(tmp_path):
     with pytest.raises(SystemExit, match="missing"):
         results.table(CASE / "config.toml", tmp_path)

@@ -12,7 +12,7 @@ MODE selects eco, for 10 uA to 0.5 mA at 7.5 uA of quiescent current, or full, f
 
 The loop is a Miller-compensated two-stage amplifier whose second stage is the pass
 device. The error amplifier is an nfet_01v8_lvt differential pair, 80/4 um a side as two
-halves in a common-centroid quad, with a pfet_01v8 current mirror of 24/2 um on VIN, so
+halves in a common-centroid quad, with a pfet_01v8 current mirror of 36/2 um on VIN, so
 VG follows input ripple and the pass device's gate-source voltage stays nearly constant.
 The pass device is 800 um of pfet_01v8 at 0.25 um in 160 fingers. One more of those
 fingers is the replica: it carries 1/160 of the load current, which is folded into the

@@ -22,3 +22,5 @@ kicked them to -6.7 and +2.6 V (rating bench, extracted core; note on device rat
 pull-up is one 0.42 x 20 um device again. No run log of the sign-off run or of the
 crossings shows a fatal parameter check or a Pclm warning for it, at ss_cold among the
 others.
+
+The copy is three units since the note on the start-up copy at the top of the supply.
