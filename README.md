@@ -42,13 +42,14 @@ subcircuit in `ip/`. The datasheet is `doc/datasheet.md`.
 The table gives the worst figure of each row over the corners tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), printed by `python3 doc/results.py --worst`
 from the values of `signoff run signoff/weyreg.toml` in the clean-clone run of `.ci/run`
-on commit 78bb1c6 (2026-12-26, 16:47 to 17:17 UTC: 29 min 29 s on 8 cores for the whole of
+on commit 5c22860 (2026-12-26, 20:50 to 21:22 UTC: 31 min 27 s on 8 cores for the whole of
 CI). Source "extracted core" means
 transistors with the core (bias, amplifier, compensation network) simulated from its
 extracted netlist and the pass device, divider and output capacitor on the schematic;
 "model" means the behavioural model with its parameters fitted from block simulations at
 the same corner. The rows after model_psrr_100k are the project's own; stretch rows gate
-nothing. The verdict of that run is SIGNOFF OPEN: the row that misses (device_rating) is
+nothing. The two rows at ss_cold at 1.98 V keep ss_cold's process, passives and temperature
+with VIN at the top of its range. The verdict of that run is SIGNOFF OPEN: the row that misses (device_rating) is
 on `signoff/pending` with its figure, and all four planted faults are caught. `signoff run
 signoff/weyreg_core.toml` (drawn core: zero DRC errors in both decks, LVS match, gain
 rows, layout fault caught) ends SIGNOFF PASS. The datasheet gives the minimum, typical and
@@ -58,59 +59,61 @@ describes the design before the tail followed the load.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| psrr_dc_eco | at least 50 dB | 54.2 dB | ff_hot | extracted core | met |
-| psrr_dc_full | at least 50 dB | 59.9 dB | ss_cold | extracted core | met |
+| psrr_dc_eco | at least 50 dB | 54 dB | ff_hot | extracted core | met |
+| psrr_dc_full | at least 50 dB | 58.7 dB | ss_cold | extracted core | met |
 | psrr_100k | at least 20 dB | 22.4 dB | ss_cold | extracted core | met |
-| psrr_1m | at least 10 dB | 5.13 dB | ss_cold | extracted core | missed (stretch) |
-| pm_eco | at least 45 deg | 91.4 deg | ff_hot | extracted core | met |
-| pm_full | at least 45 deg | 87.5 deg | ff_hot | extracted core | met |
-| startup_eco | at most 100 us | 26.1 us | ss_cold | extracted core | met |
-| startup_full | at most 100 us | 22.5 us | ss_cold | extracted core | met |
-| bias_startup | at most 100 us | 7.56 us | ff_hot | extracted core | met |
-| vout_accuracy_eco | at most 2.5 % | 1.37 % | ff_hot | extracted core | met |
-| vout_accuracy_full | at most 2.5 % | 0.617 % | ff_hot | extracted core | met |
-| vout_mismatch_eco | at most 2.5 % | 1.52 % | tt | extracted core | met |
-| vout_mismatch_full | at most 2.5 % | 0.861 % | tt | extracted core | met |
-| function_typical | at most 2.5 % | 1.69 % | tt | extracted core | met |
+| psrr_1m | at least 10 dB | 5.11 dB | ss_cold | extracted core | missed (stretch) |
+| pm_eco | at least 45 deg | 91.3 deg | ff_hot | extracted core | met |
+| pm_full | at least 45 deg | 87 deg | ff_hot | extracted core | met |
+| startup_eco | at most 100 us | 26.2 us | ss_cold | extracted core | met |
+| startup_full | at most 100 us | 22.6 us | ss_cold | extracted core | met |
+| bias_startup | at most 100 us | 7.67 us | ff_hot | extracted core | met |
+| vout_accuracy_eco | at most 2.5 % | 1.38 % | ff_hot | extracted core | met |
+| vout_accuracy_full | at most 2.5 % | 0.621 % | ff_hot | extracted core | met |
+| vout_mismatch_eco | at most 2.5 % | 1.5 % | tt | extracted core | met |
+| vout_mismatch_full | at most 2.5 % | 0.787 % | tt | extracted core | met |
+| function_typical | at most 2.5 % | 1.71 % | tt | extracted core | met |
 | function_eco | at most 2.5 % | 1.83 % | ss_cold | extracted core | met |
-| function_full | at most 2.5 % | 1.75 % | ss_cold | extracted core | met |
+| function_full | at most 2.5 % | 1.76 % | ss_cold | extracted core | met |
 | function_logic_eco | at most 0  | 0  | tt | extracted core | met |
 | function_logic_full | at most 0  | 0  | tt | extracted core | met |
-| undershoot | at most 150 mV | 62.9 mV | ff_hot | extracted core | met |
+| undershoot | at most 150 mV | 63 mV | ff_hot | extracted core | met |
 | dropout | at most 300 mV | 200 mV | ss_cold | extracted core | met |
 | iq_eco | at most 24 uA | 7.49 uA | tt | extracted core | met |
 | iq_full | at most 120 uA | 8.61 uA | tt | extracted core | met |
 | iq_eco_stretch | at most 12 uA | 7.49 uA | tt | extracted core | met (stretch) |
 | model_psrr_100k | at most 3 dB | 0.368 dB | ff_hot | model against the extracted core | met |
 | pm_eco_rail_3n3 | at least 45 deg | 54.7 deg | ff_hot | extracted core | met |
-| pm_full_rail_3n3 | at least 45 deg | 47.8 deg | ff_hot | extracted core | met |
-| mode_toggle | at most 30 mV | 2.67 mV | ss_cold | extracted core | met |
-| vout_no_reference_eco | at most 100 mV | 20.2 mV | ff_hot | extracted core | met |
+| pm_full_rail_3n3 | at least 45 deg | 47.6 deg | ff_hot | extracted core | met |
+| mode_toggle | at most 30 mV | 3.51 mV | ss_cold | extracted core | met |
+| vout_no_reference_eco | at most 100 mV | 20.1 mV | ff_hot | extracted core | met |
 | vout_no_reference_full | at most 100 mV | 44.2 mV | ff_hot | extracted core | met |
 | pm_eco_rail_0n3 | at least 45 deg | 85 deg | ff_hot | extracted core | met |
-| pm_full_rail_0n3 | at least 45 deg | 81.5 deg | ff_hot | extracted core | met |
-| startup_eco_rail_0n3 | at most 100 us | 25.2 us | ss_cold | extracted core | met |
-| startup_full_rail_0n3 | at most 100 us | 22.3 us | ss_cold | extracted core | met |
-| undershoot_rail_0n3 | at most 150 mV | 66.1 mV | ff_hot | extracted core | met |
-| undershoot_eco | at most 150 mV | 80.9 mV | ff_hot | extracted core | met (stretch) |
-| overshoot_eco | at most 150 mV | 106 mV | ss_cold | extracted core | met (stretch) |
+| pm_full_rail_0n3 | at least 45 deg | 81 deg | ff_hot | extracted core | met |
+| startup_eco_rail_0n3 | at most 100 us | 25.6 us | ss_cold | extracted core | met |
+| startup_full_rail_0n3 | at most 100 us | 22.7 us | ss_cold | extracted core | met |
+| undershoot_rail_0n3 | at most 150 mV | 66.2 mV | ff_hot | extracted core | met |
+| undershoot_eco | at most 150 mV | 81 mV | ff_hot | extracted core | met (stretch) |
+| overshoot_eco | at most 150 mV | 105 mV | ss_cold | extracted core | met (stretch) |
 | psrr_100k_model | at least 20 dB | 22.1 dB | ss_cold | model | met |
-| pm_eco_mismatch | at least 45 deg | 51.8 deg | ff_hot | extracted core | met |
-| pm_full_mismatch | at least 45 deg | 45.7 deg | ff_hot | extracted core | met |
-| startup_eco_rail_3n3 | at most 100 us | 18.4 us | ff_hot | extracted core | met |
+| pm_eco_mismatch | at least 45 deg | 53 deg | ff_hot | extracted core | met |
+| pm_full_mismatch | at least 45 deg | 46 deg | ff_hot | extracted core | met |
+| startup_eco_rail_3n3 | at most 100 us | 18.8 us | ff_hot | extracted core | met |
 | startup_full_rail_3n3 | at most 100 us | 21.3 us | ss_cold | extracted core | met |
 | undershoot_rail_3n3 | at most 150 mV | 63.7 mV | ff_hot | extracted core | met |
 | pm_eco_rail_4n7 | at least 45 deg | 49.6 deg | ff_hot | extracted core | met (stretch) |
-| pm_full_rail_4n7 | at least 45 deg | 41.4 deg | ff_hot | extracted core | missed (stretch) |
+| pm_full_rail_4n7 | at least 45 deg | 41.2 deg | ff_hot | extracted core | missed (stretch) |
 | mode_toggle_after_start | at most 30 mV | 0.00108 mV | ff_hot | extracted core | met |
-| mode_toggle_after_start_settle | at most 100 us | 19.7 us | ss_cold | extracted core | met |
+| mode_toggle_after_start_settle | at most 100 us | 19.9 us | ss_cold | extracted core | met |
 | mode_toggle_after_drop | at most 30 mV | 21.4 mV | ff_hot | extracted core | met |
-| bias_startup_fast_eco | at most 100 us | 21.3 us | ss_cold | extracted core | met |
-| bias_startup_fast_full | at most 100 us | 31.5 us | ss_cold | extracted core | met |
-| device_rating | at most 100 mV | 331 mV | ss_cold | extracted core | missed |
-| device_rating_edges | at most 100 mV | 417 mV | ss_cold | extracted core | missed (stretch) |
-| vout_after_drop | at most 2.5 % | 0.471 % | ff_hot | extracted core | met |
-| vout_after_drop_mismatch | at most 2.5 % | 0.45 % | tt | extracted core | met |
+| bias_startup_fast_eco | at most 100 us | 21.8 us | ss_cold | extracted core | met |
+| bias_startup_fast_full | at most 100 us | 31.6 us | ss_cold | extracted core | met |
+| device_rating | at most 100 mV | 297 mV | ss_cold | extracted core | missed |
+| device_rating_edges | at most 100 mV | 370 mV | ss_cold | extracted core | missed (stretch) |
+| vout_after_drop | at most 2.5 % | 0.47 % | ff_hot | extracted core | met |
+| vout_after_drop_mismatch | at most 2.5 % | 0.455 % | tt | extracted core | met |
+| psrr_dc_eco_ss_1v98 | at least 50 dB | 58.8 dB | ss_cold at 1.98 V | extracted core | met |
+| psrr_dc_full_ss_1v98 | at least 50 dB | 66.9 dB | ss_cold at 1.98 V | extracted core | met |
 
 ## Use
 
@@ -120,7 +123,7 @@ describes the design before the tail followed the load.
 | `make model` | builds model/weyreg.va with OpenVAF into build/model/weyreg.osdi |
 | `make layout` | draws the core into build/layout/weyreg_core.gds with `layout/core.py` (devices from Magic's generators) |
 | `make test` | builds the logic load, the core's GDS and the model, runs the logic load's reset tests in Icarus and pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make sizing` | gm/ID sweeps of the kit's devices, then each drawn device's size from its rule against the netlist (non-zero exit where they differ), Rz and the compensation zero at each mode's least and greatest load, and the headroom at ss_cold, from operating points of the schematic at tt, ss_cold and ff_hot |
+| `make sizing` | gm/ID sweeps of the kit's devices, then each drawn device's size from its rule against the netlist (non-zero exit where they differ), Rz and the compensation zero at each mode's least and greatest load, and the headroom at ss_cold, from operating points of the schematic at tt, ss_cold and ff_hot; the start-up copy's rule also reads each process at 1.98 V and -40 and 125 C |
 | `make crossings` | every bench but job and model at the corners and the crossings of `crossings/weyreg_crossings.toml` on the schematic, ff at 60 and 85 C included, outside CI; writes doc/crossings.md with its misses marked, and fails if a row misses |
 | `make records` | the model's long records outside CI: fits at every corner, rejection spectra, a duty-cycled eco profile and a full-mode profile that follows the logic load's current; writes doc/model_records.md |
 | `python3 doc/results.py` | the rows of the last `signoff run signoff/weyreg.toml` as minimum, typical and maximum over the corners (`--worst` for the table above) |

@@ -32,8 +32,9 @@ copy sinks only what the pull-up gives.
 
 The stronger copy lets the kick go at a smaller bias current, from about a third of the
 running current at tt. The bias still starts from EN and from a supply ramp at tt, ss and
-ff with the passives of each sign-off corner, at 1.62 and 1.98 V, -40 and 125 C (startup
-and powerup benches, every row, extracted core, outside CI).
+ff with the passives of each sign-off corner, at 1.62 and 1.98 V, -40 and 125 C: 108 runs
+of every row of the startup and powerup benches on the final core, the slowest 33.0 us
+against 100 us (`signoff sim` with `--at`, extracted core, outside CI).
 
 ## Mirror over the new draw
 
@@ -64,5 +65,11 @@ at DC 75.4 dB in full and 77.3 dB in eco (the same runs).
 
 ## Result
 
-Row psrr_dc_eco_ss_1v98 reads 59.0 dB and row psrr_dc_full_ss_1v98 67.5 dB (the same
-`signoff sim`, extracted core).
+In the clean-clone run of `.ci/run` on 5c22860 (extracted core) every row that was met
+holds: psrr_dc_eco_ss_1v98 reads 58.8 dB and psrr_dc_full_ss_1v98 66.9 dB, from 47.5 and
+56.9 dB; at the sign-off corners psrr_dc_eco reads 54.0 dB and psrr_dc_full 58.7 dB, from
+54.2 and 59.9 dB, the fall in full following the mirror, which at 48/2 gave 58.2 dB in the
+edited netlist; pm_eco_mismatch holds 53.0 and pm_full_mismatch 46.0 degrees at worst,
+from 51.8 and 45.7; iq_eco and iq_full stay at 7.49 and 8.61 uA; vout_after_drop and
+vout_after_drop_mismatch read 0.470 and 0.455 %. device_rating, still listed, reads 170 to
+297 mV, from 183 to 331 mV.
