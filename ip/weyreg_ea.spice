@@ -20,12 +20,11 @@ xn_in2a VG VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=11.6 as=11
 xn_in2b VG VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * mirror load on VIN, so VG follows input ripple
-* wide, so the diode side sits near the middle of VG's range over load, which balances the pair's two
-* output conductances (PSRR at DC at sf, -40 C went from 47 dB at 5/0.5 to 52 dB at 24/1); 2 um long,
-* since with the tail following the load a shorter mirror's output conductance let 1 to 3 of 30
-* mismatch samples turn the eco loop's gain at DC negative at ss, -40 C; 36 um, since at 24 um a
-* mirror offset near 3 sigma turned the full loop's gain at DC negative at 2.4 mA (1 of 100 samples
-* at ss, -40 C), and at 36 um the same draw keeps every sample 75 dB or less in both modes
+* wide, so the diode side sits near the middle of VG's range over load, which balances the pair's
+* two output conductances, and 2 um long for its own output conductance; 36 um keeps it nearer weak
+* inversion, so that its offset moves the loop's gain at DC little as the tail follows the load: at
+* 24 um a sample near 3 sigma turned the full loop's gain at DC negative at ss, -40 C, 2.4 mA (note
+* on the start-up copy)
 xp_diode mirror mirror VIN VIN sky130_fd_pr__pfet_01v8 w=36 l=2 nf=8 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xp_out VG mirror VIN VIN sky130_fd_pr__pfet_01v8 w=36 l=2 nf=8 ad=10.44 as=10.44 pd=72.58 ps=72.58
 

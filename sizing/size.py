@@ -33,9 +33,9 @@ KIT_LEAST_WIDTH = 0.42
 # targets that simulation moved
 PASS_VG = 0.355  # 160 fingers meet dropout with 190 mV at ss_cold (sign-off run, core extracted); the plan's 0.36 V needs 830 um
 PAIR_GMID = 16.5  # skewed-process PSRR fix, 80/4 a side; a 100 mV tail at ss_cold needs 646 um (tail_headroom, pending)
-# skewed-process PSRR fix at 11, where 24/1 put the diode node inside VG's range over load (was 6); 12.5 puts the
-# mirror deeper into weak inversion, so that its offset moves the loop's gain at DC less as the tail follows the load
-# (loop bench with 100 samples at ss_cold, extracted core; note on the start-up copy)
+# nearer weak inversion, so that the mirror's offset moves the loop's gain at DC little as the tail follows the load;
+# at 11 (24 um, the skewed-process PSRR fix) one of 100 samples turned the full loop's gain at DC negative at ss_cold
+# (loop bench, extracted core; note on the start-up copy)
 MIRROR_GMID = 12.5
 MIRROR_GMID_LENGTH = 1.0  # gm/ID set the width at this length; the mirror grew to 2 um with its width kept
 ECO_SHARE = 1.0  # Cc split: an equal part with its own Rz, one Rz Cc; on VG, Rz off in full since the MODE-toggle fix

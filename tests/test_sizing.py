@@ -348,9 +348,9 @@ def currents(core, **amperes):
     return {op.device(core, short.replace("__", ".")).op("id"): value for short, value in amperes.items()}
 
 
-def design(core, points, monkeypatch, unit_sink=UNIT_SINK):
+def design(core, points, monkeypatch, unit_sink=UNIT_SINK, supply=None):
     monkeypatch.setattr(size, "sink_current", lambda unit, corner="tt": unit_sink)
-    return size.Design(core, points)
+    return size.Design(core, points, supply=supply)
 
 
 def test_sink_unit_is_the_bias_unit_scaled_by_width_over_length(monkeypatch):
@@ -436,8 +436,7 @@ def test_copy_counts_the_top_of_the_supply(core, monkeypatch):
     points = {"ss_cold": {TT_ECO: currents(core, xcore__xbias__xp_weak=-0.84 * bias, xcore__xbias__xn_ref=bias)}}
     supply = {"ss_cold_1v98": {TT_ECO: {**currents(core, xcore__xbias__xp_weak=-1.97 * bias, xcore__xbias__xn_ref=bias),
                                         f"v({op.SENSE})": 0.237}}}
-    monkeypatch.setattr(size, "sink_current", lambda unit, corner="tt": UNIT_SINK)
-    found, basis = size.Design(core, points, supply=supply).rule("copy")
+    found, basis = design(core, points, monkeypatch, supply=supply).rule("copy")
     assert found == size.kit("nfet_01v8", 12, 1)
     assert "1.97 of the bias current (ss_cold_1v98)" in basis
     assert "sense node at 237 mV or less (ss_cold_1v98)" in basis
