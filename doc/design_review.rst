@@ -455,5 +455,5 @@ the core extracted; figures are in the spec table of that run. "Crossings" means
      - At ss, 1.98 V, -40 C the start-up pull-up overcomes its copy; eco PSRR at DC
        falls to 47.5 dB.
      - blocks use case 1
-     - Three-unit copy sized at 1.98 V; mirror widened to 36/2 for mismatch.
+     - Three-unit copy sized at 1.98 V; mirror 36/2 for mismatch.
      - rows psrr_dc_eco_ss_1v98, psrr_dc_full_ss_1v98
