@@ -625,17 +625,14 @@ def pull_up(design):
 @rule("start-up", "xcore.xbias.xn_copy")
 def copy(design):
     unit = design.unit
-    points = [(corner, point, values) for corner, by_point in design.every_point.items()
-              for point, values in by_point.items()]
+    points = [(corner, point) for corner, by_point in design.every_point.items() for point in by_point]
     share, where = max((design.current(op.PULL_UP, corner, point) / design.current(op.BIAS_DIODE, corner, point),
-                        corner) for corner, point, _ in points)
+                        corner) for corner, point in points)
     copies = math.ceil(COPY_MARGIN * share - 1e-9)
     basis = (f"{copies} units outweigh the pull-up {COPY_MARGIN:g}-fold: it draws up to {share:.2f} of the bias current "
              f"({where}) over the operating points")
-    senses = [(values[f"v({op.SENSE})"], corner) for corner, _, values in points if f"v({op.SENSE})" in values]
-    if senses:
-        sense, at = max(senses)
-        basis += f"; the drawn copy holds the sense node at {sense * 1e3:.0f} mV or less ({at})"
+    sense, at = max((design.value(corner, point, f"v({op.SENSE})"), corner) for corner, point in points)
+    basis += f"; the drawn copy holds the sense node at {sense * 1e3:.0f} mV or less ({at})"
     return kit("nfet_01v8", copies * unit.width, unit.length), basis
 
 

@@ -424,7 +424,8 @@ def test_a_share_under_one_unit_lengthens_the_unit(core, monkeypatch):
     ({"tt": 0.8, "ff_hot": 1.2}, 2, "ff_hot"), ({"tt": 1.2, "ff_hot": 0.8}, 2, "tt")])
 def test_copy_outweighs_the_largest_pull_up(core, monkeypatch, shares, units, corner):
     bias = 0.5e-6
-    points = {name: {TT_ECO: currents(core, xcore__xbias__xp_weak=-share * bias, xcore__xbias__xn_ref=bias)}
+    points = {name: {TT_ECO: {**currents(core, xcore__xbias__xp_weak=-share * bias, xcore__xbias__xn_ref=bias),
+                              f"v({op.SENSE})": 0.02}}
               for name, share in shares.items()}
     result = design(core, points, monkeypatch).rule("copy")
     assert result[0] == size.kit("nfet_01v8", 4 * units, 1)
@@ -433,13 +434,21 @@ def test_copy_outweighs_the_largest_pull_up(core, monkeypatch, shares, units, co
 
 def test_copy_counts_the_top_of_the_supply(core, monkeypatch):
     bias = 0.5e-6
-    points = {"ss_cold": {TT_ECO: currents(core, xcore__xbias__xp_weak=-0.84 * bias, xcore__xbias__xn_ref=bias)}}
+    points = {"ss_cold": {TT_ECO: {**currents(core, xcore__xbias__xp_weak=-0.84 * bias, xcore__xbias__xn_ref=bias),
+                                   f"v({op.SENSE})": 0.014}}}
     supply = {"ss_cold_1v98": {TT_ECO: {**currents(core, xcore__xbias__xp_weak=-1.97 * bias, xcore__xbias__xn_ref=bias),
                                         f"v({op.SENSE})": 0.237}}}
     found, basis = design(core, points, monkeypatch, supply=supply).rule("copy")
     assert found == size.kit("nfet_01v8", 12, 1)
     assert "1.97 of the bias current (ss_cold_1v98)" in basis
     assert "sense node at 237 mV or less (ss_cold_1v98)" in basis
+
+
+def test_copy_without_the_sense_node_fails(core, monkeypatch):
+    bias = 0.5e-6
+    points = {"tt": {TT_ECO: currents(core, xcore__xbias__xp_weak=-bias, xcore__xbias__xn_ref=bias)}}
+    with pytest.raises(KeyError):
+        design(core, points, monkeypatch).rule("copy")
 
 
 def test_supply_corners_hold_each_process_at_the_top_of_the_supply():

@@ -274,8 +274,9 @@ decoupling stays. In full mode, after the load falls from 5 mA to 0.15, 0.3 or 0
 within 0.47 % of 1.2 V over the last 100 us of 300 us at every sign-off corner, and within
 0.46 % over 12 mismatch samples at tt (rows vout_after_drop and vout_after_drop_mismatch).
 Drops to 50 uA to 1 mA with 0.5 to 3.3 nF, six crossings of supply, process and
-temperature, and 40 samples at ff_hot settle too (note on the boost after a load drop,
-outside CI). In eco, drops from 0.5 mA to 10, 50 and 100 uA in 1 us with 0, 1 and 3.3 nF
+temperature, and 40 samples at ff_hot settled too on the core before the start-up copy and
+the mirror changed (note on the boost after a load drop, extracted core, outside CI; not
+rerun on this core). In eco, drops from 0.5 mA to 10, 50 and 100 uA in 1 us with 0, 1 and 3.3 nF
 beside VOUT settle within 1.41 % of 1.2 V at the three corners, the level at 10 uA itself
 included (`signoff sim` of the drop bench in eco on 5c22860, extracted core, outside CI).
 
@@ -294,15 +295,19 @@ mode_toggle_after_drop, judged against a copy of the IP held in full).
 **Device rating.** Through power-up, EN and MODE edges no transistor holds more than VIN +
 0.1 V for longer than 10 ns, except at the bias start-up's sense node, which the long
 pull-up's channel charge drives 170 to 297 mV beyond VIN for tens of nanoseconds when EN
-rises, and while EN is low, when the VG sink's midpoint and the pull-down switch's source
-are kicked below VSS and the devices above them hold more than VIN + 0.1 V until EN rises;
-the kit buffer's fast EN and MODE edges also kick the enable and mode inverters' outputs
-and the bias sense node 0.33 to 0.37 V beyond the rails for under 10 ns (rows
-device_rating and device_rating_edges, note on device rating). The eco plate stays between
--0.077 and 1.40 V, and the fixed plate X between -0.91 and 1.36 V (rating bench of the
-sign-off run), which reverse-biases the nulling resistor's drain in its n-well at VOUT.
-VREF is assumed to come with VIN: a reference that arrives after the start window has
-closed is not covered (design review, row 29).
+rises. While EN is low the pull-down switch's source can be kicked below VSS, where only
+leakage restores it: over the rating bench's 50 us with EN low no transistor holds more
+than VIN + 0.1 V at the three corners (at most 43 mV above VIN, at ss_cold, read from the
+rating records of the sign-off run of 5c22860 over 100 to 150 us), but longer times with
+EN low, where the switch held VIN + 0.26 V at ss_cold on an earlier core (runs outside the
+project), have no run on this one; the kit buffer's fast EN and MODE edges also kick the
+enable and mode inverters' outputs and the bias sense node 0.33 to 0.37 V beyond the rails
+for under 10 ns (rows device_rating and device_rating_edges of the sign-off run, extracted
+core, note on device rating). The eco plate stays between -0.077 and 1.40 V, and the fixed
+plate X between -0.91 and 1.36 V (rating bench of the sign-off run), which reverse-biases
+the nulling resistor's drain in its n-well at VOUT. VREF is assumed to come with VIN: a
+reference that arrives after the start window has closed is not covered (design review,
+row 29).
 
 **Start-up overshoot.** The highest VOUT after EN rises, at the least and greatest load
 (startup bench of the sign-off run, extracted core):
@@ -345,7 +350,7 @@ Every item on `signoff/pending`, with its figure:
 
 | Item | Figure |
 |---|---|
-| device rating (device_rating) | 170 to 297 mV above VIN for tens of nanoseconds at the bias sense node when EN rises (extracted core), and while EN is low, when the VG sink's midpoint and the pull-down switch's source are kicked below VSS and the devices above them hold more than VIN + 0.1 V until EN rises |
+| device rating (device_rating) | 170 to 297 mV above VIN for tens of nanoseconds at the bias sense node when EN rises (extracted core); while EN is low the pull-down switch's source can be kicked below VSS, which the rating bench's 50 us with EN low does not show held beyond VIN + 0.1 V, and longer times with EN low have no run on this core |
 | nanosecond edge kicks (device_rating_edges, stretch) | 327 to 370 mV above VIN for under 10 ns |
 | reference after the start window | the eco plate near -0.5 V and the eco nulling resistor's oxide 0.4 V beyond VIN + 0.1 V (design review, few-device run); no bench raises VREF late |
 | crossings | psrr_100k 17.3 dB at fs, 125 C, 1.98 V and psrr_dc_eco 47.7 dB at ff, -40 C, 1.98 V (crossings record, schematic, design before the fast boost); the crossings and the MODE toggle record have not been run on this design |

@@ -27,13 +27,15 @@ the pull-up 1.52-fold at ss, 1.98 V, -40 C. The third unit is drawn in the beta
 multiplier's bank, beside the k units, which stay centred on the reference diode. The
 sense node now sits at 27 mV or less at every one of those points and the three sign-off
 corners, where the kick nmos carries at most 24 pA (ff_hot); at the sign-off corners it
-sits at 9 to 19 mV, from 14 to 32 mV before. The quiescent current does not change: the
-copy sinks only what the pull-up gives.
+sits at 9 to 19 mV, from 14 to 32 mV before (operating points of `make sizing`,
+schematic). The quiescent current does not change, since the copy sinks only what the
+pull-up gives: iq_eco and iq_full read 7.49 and 8.61 uA before and after (sign-off runs).
 
 The stronger copy lets the kick go at a smaller bias current, from about a third of the
-running current at tt. The bias still starts from EN and from a supply ramp at tt, ss and
-ff with the passives of each sign-off corner, at 1.62 and 1.98 V, -40 and 125 C: 108 runs
-of every row of the startup and powerup benches on the final core, the slowest 33.0 us
+running current at tt (545 nA of pull-up over three units against 522 nA of bias, the same
+operating points). The bias still starts from EN and from a supply ramp at tt, ss and ff
+with the passives of each sign-off corner, at 1.62 and 1.98 V, -40 and 125 C: 108 runs of
+every row of the startup and powerup benches on the final core, the slowest 33.0 us
 against 100 us (`signoff sim` with `--at`, extracted core, outside CI).
 
 ## Mirror over the new draw
